@@ -1,4 +1,3 @@
-PYTHON ?= python3
 CELLS := ladder buffer gainnet bias
 CONFIG := signoff/lirladder.toml
 CORNER ?= tt_3v3_27c
@@ -8,11 +7,25 @@ SAMPLES ?= 0
 
 export PDK := ihp-sg13g2
 
-NETLISTS := $(CELLS:%=build/spice/%.spice)
+# the project's own Python, which the tests, post scripts and command benches use
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SYSTEM_PYTHON ?= python3
 
-.PHONY: all netlist sim block test signoff check clean
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
+
+.PHONY: all venv netlist sim block test signoff check clean
 
 all: netlist
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -23,21 +36,24 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 	  --rcfile xschem/xschemrc -o build/spice --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-sim: netlist
+sim: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
-# one block's own bench at typical, as in benches/block/BLOCK.sp
+# one block's own bench at typical, as in benches/block/BLOCK.sp, with the kit from PDK_ROOT
 block: netlist
+	@test -n "$(PDK_ROOT)" || { echo 'PDK_ROOT is not set'; exit 1; }
 	@mkdir -p build/block
 	@{ echo 'set num_threads=1'; echo 'set ng_nomodcheck'; \
 	  for model in psp103 psp103_nqs r3_cmc; do echo "osdi $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/$$model.osdi"; done; } > build/block/.spiceinit
+	@{ echo '* kit models at typical'; echo '.lib $(MODELS)/cornerMOShv.lib mos_tt'; \
+	  echo '.lib $(MODELS)/cornerRES.lib res_typ'; echo '.lib $(MODELS)/cornerCAP.lib cap_typ'; } > build/block/models.spice
 	cd benches/block && SPICE_USERINIT_DIR=$(abspath build/block) ngspice -b $(BLOCK).sp > $(abspath build/block)/$(BLOCK).log 2>&1
 	@grep -v '^[0-9]' build/block/$(BLOCK).log | grep -E '=|:' | tail -40
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist venv
 	signoff run $(CONFIG)
 
 check: test signoff

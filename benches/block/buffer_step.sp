@@ -1,8 +1,6 @@
 buffer block bench, full-scale step, slew and settling
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../../build/block/models.spice
 .temp 27
 .param vdd=3.3
 .include ../../build/spice/buffer.spice

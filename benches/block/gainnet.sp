@@ -1,8 +1,6 @@
 gainnet feedback network bench
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../../build/block/models.spice
 .include ../../build/spice/gainnet.spice
 .option method=gear reltol=1e-4
 .temp 27
