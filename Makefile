@@ -15,7 +15,7 @@ SYSTEM_PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
 
-.PHONY: all venv netlist sim block test signoff check clean
+.PHONY: all venv netlist sim block crossings test signoff check clean
 
 all: netlist
 
@@ -49,6 +49,20 @@ block: netlist
 	  echo '.lib $(MODELS)/cornerRES.lib res_typ'; echo '.lib $(MODELS)/cornerCAP.lib cap_typ'; } > build/block/models.spice
 	cd benches/block && SPICE_USERINIT_DIR=$(abspath build/block) ngspice -b $(BLOCK).sp > $(abspath build/block)/$(BLOCK).log 2>&1
 	@grep -v '^[0-9]' build/block/$(BLOCK).log | grep -E '=|:' | tail -40
+
+# each block's shortest bench at the crossings that CI leaves out, recorded in the design notes
+CROSSINGS := ff_3v0_125c,ss_3v0_125c_bcs,ff_3v6_m40c_wcs
+CROSSING_BENCHES := function dc step loop startup
+
+crossings: netlist venv
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 \
+	    --out build/signoff/crossings.$$bench > build/crossings/$$bench.log 2>&1 || exit 1; \
+	  grep -E '^(row|$$bench) ' build/crossings/$$bench.log; done
+	signoff sim crossings/crossings.toml offset --corner $(CROSSINGS) --samples 10 -j 4 \
+	  --out build/signoff/crossings.offset > build/crossings/offset.log 2>&1
+	@grep -E '^row ' build/crossings/offset.log
 
 test: venv
 	$(PYTHON) -m pytest -q tests
