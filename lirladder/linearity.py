@@ -101,16 +101,27 @@ def main(argv=None):
     parser.add_argument("--ladder", help="vector of the ladder's own output, printed beside it")
     parser.add_argument("--code", default="v(code)", help="vector that holds the code of each point")
     parser.add_argument("--bottom", type=int, help="also print the peak INL of the output from code 32 to this code")
+    parser.add_argument("--wires", help="wire table of the drawn ladder, whose share is added to the INL and DNL")
+    parser.add_argument("--process", help="process corner of the wire share, by default SIGNOFF_PROCESS")
     args = parser.parse_args(argv)
+
+    # imported late, since wires itself imports this module
+    from lirladder import wires
+
     try:
         judged = [("", args.output)] + [("_ladder", args.ladder)] * bool(args.ladder)
         results = [(suffix, linearity(read_transfer(args.transfer, vector, args.code))) for suffix, vector in judged]
-    except SweepError as error:
+        share = wires.share_at(args.wires, wires.process_of(args.process)) if args.wires else None
+    except (SweepError, wires.WireError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
     if args.bottom is not None and not FIRST < args.bottom <= LAST:
         print(f"linearity: --bottom takes a code from {FIRST + 1} to {LAST}", file=sys.stderr)
         return 1
+    if share is not None:
+        results = [(suffix, dataclasses.replace(result, inl=result.inl + share.inl, dnl=result.dnl + share.dnl))
+                   for suffix, result in results]
+
     for suffix, result in results:
         (inl, inl_code), (dnl, dnl_code) = result.peak_inl, result.peak_dnl
         print(f"inl{suffix}_lsb = {inl:.6g}")
@@ -120,6 +131,9 @@ def main(argv=None):
     if args.bottom is not None:
         bottom = results[0][1].inl[:args.bottom - FIRST + 1]
         print(f"inl_bottom_lsb = {float(np.max(np.abs(bottom))):.6g}")
+    if share is not None:
+        for name, value in share.peaks.items():
+            print(f"wire_{name}_lsb = {value:.6g}")
     return 0
 
 

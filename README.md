@@ -60,7 +60,7 @@ The second runs the tests: the unit tests and the whole sign-off, with every cor
 
     make check
 
-The unit tests cover the linearity code, and run the measurement blocks of the function, step, loop and supply benches on circuits of known answer (tests/cases). The measurements of the offset and startup benches have no test of their own.
+The unit tests cover the linearity code and the wire share, and run the measurement blocks of the function, step, loop and supply benches on circuits of known answer (tests/cases). The measurements of the offset and startup benches have no test of their own.
 
 `make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical.
 
@@ -77,7 +77,7 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, GNU make, and
 | xschem/ | the leaf cells ladder, buffer, gainnet and bias (.sch and .sym) and the xschemrc |
 | spice/ | lirladder.spice, the hand-written top level |
 | benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, and each block's own bench in block/ |
-| lirladder/ | linearity.py, the endpoint-fit INL and DNL used by the dc bench |
+| lirladder/ | linearity.py, the endpoint-fit INL and DNL used by the dc bench, and wires.py, the share of the drawn ladder's wire resistance |
 | signoff/ | lirladder.toml, the locked lirladder.limits.toml, and pending |
 | tests/ | pytest tests, and the planted faults in faults/ |
 | doc/ | design_review.rst and design_notes.rst |
