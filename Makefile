@@ -34,6 +34,11 @@ block: netlist
 	cd benches/block && SPICE_USERINIT_DIR=$(abspath build/block) ngspice -b $(BLOCK).sp > $(abspath build/block)/$(BLOCK).log 2>&1
 	@grep -v '^[0-9]' build/block/$(BLOCK).log | grep -E '=|:' | tail -40
 
+# resistance of every ladder branch and bus, from the wire table of the layout build
+build/layout/ladder_wires.txt: build/layout/ladder_wires.csv lirladder/wires.py
+	$(PYTHON) -m lirladder.wires $< > $@.part
+	@mv $@.part $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
