@@ -64,6 +64,11 @@ crossings: netlist venv
 	  --out build/signoff/crossings.offset > build/crossings/offset.log 2>&1
 	@grep -E '^row ' build/crossings/offset.log
 
+# resistance of every ladder branch and bus, from the wire table of the layout build
+build/layout/ladder_wires.txt: build/layout/ladder_wires.csv lirladder/wires.py venv
+	$(PYTHON) -m lirladder.wires $< > $@.part
+	@mv $@.part $@
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 
