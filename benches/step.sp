@@ -21,7 +21,7 @@ xcode vio 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 range sequence
 xdut vdd 0 vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 range vout lirladder
 cload vout 0 10p
 
-.save v(vout)
+.save v(vout) i(vsource)
 
 .control
 tran 2n 15u 0 2n
@@ -36,5 +36,6 @@ let settle_us = 1e6*settle_up
 if settle_down gt settle_up
   let settle_us = 1e6*settle_down
 end
-print settle_us
+let iref_peak_ma = 1e3*vecmax(abs(i(vsource)))
+print settle_us iref_peak_ma
 .endc

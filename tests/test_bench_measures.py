@@ -20,17 +20,27 @@ def control_block(bench):
     return found[0]
 
 
-def simulate(tmp_path, case, bench, **params):
+def run_deck(tmp_path, cases, bench, **params):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
-    lines = [f"* {case} under the control block of {bench}", (CASES / case).read_text()]
+    cases = [cases] if isinstance(cases, str) else cases
+    lines = [f"* {' and '.join(cases)} under the control block of {bench}"]
+    lines += [(CASES / case).read_text() for case in cases]
     lines += [f".param {name}={value}" for name, value in params.items()]
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join(lines) + "\n" + control_block(bench) + ".end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120,
                           env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(tmp_path)})
-    log = done.stdout + done.stderr
-    assert done.returncode == 0 and not re.search(r"(?im)^\s*error\b(?!_)|failed", log), log[-2000:]
+    return done.returncode, done.stdout + done.stderr
+
+
+def failed(returncode, log):
+    return returncode != 0 or bool(re.search(r"(?im)^\s*error\b(?!_)|failed", log))
+
+
+def simulate(tmp_path, cases, bench, **params):
+    returncode, log = run_deck(tmp_path, cases, bench, **params)
+    assert not failed(returncode, log), log[-2000:]
     values = {}
     for name, value in re.findall(r"(?m)^(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$", log):
         values[name] = float(value)
@@ -60,22 +70,45 @@ def test_tian_phase_margin(tmp_path, rin, rsource, c2):
     assert values["dc_gain_db"] == pytest.approx(20 * math.log10(1000 * share), abs=0.01)
 
 
+STEP = ["step_ramps.cir", "step_reference.cir"]
+
+
 def band_entry(length):
     return length * 990 / 991
 
 
 @pytest.mark.parametrize("rise, fall", [("0.3u", "0.7u"), ("0.7u", "0.3u")])
 def test_settling_is_the_later_edge(tmp_path, rise, fall):
-    values = simulate(tmp_path, "step_ramps.cir", "step.sp", rise=rise, fall=fall)
+    values = simulate(tmp_path, STEP, "step.sp", rise=rise, fall=fall)
     assert values["settle_us"] == pytest.approx(band_entry(0.7), abs=0.005)
 
 
 def test_settling_counts_an_overshoot_in_lsb_of_the_range(tmp_path):
     # 3 LSB over at 0.1 us, back to the final value at 0.3 us: 1 LSB over at 0.1 + 0.2*2/3 us
-    one = simulate(tmp_path, "step_ramps.cir", "step.sp", rise="0.3u", fall="0.1u", over=3, overtime="0.1u")
+    one = simulate(tmp_path, STEP, "step.sp", rise="0.3u", fall="0.1u", over=3, overtime="0.1u")
     assert one["settle_us"] == pytest.approx(0.1 + 0.2 * 2 / 3, abs=0.005)
-    two = simulate(tmp_path, "step_ramps.cir", "step.sp", rise="0.3u", fall="0.1u", over=3, overtime="0.1u", gain=2)
+    two = simulate(tmp_path, STEP, "step.sp", rise="0.3u", fall="0.1u", over=3, overtime="0.1u", gain=2)
     assert two["settle_us"] == pytest.approx(0.1 + 0.2 * 2 / 3, abs=0.005)
+
+
+# a drawn pulse adds to the load current and a returned one subtracts from it
+@pytest.mark.parametrize("up_ma, down_ma", [(3, 7), (7, 3), (-6, 2.5), (2.5, -6)])
+def test_reference_peak_is_the_larger_edge(tmp_path, up_ma, down_ma):
+    values = simulate(tmp_path, STEP, "step.sp", up_ma=up_ma, down_ma=down_ma)
+    load_ma = 1e3 * 1 / (10e3 + 2)
+    expected = max(abs(up_ma + load_ma), abs(down_ma + load_ma))
+    assert values["iref_peak_ma"] == pytest.approx(expected, abs=0.005)
+
+
+def test_reference_peak_is_the_load_without_pulses(tmp_path):
+    values = simulate(tmp_path, STEP, "step.sp", rload="2k")
+    assert values["iref_peak_ma"] == pytest.approx(1e3 / (2e3 + 2), abs=1e-4)
+
+
+def test_reference_peak_needs_the_reference_source(tmp_path):
+    returncode, log = run_deck(tmp_path, "step_ramps.cir", "step.sp")
+    assert failed(returncode, log)
+    assert not re.search(r"(?m)^iref_peak_ma\s*=", log), log[-2000:]
 
 
 @pytest.mark.parametrize("first_error, second_error, expected", [("3m", "-5m", 0.3), ("1m", "-9m", 0.45)])
