@@ -23,6 +23,9 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 	  --rcfile xschem/xschemrc -o build/spice --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# the ladder's netlist carries the driver's .subckt
+build/spice/ladder.spice: xschem/bbmdriver.sch xschem/bbmdriver.sym
+
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 

@@ -34,27 +34,6 @@ C {sg13g2_pr/cap_cpara.sym} -400 -380 0 0 {name=C1 model=cparasitic C=15f spicep
 C {lab_pin.sym} -400 -410 0 1 {name=l9 sig_type=std_logic lab=term_sw}
 C {lab_pin.sym} -400 -350 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {switch node, 15 fF local wire} -470 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1000 0 0 {name=M2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -1030 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 -1000 0 0 {name=l12 sig_type=std_logic lab=D0}
-C {lab_pin.sym} 20 -970 0 1 {name=l13 sig_type=std_logic lab=d0_b}
-C {lab_pin.sym} 20 -1000 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -880 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -910 0 1 {name=l15 sig_type=std_logic lab=d0_b}
-C {lab_pin.sym} -20 -880 0 0 {name=l16 sig_type=std_logic lab=D0}
-C {lab_pin.sym} 20 -850 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -880 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1000 0 0 {name=M4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -1030 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 -1000 0 0 {name=l20 sig_type=std_logic lab=d0_b}
-C {lab_pin.sym} 320 -970 0 1 {name=l21 sig_type=std_logic lab=d0_t}
-C {lab_pin.sym} 320 -1000 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -880 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -910 0 1 {name=l23 sig_type=std_logic lab=d0_t}
-C {lab_pin.sym} 280 -880 0 0 {name=l24 sig_type=std_logic lab=d0_b}
-C {lab_pin.sym} 320 -850 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 -880 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {small driver, gate load only} -60 -1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -620 0 0 {name=M6 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -650 0 1 {name=l27 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} -20 -620 0 0 {name=l28 sig_type=std_logic lab=d0_t}
@@ -95,26 +74,6 @@ C {lab_pin.sym} 430 -50 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -20 0 1 {name=l51 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 470 -50 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {two ground switch copies give r/2} 200 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -1000 0 0 {name=M10 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -1030 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 -1000 0 0 {name=l54 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 920 -970 0 1 {name=l55 sig_type=std_logic lab=d1_b}
-C {lab_pin.sym} 920 -1000 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -880 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -910 0 1 {name=l57 sig_type=std_logic lab=d1_b}
-C {lab_pin.sym} 880 -880 0 0 {name=l58 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 920 -850 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 -880 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -1000 0 0 {name=M12 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -1030 0 1 {name=l61 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 -1000 0 0 {name=l62 sig_type=std_logic lab=d1_b}
-C {lab_pin.sym} 1220 -970 0 1 {name=l63 sig_type=std_logic lab=d1_t}
-C {lab_pin.sym} 1220 -1000 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -880 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -910 0 1 {name=l65 sig_type=std_logic lab=d1_t}
-C {lab_pin.sym} 1180 -880 0 0 {name=l66 sig_type=std_logic lab=d1_b}
-C {lab_pin.sym} 1220 -850 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 -880 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -620 0 0 {name=M14 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -650 0 1 {name=l69 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 880 -620 0 0 {name=l70 sig_type=std_logic lab=d1_t}
@@ -150,26 +109,6 @@ C {lab_pin.sym} 1370 -80 0 1 {name=l91 sig_type=std_logic lab=arm1}
 C {lab_pin.sym} 1330 -50 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1370 -20 0 1 {name=l93 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1370 -50 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1000 0 0 {name=M18 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -1030 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1780 -1000 0 0 {name=l96 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1820 -970 0 1 {name=l97 sig_type=std_logic lab=d2_b}
-C {lab_pin.sym} 1820 -1000 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -880 0 0 {name=M19 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -910 0 1 {name=l99 sig_type=std_logic lab=d2_b}
-C {lab_pin.sym} 1780 -880 0 0 {name=l100 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1820 -850 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 -880 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -1000 0 0 {name=M20 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -1030 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2080 -1000 0 0 {name=l104 sig_type=std_logic lab=d2_b}
-C {lab_pin.sym} 2120 -970 0 1 {name=l105 sig_type=std_logic lab=d2_t}
-C {lab_pin.sym} 2120 -1000 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -880 0 0 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -910 0 1 {name=l107 sig_type=std_logic lab=d2_t}
-C {lab_pin.sym} 2080 -880 0 0 {name=l108 sig_type=std_logic lab=d2_b}
-C {lab_pin.sym} 2120 -850 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 -880 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -620 0 0 {name=M22 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -650 0 1 {name=l111 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1780 -620 0 0 {name=l112 sig_type=std_logic lab=d2_t}
@@ -205,26 +144,6 @@ C {lab_pin.sym} 2270 -80 0 1 {name=l133 sig_type=std_logic lab=arm2}
 C {lab_pin.sym} 2230 -50 0 0 {name=l134 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2270 -20 0 1 {name=l135 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2270 -50 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -1000 0 0 {name=M26 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -1030 0 1 {name=l137 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2680 -1000 0 0 {name=l138 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 2720 -970 0 1 {name=l139 sig_type=std_logic lab=d3_b}
-C {lab_pin.sym} 2720 -1000 0 1 {name=l140 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -880 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 -910 0 1 {name=l141 sig_type=std_logic lab=d3_b}
-C {lab_pin.sym} 2680 -880 0 0 {name=l142 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 2720 -850 0 1 {name=l143 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2720 -880 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -1000 0 0 {name=M28 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -1030 0 1 {name=l145 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2980 -1000 0 0 {name=l146 sig_type=std_logic lab=d3_b}
-C {lab_pin.sym} 3020 -970 0 1 {name=l147 sig_type=std_logic lab=d3_t}
-C {lab_pin.sym} 3020 -1000 0 1 {name=l148 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -880 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -910 0 1 {name=l149 sig_type=std_logic lab=d3_t}
-C {lab_pin.sym} 2980 -880 0 0 {name=l150 sig_type=std_logic lab=d3_b}
-C {lab_pin.sym} 3020 -850 0 1 {name=l151 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3020 -880 0 1 {name=l152 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -620 0 0 {name=M30 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -650 0 1 {name=l153 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2680 -620 0 0 {name=l154 sig_type=std_logic lab=d3_t}
@@ -260,26 +179,6 @@ C {lab_pin.sym} 3170 -80 0 1 {name=l175 sig_type=std_logic lab=arm3}
 C {lab_pin.sym} 3130 -50 0 0 {name=l176 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3170 -20 0 1 {name=l177 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3170 -50 0 1 {name=l178 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -1000 0 0 {name=M34 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 -1030 0 1 {name=l179 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3580 -1000 0 0 {name=l180 sig_type=std_logic lab=D4}
-C {lab_pin.sym} 3620 -970 0 1 {name=l181 sig_type=std_logic lab=d4_b}
-C {lab_pin.sym} 3620 -1000 0 1 {name=l182 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -880 0 0 {name=M35 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 -910 0 1 {name=l183 sig_type=std_logic lab=d4_b}
-C {lab_pin.sym} 3580 -880 0 0 {name=l184 sig_type=std_logic lab=D4}
-C {lab_pin.sym} 3620 -850 0 1 {name=l185 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 -880 0 1 {name=l186 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -1000 0 0 {name=M36 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3920 -1030 0 1 {name=l187 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3880 -1000 0 0 {name=l188 sig_type=std_logic lab=d4_b}
-C {lab_pin.sym} 3920 -970 0 1 {name=l189 sig_type=std_logic lab=d4_t}
-C {lab_pin.sym} 3920 -1000 0 1 {name=l190 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -880 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 -910 0 1 {name=l191 sig_type=std_logic lab=d4_t}
-C {lab_pin.sym} 3880 -880 0 0 {name=l192 sig_type=std_logic lab=d4_b}
-C {lab_pin.sym} 3920 -850 0 1 {name=l193 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 -880 0 1 {name=l194 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -620 0 0 {name=M38 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -650 0 1 {name=l195 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 3580 -620 0 0 {name=l196 sig_type=std_logic lab=d4_t}
@@ -315,26 +214,6 @@ C {lab_pin.sym} 4070 -80 0 1 {name=l217 sig_type=std_logic lab=arm4}
 C {lab_pin.sym} 4030 -50 0 0 {name=l218 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4070 -20 0 1 {name=l219 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 4070 -50 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -1000 0 0 {name=M42 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -1030 0 1 {name=l221 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4480 -1000 0 0 {name=l222 sig_type=std_logic lab=D5}
-C {lab_pin.sym} 4520 -970 0 1 {name=l223 sig_type=std_logic lab=d5_b}
-C {lab_pin.sym} 4520 -1000 0 1 {name=l224 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -880 0 0 {name=M43 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 -910 0 1 {name=l225 sig_type=std_logic lab=d5_b}
-C {lab_pin.sym} 4480 -880 0 0 {name=l226 sig_type=std_logic lab=D5}
-C {lab_pin.sym} 4520 -850 0 1 {name=l227 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4520 -880 0 1 {name=l228 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -1000 0 0 {name=M44 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 -1030 0 1 {name=l229 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4780 -1000 0 0 {name=l230 sig_type=std_logic lab=d5_b}
-C {lab_pin.sym} 4820 -970 0 1 {name=l231 sig_type=std_logic lab=d5_t}
-C {lab_pin.sym} 4820 -1000 0 1 {name=l232 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 -880 0 0 {name=M45 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 -910 0 1 {name=l233 sig_type=std_logic lab=d5_t}
-C {lab_pin.sym} 4780 -880 0 0 {name=l234 sig_type=std_logic lab=d5_b}
-C {lab_pin.sym} 4820 -850 0 1 {name=l235 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4820 -880 0 1 {name=l236 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -620 0 0 {name=M46 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 -650 0 1 {name=l237 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 4480 -620 0 0 {name=l238 sig_type=std_logic lab=d5_t}
@@ -370,26 +249,6 @@ C {lab_pin.sym} 4970 -80 0 1 {name=l259 sig_type=std_logic lab=arm5}
 C {lab_pin.sym} 4930 -50 0 0 {name=l260 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4970 -20 0 1 {name=l261 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 4970 -50 0 1 {name=l262 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -1000 0 0 {name=M50 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 -1030 0 1 {name=l263 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5380 -1000 0 0 {name=l264 sig_type=std_logic lab=D6}
-C {lab_pin.sym} 5420 -970 0 1 {name=l265 sig_type=std_logic lab=d6_b}
-C {lab_pin.sym} 5420 -1000 0 1 {name=l266 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 -880 0 0 {name=M51 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 -910 0 1 {name=l267 sig_type=std_logic lab=d6_b}
-C {lab_pin.sym} 5380 -880 0 0 {name=l268 sig_type=std_logic lab=D6}
-C {lab_pin.sym} 5420 -850 0 1 {name=l269 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5420 -880 0 1 {name=l270 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -1000 0 0 {name=M52 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5720 -1030 0 1 {name=l271 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5680 -1000 0 0 {name=l272 sig_type=std_logic lab=d6_b}
-C {lab_pin.sym} 5720 -970 0 1 {name=l273 sig_type=std_logic lab=d6_t}
-C {lab_pin.sym} 5720 -1000 0 1 {name=l274 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5700 -880 0 0 {name=M53 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 -910 0 1 {name=l275 sig_type=std_logic lab=d6_t}
-C {lab_pin.sym} 5680 -880 0 0 {name=l276 sig_type=std_logic lab=d6_b}
-C {lab_pin.sym} 5720 -850 0 1 {name=l277 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5720 -880 0 1 {name=l278 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5400 -620 0 0 {name=M54 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 -650 0 1 {name=l279 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 5380 -620 0 0 {name=l280 sig_type=std_logic lab=d6_t}
@@ -425,26 +284,6 @@ C {lab_pin.sym} 5870 -80 0 1 {name=l301 sig_type=std_logic lab=arm6}
 C {lab_pin.sym} 5830 -50 0 0 {name=l302 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5870 -20 0 1 {name=l303 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 5870 -50 0 1 {name=l304 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6300 -1000 0 0 {name=M58 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6320 -1030 0 1 {name=l305 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6280 -1000 0 0 {name=l306 sig_type=std_logic lab=D7}
-C {lab_pin.sym} 6320 -970 0 1 {name=l307 sig_type=std_logic lab=d7_b}
-C {lab_pin.sym} 6320 -1000 0 1 {name=l308 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6300 -880 0 0 {name=M59 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 -910 0 1 {name=l309 sig_type=std_logic lab=d7_b}
-C {lab_pin.sym} 6280 -880 0 0 {name=l310 sig_type=std_logic lab=D7}
-C {lab_pin.sym} 6320 -850 0 1 {name=l311 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6320 -880 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6600 -1000 0 0 {name=M60 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6620 -1030 0 1 {name=l313 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6580 -1000 0 0 {name=l314 sig_type=std_logic lab=d7_b}
-C {lab_pin.sym} 6620 -970 0 1 {name=l315 sig_type=std_logic lab=d7_t}
-C {lab_pin.sym} 6620 -1000 0 1 {name=l316 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6600 -880 0 0 {name=M61 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6620 -910 0 1 {name=l317 sig_type=std_logic lab=d7_t}
-C {lab_pin.sym} 6580 -880 0 0 {name=l318 sig_type=std_logic lab=d7_b}
-C {lab_pin.sym} 6620 -850 0 1 {name=l319 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6620 -880 0 1 {name=l320 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6300 -620 0 0 {name=M62 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 -650 0 1 {name=l321 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 6280 -620 0 0 {name=l322 sig_type=std_logic lab=d7_t}
@@ -480,26 +319,6 @@ C {lab_pin.sym} 6770 -80 0 1 {name=l343 sig_type=std_logic lab=arm7}
 C {lab_pin.sym} 6730 -50 0 0 {name=l344 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6770 -20 0 1 {name=l345 sig_type=std_logic lab=n8}
 C {lab_pin.sym} 6770 -50 0 1 {name=l346 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7200 -1000 0 0 {name=M66 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7220 -1030 0 1 {name=l347 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 7180 -1000 0 0 {name=l348 sig_type=std_logic lab=D8}
-C {lab_pin.sym} 7220 -970 0 1 {name=l349 sig_type=std_logic lab=d8_b}
-C {lab_pin.sym} 7220 -1000 0 1 {name=l350 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7200 -880 0 0 {name=M67 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7220 -910 0 1 {name=l351 sig_type=std_logic lab=d8_b}
-C {lab_pin.sym} 7180 -880 0 0 {name=l352 sig_type=std_logic lab=D8}
-C {lab_pin.sym} 7220 -850 0 1 {name=l353 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7220 -880 0 1 {name=l354 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7500 -1000 0 0 {name=M68 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7520 -1030 0 1 {name=l355 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 7480 -1000 0 0 {name=l356 sig_type=std_logic lab=d8_b}
-C {lab_pin.sym} 7520 -970 0 1 {name=l357 sig_type=std_logic lab=d8_t}
-C {lab_pin.sym} 7520 -1000 0 1 {name=l358 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7500 -880 0 0 {name=M69 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7520 -910 0 1 {name=l359 sig_type=std_logic lab=d8_t}
-C {lab_pin.sym} 7480 -880 0 0 {name=l360 sig_type=std_logic lab=d8_b}
-C {lab_pin.sym} 7520 -850 0 1 {name=l361 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7520 -880 0 1 {name=l362 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7200 -620 0 0 {name=M70 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 -650 0 1 {name=l363 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 7180 -620 0 0 {name=l364 sig_type=std_logic lab=d8_t}
@@ -535,26 +354,6 @@ C {lab_pin.sym} 7670 -80 0 1 {name=l385 sig_type=std_logic lab=arm8}
 C {lab_pin.sym} 7630 -50 0 0 {name=l386 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 7670 -20 0 1 {name=l387 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 7670 -50 0 1 {name=l388 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8100 -1000 0 0 {name=M74 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 8120 -1030 0 1 {name=l389 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 8080 -1000 0 0 {name=l390 sig_type=std_logic lab=D9}
-C {lab_pin.sym} 8120 -970 0 1 {name=l391 sig_type=std_logic lab=d9_b}
-C {lab_pin.sym} 8120 -1000 0 1 {name=l392 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8100 -880 0 0 {name=M75 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 8120 -910 0 1 {name=l393 sig_type=std_logic lab=d9_b}
-C {lab_pin.sym} 8080 -880 0 0 {name=l394 sig_type=std_logic lab=D9}
-C {lab_pin.sym} 8120 -850 0 1 {name=l395 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 8120 -880 0 1 {name=l396 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8400 -1000 0 0 {name=M76 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 8420 -1030 0 1 {name=l397 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 8380 -1000 0 0 {name=l398 sig_type=std_logic lab=d9_b}
-C {lab_pin.sym} 8420 -970 0 1 {name=l399 sig_type=std_logic lab=d9_t}
-C {lab_pin.sym} 8420 -1000 0 1 {name=l400 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8400 -880 0 0 {name=M77 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 8420 -910 0 1 {name=l401 sig_type=std_logic lab=d9_t}
-C {lab_pin.sym} 8380 -880 0 0 {name=l402 sig_type=std_logic lab=d9_b}
-C {lab_pin.sym} 8420 -850 0 1 {name=l403 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 8420 -880 0 1 {name=l404 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8100 -620 0 0 {name=M78 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 8120 -650 0 1 {name=l405 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 8080 -620 0 0 {name=l406 sig_type=std_logic lab=d9_t}
@@ -582,4 +381,64 @@ C {lab_pin.sym} 8800 -650 0 1 {name=l421 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 8800 -590 0 1 {name=l422 sig_type=std_logic lab=VSS}
 T {vref bus, 0.5 mm of metal at 0.1 fF/um} 8720 -570 0 0 0.2 0.2 {}
 T {vref enters at the msb end, next to bit 9} 8720 -700 0 0 0.2 0.2 {}
-T {on a falling bit both switches of the bit overlap for one inverter delay, so vref sees a short current spike} 0 -1200 0 0 0.2 0.2 {}
+C {bbmdriver.sym} 150 -940 0 0 {name=xdriver0}
+C {lab_pin.sym} 50 -980 0 0 {name=l500 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 50 -960 0 0 {name=l501 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 50 -940 0 0 {name=l502 sig_type=std_logic lab=D0}
+C {lab_pin.sym} 250 -960 0 1 {name=l503 sig_type=std_logic lab=d0_t}
+C {lab_pin.sym} 250 -940 0 1 {name=l504 sig_type=std_logic lab=d0_b}
+C {bbmdriver.sym} 1050 -940 0 0 {name=xdriver1}
+C {lab_pin.sym} 950 -980 0 0 {name=l505 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 950 -960 0 0 {name=l506 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 950 -940 0 0 {name=l507 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1150 -960 0 1 {name=l508 sig_type=std_logic lab=d1_t}
+C {lab_pin.sym} 1150 -940 0 1 {name=l509 sig_type=std_logic lab=d1_b}
+C {bbmdriver.sym} 1950 -940 0 0 {name=xdriver2}
+C {lab_pin.sym} 1850 -980 0 0 {name=l510 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1850 -960 0 0 {name=l511 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1850 -940 0 0 {name=l512 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 2050 -960 0 1 {name=l513 sig_type=std_logic lab=d2_t}
+C {lab_pin.sym} 2050 -940 0 1 {name=l514 sig_type=std_logic lab=d2_b}
+C {bbmdriver.sym} 2850 -940 0 0 {name=xdriver3}
+C {lab_pin.sym} 2750 -980 0 0 {name=l515 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2750 -960 0 0 {name=l516 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2750 -940 0 0 {name=l517 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 2950 -960 0 1 {name=l518 sig_type=std_logic lab=d3_t}
+C {lab_pin.sym} 2950 -940 0 1 {name=l519 sig_type=std_logic lab=d3_b}
+C {bbmdriver.sym} 3750 -940 0 0 {name=xdriver4}
+C {lab_pin.sym} 3650 -980 0 0 {name=l520 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3650 -960 0 0 {name=l521 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3650 -940 0 0 {name=l522 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 3850 -960 0 1 {name=l523 sig_type=std_logic lab=d4_t}
+C {lab_pin.sym} 3850 -940 0 1 {name=l524 sig_type=std_logic lab=d4_b}
+C {bbmdriver.sym} 4650 -940 0 0 {name=xdriver5}
+C {lab_pin.sym} 4550 -980 0 0 {name=l525 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4550 -960 0 0 {name=l526 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4550 -940 0 0 {name=l527 sig_type=std_logic lab=D5}
+C {lab_pin.sym} 4750 -960 0 1 {name=l528 sig_type=std_logic lab=d5_t}
+C {lab_pin.sym} 4750 -940 0 1 {name=l529 sig_type=std_logic lab=d5_b}
+C {bbmdriver.sym} 5550 -940 0 0 {name=xdriver6}
+C {lab_pin.sym} 5450 -980 0 0 {name=l530 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5450 -960 0 0 {name=l531 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5450 -940 0 0 {name=l532 sig_type=std_logic lab=D6}
+C {lab_pin.sym} 5650 -960 0 1 {name=l533 sig_type=std_logic lab=d6_t}
+C {lab_pin.sym} 5650 -940 0 1 {name=l534 sig_type=std_logic lab=d6_b}
+C {bbmdriver.sym} 6450 -940 0 0 {name=xdriver7}
+C {lab_pin.sym} 6350 -980 0 0 {name=l535 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6350 -960 0 0 {name=l536 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6350 -940 0 0 {name=l537 sig_type=std_logic lab=D7}
+C {lab_pin.sym} 6550 -960 0 1 {name=l538 sig_type=std_logic lab=d7_t}
+C {lab_pin.sym} 6550 -940 0 1 {name=l539 sig_type=std_logic lab=d7_b}
+C {bbmdriver.sym} 7350 -940 0 0 {name=xdriver8}
+C {lab_pin.sym} 7250 -980 0 0 {name=l540 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7250 -960 0 0 {name=l541 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7250 -940 0 0 {name=l542 sig_type=std_logic lab=D8}
+C {lab_pin.sym} 7450 -960 0 1 {name=l543 sig_type=std_logic lab=d8_t}
+C {lab_pin.sym} 7450 -940 0 1 {name=l544 sig_type=std_logic lab=d8_b}
+C {bbmdriver.sym} 8250 -940 0 0 {name=xdriver9}
+C {lab_pin.sym} 8150 -980 0 0 {name=l545 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 8150 -960 0 0 {name=l546 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 8150 -940 0 0 {name=l547 sig_type=std_logic lab=D9}
+C {lab_pin.sym} 8350 -960 0 1 {name=l548 sig_type=std_logic lab=d9_t}
+C {lab_pin.sym} 8350 -940 0 1 {name=l549 sig_type=std_logic lab=d9_b}
+T {break-before-make driver, one a bit} 40 -1060 0 0 0.2 0.2 {}
