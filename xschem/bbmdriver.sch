@@ -68,13 +68,13 @@ C {lab_pin.sym} 1520 -280 0 1 {name=l37 sig_type=std_logic lab=ground_stack}
 C {lab_pin.sym} 1480 -250 0 0 {name=l38 sig_type=std_logic lab=REF_GATE}
 C {lab_pin.sym} 1520 -220 0 1 {name=l39 sig_type=std_logic lab=GROUND_GATE}
 C {lab_pin.sym} 1520 -250 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {as M9} 1440 -205 0 0 0.2 0.2 {}
+T {as M9, opens once the ref gate is low} 1440 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=M11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l41 sig_type=std_logic lab=GROUND_GATE}
 C {lab_pin.sym} 1480 -100 0 0 {name=l42 sig_type=std_logic lab=buffered}
 C {lab_pin.sym} 1520 -70 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -100 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {ground switch off in about 1 ns} 1440 -55 0 0 0.2 0.2 {}
+T {strong, turns the ground switch off first} 1440 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -100 0 0 {name=M12 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 1 {name=l45 sig_type=std_logic lab=GROUND_GATE}
 C {lab_pin.sym} 1780 -100 0 0 {name=l46 sig_type=std_logic lab=REF_GATE}

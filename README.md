@@ -74,7 +74,7 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, GNU make, and
 
 | Folder | Content |
 |---|---|
-| xschem/ | the leaf cells ladder, buffer, gainnet and bias (.sch and .sym) and the xschemrc |
+| xschem/ | the leaf cells ladder, buffer, gainnet and bias, the break-before-make switch driver bbmdriver that the ladder places once a bit (.sch and .sym), and the xschemrc |
 | spice/ | lirladder.spice, the hand-written top level |
 | benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, and each block's own bench in block/ |
 | lirladder/ | linearity.py, the endpoint-fit INL and DNL used by the dc bench |
