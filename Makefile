@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist sim block test signoff check clean
+.PHONY: all netlist layout sim block test signoff check clean
 
 all: netlist
 
@@ -22,6 +22,16 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 	HOME=$(abspath build/xschem_home) xschem -n -s -q -x --tcl 'set undo_type memory' \
 	  --rcfile xschem/xschemrc -o build/spice --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+layout: build/layout/ladder.gds
+
+# magic writes the cell and its wire table; rppd leaves it without EXTBlock, which is added after
+build/layout/ladder.gds: layout/ladder.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/ladder.tcl \
+	  > build/layout/magic.log 2>&1 < /dev/null || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/ladder_wires.csv || { echo "layout: no wire table"; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=$@
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
@@ -40,7 +50,7 @@ test:
 signoff: netlist
 	signoff run $(CONFIG)
 
-check: test signoff
+check: layout test signoff
 
 clean:
 	rm -rf build
