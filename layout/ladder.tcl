@@ -401,13 +401,21 @@ foreach {branch j} $straps {
     set xb [x_of $slot_of($branch,b)]
     set ys [expr {$strap_y0 + $j * $strap_pitch}]
     set stub [expr {$ys - 194.1}]
-    set fixed [expr {[squares $branch] + 2.0 * $stub / 4.6}]
-    set width [snap [expr {($xb - $xa) / (2.0 * $arm_squares - $fixed)}]]
-    if {$width <= 0.3 || $width > 4.6} { error "$branch: top strap of $width um is out of range" }
-    set strap_width($branch) $width
-    wire $branch metal3 $xa $pad_top $xa [expr {$ys + $width / 2.0}] 4.6
-    wire $branch metal3 $xa $ys $xb $ys $width
-    wire $branch metal3 $xb $pad_top $xb [expr {$ys + $width / 2.0}] 4.6
+    set wanted [expr {2.0 * $arm_squares - [squares $branch] - 2.0 * $stub / 4.6}]
+    set exact [expr {($xb - $xa) / $wanted}]
+    if {$exact <= 0.3 || $exact > 4.6} { error "$branch: top strap of $exact um is out of range" }
+
+    # widths on the 5 nm grid either side of the exact one, with lengths that give the wanted squares
+    set narrow [expr {floor($exact * 200.0) / 200.0}]
+    set wide [expr {$narrow + 0.005}]
+    set split [snap [expr {$xa + ($wanted - ($xb - $xa) / $wide) / (1.0 / $narrow - 1.0 / $wide)}]]
+    set strap_width($branch) $exact
+    foreach xs [list $xa $xb] {
+        rect metal3 [expr {$xs - 2.3}] $pad_top [expr {$xs + 2.3}] [expr {$ys + $wide / 2.0}]
+        record $branch metal3 $stub 4.6 0
+    }
+    wire $branch metal3 $xa $ys $split $ys $narrow
+    wire $branch metal3 $split $ys $xb $ys $wide
     label_net ${branch}_mid metal3 [expr {($xa + $xb) / 2.0 - 0.2}] [expr {$ys - 0.2}] [expr {($xa + $xb) / 2.0 + 0.2}] [expr {$ys + 0.2}]
 }
 
