@@ -403,7 +403,7 @@ foreach {branch j} $straps {
     set stub [expr {$ys - 194.1}]
     set wanted [expr {2.0 * $arm_squares - [squares $branch] - 2.0 * $stub / 4.6}]
     set exact [expr {($xb - $xa) / $wanted}]
-    if {$exact <= 0.3 || $exact > 4.6} { error "$branch: top strap of $exact um is out of range" }
+    if {$exact < 0.3 || $exact > $strap_pitch - 0.6} { error "$branch: a top strap of $exact um does not fit" }
 
     # widths on the 5 nm grid either side of the exact one, with lengths that give the wanted squares
     set narrow [expr {floor($exact * 200.0) / 200.0}]
