@@ -25,13 +25,16 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 
 layout: build/layout/ladder.gds
 
-# magic writes the cell and its wire table; rppd leaves it without EXTBlock, which is added after
+# magic writes the cell and its wire table; its rppd units lack EXTBlock, which is added after.
+# magic exits 0 after a script error, so the log and both outputs are checked
 build/layout/ladder.gds: layout/ladder.tcl layout/extblock.py
 	@mkdir -p build/layout
+	@rm -f $@ build/layout/ladder_wires.csv
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/ladder.tcl \
-	  > build/layout/magic.log 2>&1 < /dev/null || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s build/layout/ladder_wires.csv || { echo "layout: no wire table"; exit 1; }
-	klayout -zz -r layout/extblock.py -rd gds=$@
+	  > build/layout/magic.log 2>&1 < /dev/null
+	@if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ] || [ ! -s build/layout/ladder_wires.csv ]; then \
+	  tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
+	klayout -zz -r layout/extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)

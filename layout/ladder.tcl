@@ -205,19 +205,14 @@ proc switch_at {cell x y up_parity up_to down_to} {
     place $cell $x $y
     set n [expr {$::fingers($cell) + 1}]
     set first [expr {-($n - 1) * $::finger_pitch / 2.0}]
-    set up 0
-    set down 0
     for {set i 0} {$i < $n} {incr i} {
         set cx [expr {$x + $first + $i * $::finger_pitch}]
         if {$i % 2 == $up_parity} {
             rect metal2 [expr {$cx - 0.1}] [expr {$y + $::column_top($cell) - 0.2}] [expr {$cx + 0.1}] $up_to
-            incr up
         } else {
             rect metal2 [expr {$cx - 0.1}] $down_to [expr {$cx + 0.1}] [expr {$y + $::column_bottom($cell) + 0.2}]
-            incr down
         }
     }
-    return [list $up $down]
 }
 
 proc switch_rows {branch cell upcols downcols copies} {
@@ -229,14 +224,6 @@ proc switch_rows {branch cell upcols downcols copies} {
 
 proc bar {x y} {
     rect metal2 [expr {$x - 4.6}] [expr {$y - $::bar_h / 2.0}] [expr {$x + 4.4}] [expr {$y + $::bar_h / 2.0}]
-}
-
-# drop from a unit's bottom lane to a point below it
-proc lane_drop {branch slot y_end} {
-    lassign [lane_l $slot] xa xb
-    set xc [expr {($xa + $xb) / 2.0}]
-    rect metal3 $xa -200.0 $xb $y_end
-    record $branch metal3 [expr {-197.8 - $y_end}] [expr {$xb - $xa}] 0
 }
 
 # ---------------------------------------------------------------- units
@@ -308,7 +295,7 @@ for {set k 0} {$k <= 8} {incr k} {
     set n1 [cuts "" via2 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]]
     set n2 [cuts "" via2 [expr {$ra + 0.2}] [expr {$y_bot_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bot_bar + 1.1}]]
     record $branch via2 0 0 [expr {$n1 + $n2}]
-    record $branch metal2 2.2 $bar_h 0
+    record $branch metal2 2.2 [expr {2 * $bar_h}] 0
     switch_rows $branch gndswitch 4 3 2
     record $branch metal2 2.2 $bar_h 0
 
