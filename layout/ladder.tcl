@@ -226,13 +226,13 @@ proc bar {x y} {
     rect metal2 [expr {$x - 4.6}] [expr {$y - $::bar_h / 2.0}] [expr {$x + 4.4}] [expr {$y + $::bar_h / 2.0}]
 }
 
-# ---------------------------------------------------------------- units
+# units
 foreach entry $slots {
     lassign $entry slot branch end
     if {$branch eq "dummy"} { unit_at $slot "" } else { unit_at $slot $branch }
 }
 
-# ---------------------------------------------------------------- switch row
+# switch row
 # comb columns reach 0.5 um into the bar they join
 set top_in [expr {$y_top_bar - $bar_h / 2.0 + 0.5}]
 set mid_in [expr {$y_mid_bar}]
@@ -270,7 +270,7 @@ for {set k 0} {$k <= 9} {incr k} {
     gate_to_lane gndswitch $x $y_lower right
 }
 
-# ---------------------------------------------------------------- arms
+# arms
 # junction of node k: where arm k's drop meets track k
 set riser_wide [expr {2 * 4.6}]
 for {set k 0} {$k <= 8} {incr k} {
@@ -331,7 +331,7 @@ foreach k {0 1 2 3 4 5 6 7 8} {
 set jx [lindex $junction_x 9]
 label_net OUT metal4 [expr {$jx - 1}] [expr {[track_y 9] - 1}] [expr {$jx + 1}] [expr {[track_y 9] + 1}] 1
 
-# ---------------------------------------------------------------- legs
+# legs
 # leg k: track from the junction to its first unit, the two units joined on top,
 # the second unit down to s<k>, and the ground switch to the VSS bus
 proc leg_lower {branch slot_a land slot_b track switch_cell} {
@@ -412,7 +412,7 @@ for {set k 0} {$k <= 9} {incr k} {
     label_net s$k metal2 [expr {$x + 1}] [expr {$y_mid_bar - 0.5}] [expr {$x + 2}] [expr {$y_mid_bar + 0.5}]
 }
 
-# ---------------------------------------------------------------- buses
+# buses
 # VREF above the reference switches and VSS below the ground switches, both fed at the MSB end
 rect metal4 [expr {[x_of 23] - 4.6}] $vref_bottom $bus_right $vref_top
 rect metal4 [expr {[x_of 13] - 4.6}] $vss_bottom $bus_right $vss_top
@@ -436,7 +436,7 @@ for {set k 9} {$k >= 0} {incr k -1} {
 lassign [lane_r $slot_of(term,b)] ra rb
 record vss_term metal4 [expr {$previous - ($ra + $rb) / 2.0}] $vss_w 0
 
-# ---------------------------------------------------------------- dummies
+# dummies
 # both ends of every dummy go to VSS, through its lane to the VSS bus or the strip at the LSB end
 set vss_strip_top [expr {$vss_bottom + 10.0}]
 rect metal4 [expr {[x_of 0] - 5.0}] $vss_bottom [expr {[x_of 13] - 4.6}] $vss_strip_top
@@ -448,7 +448,7 @@ foreach slot {0 1 33 34} {
     cuts "" via3 [expr {$la + 0.2}] [expr {$vss_bottom + 1.5}] [expr {$lb - 0.2}] [expr {$vss_bottom + 8.5}]
 }
 
-# ---------------------------------------------------------------- substrate ties
+# substrate ties
 # tie diffusion reaches 0.1 um past its contacts (Cnt.c)
 proc tie {diffusion contact x1 y1 x2 y2} {
     rect $diffusion [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
@@ -475,7 +475,7 @@ for {set slot 13} {$slot <= 32} {incr slot} {
     }
 }
 
-# ---------------------------------------------------------------- gates and drivers
+# gates and drivers
 # each bit's break-before-make driver stands in three tiers below the VSS bus: the NOR that drives
 # the reference gate, the NOR that drives the ground gate, and the two input inverters
 set tier_nor_ref [expr {$vss_bottom - 4.5}]
@@ -661,7 +661,7 @@ for {set k 0} {$k <= 9} {incr k} {
     driver $k [x_of $slot_of(leg$k,b)]
 }
 
-# ---------------------------------------------------------------- write
+# write
 gds write [file join $outdir ladder.gds]
 
 set order {term}
