@@ -15,7 +15,7 @@ SYSTEM_PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
 
-.PHONY: all venv netlist sim block crossings test signoff check clean
+.PHONY: all venv netlist layout sim block crossings test signoff check clean
 
 all: netlist
 
@@ -39,7 +39,22 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 # the ladder's netlist carries the driver's .subckt
 build/spice/ladder.spice: xschem/bbmdriver.sch xschem/bbmdriver.sym
 
-sim: netlist venv
+layout: build/layout/ladder.gds build/layout/ladder_wires.txt
+
+# magic writes the cell and its wire table; its rppd units lack EXTBlock, which is added after.
+# magic exits 0 after a script error, so the log and both outputs are checked
+build/layout/ladder.gds: layout/ladder.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/ladder_wires.csv
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/ladder.tcl \
+	  > build/layout/magic.log 2>&1 < /dev/null
+	@if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ] || [ ! -s build/layout/ladder_wires.csv ]; then \
+	  tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
+	klayout -zz -r layout/extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
+
+build/layout/ladder_wires.csv: build/layout/ladder.gds
+
+sim: netlist layout venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # one block's own bench at typical, as in benches/block/BLOCK.sp, with the kit from PDK_ROOT
@@ -75,8 +90,9 @@ build/layout/ladder_wires.txt: build/layout/ladder_wires.csv lirladder/wires.py 
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist venv
-	signoff run $(CONFIG)
+# both configurations run whole, and a failure of the first still lets the second run
+signoff: netlist layout venv
+	status=0; for config in signoff/ladder.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
