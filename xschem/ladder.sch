@@ -30,10 +30,6 @@ C {lab_pin.sym} -920 -260 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -880 -230 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -880 -260 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {termination, same as a ground switch} -1020 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 -380 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -400 -410 0 1 {name=l9 sig_type=std_logic lab=term_sw}
-C {lab_pin.sym} -400 -350 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {switch node, 15 fF local wire} -470 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -620 0 0 {name=M6 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -650 0 1 {name=l27 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} -20 -620 0 0 {name=l28 sig_type=std_logic lab=d0_t}
@@ -53,13 +49,6 @@ C {sg13g2_pr/rppd.sym} 300 -500 0 0 {name=R4 w=5e-6 l=384.8e-6 model=rppd body=V
 C {lab_pin.sym} 300 -530 0 1 {name=l37 sig_type=std_logic lab=leg0_mid}
 C {lab_pin.sym} 300 -470 0 1 {name=l38 sig_type=std_logic lab=s0}
 T {20 kohm unit, one geometry} 330 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 -500 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 500 -530 0 1 {name=l39 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 500 -470 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 500 -230 0 1 {name=l41 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 500 -170 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {ladder node, 20 fF routing} 430 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R5 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 1 {name=l43 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 300 -170 0 1 {name=l44 sig_type=std_logic lab=arm0}
@@ -90,12 +79,6 @@ C {lab_pin.sym} 1200 -590 0 1 {name=l78 sig_type=std_logic lab=leg1_mid}
 C {sg13g2_pr/rppd.sym} 1200 -500 0 0 {name=R7 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -530 0 1 {name=l79 sig_type=std_logic lab=leg1_mid}
 C {lab_pin.sym} 1200 -470 0 1 {name=l80 sig_type=std_logic lab=s1}
-C {sg13g2_pr/cap_cpara.sym} 1400 -500 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1400 -530 0 1 {name=l81 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1400 -470 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 -230 0 1 {name=l83 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1400 -170 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=R8 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -230 0 1 {name=l85 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1200 -170 0 1 {name=l86 sig_type=std_logic lab=arm1}
@@ -125,12 +108,6 @@ C {lab_pin.sym} 2100 -590 0 1 {name=l120 sig_type=std_logic lab=leg2_mid}
 C {sg13g2_pr/rppd.sym} 2100 -500 0 0 {name=R10 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -530 0 1 {name=l121 sig_type=std_logic lab=leg2_mid}
 C {lab_pin.sym} 2100 -470 0 1 {name=l122 sig_type=std_logic lab=s2}
-C {sg13g2_pr/cap_cpara.sym} 2300 -500 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2300 -530 0 1 {name=l123 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 2300 -470 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 -200 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2300 -230 0 1 {name=l125 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2300 -170 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2100 -200 0 0 {name=R11 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -230 0 1 {name=l127 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2100 -170 0 1 {name=l128 sig_type=std_logic lab=arm2}
@@ -160,12 +137,6 @@ C {lab_pin.sym} 3000 -590 0 1 {name=l162 sig_type=std_logic lab=leg3_mid}
 C {sg13g2_pr/rppd.sym} 3000 -500 0 0 {name=R13 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -530 0 1 {name=l163 sig_type=std_logic lab=leg3_mid}
 C {lab_pin.sym} 3000 -470 0 1 {name=l164 sig_type=std_logic lab=s3}
-C {sg13g2_pr/cap_cpara.sym} 3200 -500 0 0 {name=C8 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3200 -530 0 1 {name=l165 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 3200 -470 0 1 {name=l166 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3200 -200 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3200 -230 0 1 {name=l167 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 3200 -170 0 1 {name=l168 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 3000 -200 0 0 {name=R14 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -230 0 1 {name=l169 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 3000 -170 0 1 {name=l170 sig_type=std_logic lab=arm3}
@@ -195,12 +166,6 @@ C {lab_pin.sym} 3900 -590 0 1 {name=l204 sig_type=std_logic lab=leg4_mid}
 C {sg13g2_pr/rppd.sym} 3900 -500 0 0 {name=R16 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3900 -530 0 1 {name=l205 sig_type=std_logic lab=leg4_mid}
 C {lab_pin.sym} 3900 -470 0 1 {name=l206 sig_type=std_logic lab=s4}
-C {sg13g2_pr/cap_cpara.sym} 4100 -500 0 0 {name=C10 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 4100 -530 0 1 {name=l207 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 4100 -470 0 1 {name=l208 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4100 -200 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4100 -230 0 1 {name=l209 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 4100 -170 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 3900 -200 0 0 {name=R17 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3900 -230 0 1 {name=l211 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3900 -170 0 1 {name=l212 sig_type=std_logic lab=arm4}
@@ -230,12 +195,6 @@ C {lab_pin.sym} 4800 -590 0 1 {name=l246 sig_type=std_logic lab=leg5_mid}
 C {sg13g2_pr/rppd.sym} 4800 -500 0 0 {name=R19 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 -530 0 1 {name=l247 sig_type=std_logic lab=leg5_mid}
 C {lab_pin.sym} 4800 -470 0 1 {name=l248 sig_type=std_logic lab=s5}
-C {sg13g2_pr/cap_cpara.sym} 5000 -500 0 0 {name=C12 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 5000 -530 0 1 {name=l249 sig_type=std_logic lab=s5}
-C {lab_pin.sym} 5000 -470 0 1 {name=l250 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5000 -200 0 0 {name=C13 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 5000 -230 0 1 {name=l251 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 5000 -170 0 1 {name=l252 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 4800 -200 0 0 {name=R20 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 -230 0 1 {name=l253 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 4800 -170 0 1 {name=l254 sig_type=std_logic lab=arm5}
@@ -265,12 +224,6 @@ C {lab_pin.sym} 5700 -590 0 1 {name=l288 sig_type=std_logic lab=leg6_mid}
 C {sg13g2_pr/rppd.sym} 5700 -500 0 0 {name=R22 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5700 -530 0 1 {name=l289 sig_type=std_logic lab=leg6_mid}
 C {lab_pin.sym} 5700 -470 0 1 {name=l290 sig_type=std_logic lab=s6}
-C {sg13g2_pr/cap_cpara.sym} 5900 -500 0 0 {name=C14 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 5900 -530 0 1 {name=l291 sig_type=std_logic lab=s6}
-C {lab_pin.sym} 5900 -470 0 1 {name=l292 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5900 -200 0 0 {name=C15 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 5900 -230 0 1 {name=l293 sig_type=std_logic lab=n6}
-C {lab_pin.sym} 5900 -170 0 1 {name=l294 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 5700 -200 0 0 {name=R23 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5700 -230 0 1 {name=l295 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 5700 -170 0 1 {name=l296 sig_type=std_logic lab=arm6}
@@ -300,12 +253,6 @@ C {lab_pin.sym} 6600 -590 0 1 {name=l330 sig_type=std_logic lab=leg7_mid}
 C {sg13g2_pr/rppd.sym} 6600 -500 0 0 {name=R25 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6600 -530 0 1 {name=l331 sig_type=std_logic lab=leg7_mid}
 C {lab_pin.sym} 6600 -470 0 1 {name=l332 sig_type=std_logic lab=s7}
-C {sg13g2_pr/cap_cpara.sym} 6800 -500 0 0 {name=C16 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 6800 -530 0 1 {name=l333 sig_type=std_logic lab=s7}
-C {lab_pin.sym} 6800 -470 0 1 {name=l334 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 6800 -200 0 0 {name=C17 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 6800 -230 0 1 {name=l335 sig_type=std_logic lab=n7}
-C {lab_pin.sym} 6800 -170 0 1 {name=l336 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 6600 -200 0 0 {name=R26 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6600 -230 0 1 {name=l337 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 6600 -170 0 1 {name=l338 sig_type=std_logic lab=arm7}
@@ -335,12 +282,6 @@ C {lab_pin.sym} 7500 -590 0 1 {name=l372 sig_type=std_logic lab=leg8_mid}
 C {sg13g2_pr/rppd.sym} 7500 -500 0 0 {name=R28 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7500 -530 0 1 {name=l373 sig_type=std_logic lab=leg8_mid}
 C {lab_pin.sym} 7500 -470 0 1 {name=l374 sig_type=std_logic lab=s8}
-C {sg13g2_pr/cap_cpara.sym} 7700 -500 0 0 {name=C18 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 7700 -530 0 1 {name=l375 sig_type=std_logic lab=s8}
-C {lab_pin.sym} 7700 -470 0 1 {name=l376 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7700 -200 0 0 {name=C19 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 7700 -230 0 1 {name=l377 sig_type=std_logic lab=n8}
-C {lab_pin.sym} 7700 -170 0 1 {name=l378 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 7500 -200 0 0 {name=R29 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7500 -230 0 1 {name=l379 sig_type=std_logic lab=n8}
 C {lab_pin.sym} 7500 -170 0 1 {name=l380 sig_type=std_logic lab=arm8}
@@ -370,16 +311,6 @@ C {lab_pin.sym} 8400 -590 0 1 {name=l414 sig_type=std_logic lab=leg9_mid}
 C {sg13g2_pr/rppd.sym} 8400 -500 0 0 {name=R31 w=5e-6 l=384.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 8400 -530 0 1 {name=l415 sig_type=std_logic lab=leg9_mid}
 C {lab_pin.sym} 8400 -470 0 1 {name=l416 sig_type=std_logic lab=s9}
-C {sg13g2_pr/cap_cpara.sym} 8600 -500 0 0 {name=C20 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 8600 -530 0 1 {name=l417 sig_type=std_logic lab=s9}
-C {lab_pin.sym} 8600 -470 0 1 {name=l418 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8600 -200 0 0 {name=C21 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 8600 -230 0 1 {name=l419 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 8600 -170 0 1 {name=l420 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8800 -620 0 0 {name=C22 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 8800 -650 0 1 {name=l421 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 8800 -590 0 1 {name=l422 sig_type=std_logic lab=VSS}
-T {vref bus, 0.5 mm of metal at 0.1 fF/um} 8720 -570 0 0 0.2 0.2 {}
 T {vref enters at the msb end, next to bit 9} 8720 -700 0 0 0.2 0.2 {}
 C {bbmdriver.sym} 150 -940 0 0 {name=xdriver0}
 C {lab_pin.sym} 50 -980 0 0 {name=l500 sig_type=std_logic lab=VDD}
