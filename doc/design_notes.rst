@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut of the four cells was designed and joined, with its cause and its fix. Block figures come from the block benches in benches/block (``make block BLOCK=NAME``, or the same decks with other model sections for the other corners), run on the schematic as it stood at the time. Whole-DAC figures come from ``signoff sim signoff/lirladder.toml BENCH``, at every corner unless one is named.
+Each entry is a failure met while the cells were designed, joined and drawn, with its cause and its fix. Block figures come from the block benches in benches/block (``make block BLOCK=NAME``, or the same decks with other model sections for the other corners), run on the schematic as it stood at the time. Whole-DAC figures come from ``signoff sim signoff/lirladder.toml BENCH``, at every corner unless one is named.
 
 Buffer
 ------
@@ -33,11 +33,55 @@ Gain network
 Lead capacitor too large
    CCOMP across the upper resistor was first sized at 3.75 pF, from the gain network alone with an estimated 0.2 pF at FB and the rule that the feedback pole lie above ten times the unity-gain frequency. In the whole DAC its phase lead put the phase margin at 94 degrees in range 1 and 108 degrees in range 2, and it made the margin rest on the gain network rather than on the Miller capacitor: with a quarter of the Miller capacitor the loop still met 55 degrees at both slow corners. The loop bench run on scratch copies of the gain network's netlist showed at least 72 degrees at every corner and gain without CCOMP, because the input pair's capacitance is only about 90 fF. CCOMP is now 0.22 pF (12 by 12 um), which gives at least 74.7 degrees, and a quarter of the Miller capacitor then leaves 29.7 to 38 degrees in range 1 at every corner.
 
+Switch drivers
+--------------
+
+Both switches of a leg on together
+   Each bit drove its ground switch from one inverter and its reference switch from a second inverter after it, so on every falling bit the ground switch closed about one inverter delay before the reference switch opened. On the step from code 1023 to 32 the step bench measured a peak of 63 mA (ss_3v0_125c) to 152 mA (ff_3v6_m40c) drawn from VREF. Every bit now has a break-before-make driver (xschem/bbmdriver.sch), and the peak is 0.97 to 3.3 mA.
+
+Reference current on the rising edge
+   The first cut also drew 7.8 mA at ff_3v6_m40c and 5.05 mA at typical on the rising step, without any overlap, because a fast reference gate charged the switch node through a switch of about 20 ohm. The on switch also ties its whole gate capacitance to VREF, so a fast falling gate pushes charge into VREF. The reference gate is therefore driven by a long inverter (1u/1.6u PMOS, 1u/1.5u NMOS) that is slow in both directions.
+
+Cross-coupled driver and the dc sweep
+   The first break-before-make driver was a pair of cross-coupled NOR gates fed back from the switch gates. It met the 5 mA row (0.86 to 2.92 mA), but each code change in the 1024-code sweep then took about 50 Newton iterations instead of 11, and with the buffer in the circuit most rising changes at the cold corners fell back to gmin stepping. One range of the dc bench took 116 s at typical, 1206 s at ff_3v6_m40c and 1679 s at ss_3v0_m40c, against 14 to 21 s before. Solver options (itl2, gminsteps, srcsteps, rshunt, gmin, KLU) and driver variants with and without the feedback did not cure it. The driver is now skewed and has no feedback: the ground gate rises through a very weak PMOS (1u/4u) and falls through a wide NMOS (8u), and the reference gate rises and falls slowly through the long inverter. Non-overlap then rests on timing, which was measured on bit 9 in the step bench at the four corners: when the ground gate has risen to 0.5 V the reference gate is at 0.06 to 0.57 V and the switch node still at 0.79 to 0.83 V, so the reference switch is off, and when the reference gate has risen to 0.5 V the ground gate is at 1.1 mV (ff_3v6_m40c). One range of the dc bench now takes 41 s at ff_3v6_m40c and 56 s at ss_3v0_m40c, wall time of ``signoff sim signoff/lirladder.toml dc --corner C --samples 0 --at gain=1 -j 1`` with the schematic ladder.
+
+Current pulse in the test case
+   The known-answer case of the peak reference current first drove its pulses from a PWL current source. ngspice did not place time points on the corners of that source, so a 2.6 mA pulse read 2.10 mA and the second pulse was missed. The case now drives a voltage PWL through a transconductance.
+
 Drawing
 -------
 
 PMOS pins swapped
    The first netlists of bias and gainnet had the source and drain of every PMOS swapped, because the pin table used to write the schematics gave the NMOS symbol's pin positions for the PMOS as well. In sg13_hv_pmos.sym the source is at the top. The schematics were corrected and their netlists checked device by device.
+
+Drawn ladder
+------------
+
+The ladder is drawn by layout/ladder.tcl in Magic and checked by ``signoff run signoff/ladder.toml``. Its units stand in one row at a 10 um pitch, from the LSB end: two dummies, the first unit of legs 9 down to 0, the first termination unit, the nine arm units about the centre, the second termination unit, the second unit of legs 0 to 9, and two dummies. Every pair is centred on the row's middle. The VREF and VSS buses are Metal4, 29.5 um wide, fed from the MSB end.
+
+Generators draw at the origin
+   The kit's Magic generators reset the box to the origin, so each device is drawn once into a cell of its own and placed with getcell. The script reloads the ladder cell after each generator call, because a later paint otherwise landed in a device cell and left the driver n-wells out (NW.b1, LU.a, NW.d1).
+
+Missing EXTBlock
+   Magic writes rppd without EXTBlock (111/0), and LVS then found no rppd in the layout. layout/extblock.py copies each unit's pSD, which lies 0.18 um outside its poly as Rppd.d requires, to EXTBlock after Magic writes the GDS.
+
+Magic's exit status
+   Magic exits 0 after a script error, which would leave a stale GDS standing. The make rule deletes both outputs first and fails on an Error line in the log or a missing output.
+
+Bus slits
+   Metal4 wider than 30 um needs slits (Slt.c.M4), so the buses are 29.5 um wide, which still keeps each under 0.5 ohm end to end (0.357 and 0.387 ohm nominal, 0.418 and 0.453 ohm in the high style).
+
+Latch-up and tap enclosure
+   Every NMOS needs a p-tap within 20 um (LU.b), so the switch row has a tap strip above its upper switches, tied to VSS through the lane of dummy 33, and a tie below each column, and each driver tier has its own taps. Tap contacts painted alone have no active or pSD around the cuts (Cnt.c, Cnt.g2), so the tap diffusion is painted 0.1 um past the contacts, and an hv n-tap gets 0.62 um of NWell around it (NW.e1).
+
+Notches
+   A lane ending 0.045 um short of a gate strap, a via pad 0.15 um from a gate jog and a via pad 0.125 um from an inverter's source column each broke a spacing rule (M1.b, M2.b), and each was moved or extended.
+
+Grid rounding of straps
+   Strap widths rounded to the 5 nm grid left up to 0.04 ohm between legs. Each strap is now drawn as two pieces one grid step apart in width, split so that every leg gets exactly twice an arm's squares.
+
+LVS merges a leg's units
+   A leg's two units are compared as one merged resistor within 1 %, so a unit drawn 377.1 um long (2 % short) failed LVS. The planted fault msb_unit_short draws it 377.2 um long (1.98 % short), which LVS passes and the DNL of the extracted ladder catches.
 
 DC sweep time
 -------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and every finding below was fixed in the plan. The table names, for each finding, the test or run that now covers it, or the part that is not built yet. Rows of the specification named here are those of signoff/lirladder.toml. Figures are from the schematics at the state of the sign-off run named in the README.
+The plan was reviewed before any design work, and every finding below was fixed in the plan. The table names, for each finding, the test or run that now covers it, or the part that is not built yet. Rows of the specification named here are those of signoff/lirladder.toml. Figures are from the run named in the README unless a row names its own.
 
 Findings of the first review
 ----------------------------
@@ -54,7 +54,7 @@ Findings of the first review
      - Once the ladder is drawn, a fault patched into its schematic no longer reaches a simulation, and a ladder fault moves model and transistors alike.
      - serious
      - The ladder fault moves into layout/ladder.tcl once drawn, and a buffer fault (cascode bias on the wrong net) is the one that must move the model.
-     - The schematic fault msb_unit_short covers the ladder until it is drawn. The layout fault and the model fault are not built yet and are in signoff/pending.
+     - The fault msb_unit_short now patches layout/ladder.tcl (one MSB unit drawn 2 % short) and fails dnl on the extracted ladder, and ladder_leg_on_dummy fails lvs. The model fault is not built yet and is in signoff/pending.
    * - R9
      - Half the Miller capacitor may still pass in range 2.
      - minor
@@ -69,7 +69,7 @@ Findings of the first review
      - Bus resistance never reaches a simulation, since extraction is capacitance only.
      - minor
      - Buses sized so that their computed share stays below 0.05 LSB, given in the datasheet.
-     - Not built yet: the drawn buses and the datasheet are in signoff/pending.
+     - The VREF and VSS buses are drawn 29.5 um wide in Metal4, and lirladder/wires.py computes their resistance from the drawn geometry (under 0.5 ohm end to end in both styles) and their share of INL and DNL, which the dc post script adds. The datasheet is not written yet and is in signoff/pending.
 
 Cases from a second review
 --------------------------
@@ -87,4 +87,82 @@ Cases from a second review
      - Wire resistance inside the drawn ladder is in no simulation and no budget. A leg's two units can lie about 170 um apart in the common-centroid row, and 170 um of 0.3 um metal adds about 57 ohm to the MSB leg. The case holds: the ladder's own bench (benches/block/ladder.sp) at typical, run on a scratch copy of the netlist with 57 ohm in series with the MSB leg, moved the DNL at code 511 to 512 from +0.05 to -0.68 LSB.
      - serious
      - The resistance of every leg, node and series-arm wire is computed from the drawn layout and either inserted as resistors in the post-layout dc netlist or added to the simulated INL and DNL before the limits are judged.
-     - Not built yet: the rule is part of the drawn ladder's entry ladder-wire-resistance in signoff/pending.
+     - The wire table that ``make layout`` writes, the share added by the dc post script and its rows wire_share_inl and wire_share_dnl, and the known-answer test of the 57 ohm case in tests/test_wires.py.
+
+Review of the first cut
+-----------------------
+
+The first landed circuit was read as netlists and rerun on a clean clone by a reviewer with no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The two switches of a leg were driven by two plain inverters in series, so on a falling bit the ground switch closed about 1 ns before the reference switch opened. On the step from code 1023 to 32 at ss, 3.0 V, 125 C, VREF delivered a 63 mA peak and dipped by 126 mV behind its 2 ohm.
+     - serious
+     - A break-before-make driver for every bit (xschem/bbmdriver.sch), skewed so that each switch turns on only after the other has turned off, and a slow reference gate.
+     - The step bench prints iref_peak_ma, the peak current drawn from VREF over both edges, and the row vref_peak_current of signoff/lirladder.toml (the project's own) holds it at or below 5 mA at every corner and both gains. The design notes give the gate voltages at each crossing of the switch thresholds.
+   * - C2
+     - On a fresh clone with an empty HOME, ``make check`` stopped with "No module named pytest", and ``make sim BENCH=dc`` needed numpy in the system's Python for its post script.
+     - serious
+     - The Makefile makes the project's own Python environment under build/venv from requirements.txt, and the tests, the post scripts and .ci/run use it.
+     - Runs of ``make test``, ``make sim BENCH=dc`` and ``make check`` from a fresh clone with an empty HOME, named in the design notes.
+   * - C3
+     - The block benches named the kit's install path and repeated the code drivers of the signoff benches.
+     - minor
+     - The block benches read the kit's model sections from a file that ``make block`` writes from PDK_ROOT, and the ladder's block bench drives its codes through the graysweep of benches/stimulus.spice.
+     - ``make block BLOCK=NAME`` for ladder, bias, buffer, buffer_loop, buffer_step and gainnet, each run once at typical.
+
+Review of the layout and model plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The drawn ladder is simulated from a flat extraction whose devices are renumbered, so a device probe of a unit or switch voids the model bench.
+     - serious
+     - The model solves the ladder's branch conductances by Kirchhoff's current law from labelled node voltages and I(VREF). The layout labels every ladder node, leg middle, switch node and arm node on metal in the top cell.
+     - The labels are drawn and pass LVS in signoff/ladder.toml. The model bench and its test on the schematic are not built yet and are in signoff/pending.
+   * - R13
+     - Six pairwise MSB terms in the estimator express almost none of the reference drop and raise its noise.
+     - serious
+     - One quadratic term in the MSB index, 11 unknowns.
+     - Not built yet: the estimator is in signoff/pending.
+   * - R14
+     - The wire share left out contacts and vias, and one unmatched via cut in the MSB leg costs 0.12 to 0.26 LSB.
+     - serious
+     - lirladder/wires.py counts every cut with the kit's per-cut values (the high style at ss), and the layout gives every leg the same cut arrays and every arm the same with twice the cuts.
+     - The wire share and its via part, printed by the dc post script at every corner and seed and held by the rows wire_share_inl and wire_share_dnl; the known-answer tests in tests/test_wires.py (57 ohm in the MSB leg moves the step from code 511 to 512 by -0.728 LSB).
+   * - R15
+     - Resistors cannot be added to signoff's flat extraction.
+     - minor
+     - The dc post script adds the computed share to the simulated INL and DNL code by code, with its sign, before it prints the judged figures.
+     - The dc rows of signoff/lirladder.toml and the inl row of signoff/ladder.toml, on the extracted ladder with the computed wire share.
+   * - R16
+     - The model's fault can move only the estimator row.
+     - minor
+     - The fault is claimed on the estimator row.
+     - Not built yet: the model fault is in signoff/pending.
+   * - R17
+     - No bench gave the peak reference current.
+     - minor
+     - The step bench prints it.
+     - Row vref_peak_current, as for C1.
+   * - R18
+     - A dummy swapped in for a unit passes LVS, since LVS merges series resistors and drops shorted dummies.
+     - minor
+     - The layout fault is a connectivity slip, a leg node landing on a dummy whose ends are tied to VSS.
+     - The fault ladder_leg_on_dummy in signoff/ladder.toml, which fails lvs.
