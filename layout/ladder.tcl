@@ -139,8 +139,6 @@ proc unit_cell {l} {
 set switch_params {l 0.45 guard 0 viagate 0 conn_gates 1 topc 1 botc 0 doports 0}
 device_cell refswitch sg13g2::sg13_hv_nmos_draw [concat {w 9.6 nf 9} $switch_params]
 device_cell gndswitch sg13g2::sg13_hv_nmos_draw [concat {w 10 nf 6} $switch_params]
-device_cell driverp sg13g2::sg13_hv_pmos_draw {w 2 l 0.4 nf 1 guard 0 viagate 0 viasrc 100 viadrn 100 topc 0 botc 1 doports 0}
-device_cell drivern sg13g2::sg13_hv_nmos_draw {w 1 l 0.45 nf 1 guard 0 viagate 0 viasrc 100 viadrn 100 topc 1 botc 0 doports 0}
 
 # generator geometry, relative to each switch cell's origin
 set finger_pitch 0.83
@@ -476,37 +474,33 @@ for {set slot 13} {$slot <= 32} {incr slot} {
 }
 
 # gates and drivers
-# each bit's break-before-make driver stands in three tiers below the VSS bus: the NOR that drives
-# the reference gate, the NOR that drives the ground gate, and the two input inverters
-set tier_nor_ref [expr {$vss_bottom - 4.5}]
-set tier_nor_ground [expr {$tier_nor_ref - 11.4}]
-set tier_inverters [expr {$tier_nor_ground - 3.4 - 15.0}]
+# each bit's driver is one tier below the VSS bus, PMOS over NMOS: the reference inverter (M3, M4)
+# on the side of the left lane, the input inverter (M1, M2) and the ground inverter (M5, M6)
+set driver_pmos {nf 1 guard 0 viagate 0 viasrc 100 viadrn 100 topc 0 botc 1 doports 0}
+set driver_nmos {nf 1 guard 0 viagate 0 viasrc 100 viadrn 100 topc 1 botc 0 doports 0}
+device_cell inputp sg13g2::sg13_hv_pmos_draw [concat {w 2 l 0.4} $driver_pmos]
+device_cell inputn sg13g2::sg13_hv_nmos_draw [concat {w 1 l 0.45} $driver_nmos]
+device_cell refp sg13g2::sg13_hv_pmos_draw [concat {w 1 l 1.6} $driver_pmos]
+device_cell refn sg13g2::sg13_hv_nmos_draw [concat {w 1 l 1.5} $driver_nmos]
+device_cell groundp sg13g2::sg13_hv_pmos_draw [concat {w 1 l 4} $driver_pmos]
+device_cell groundn sg13g2::sg13_hv_nmos_draw [concat {w 8 l 0.45} $driver_nmos]
 
-# rails: VDD over each tier's n-tap, VSS over its p-tap; the uppermost VDD rail also serves the always-on gates
-proc rail {y1 y2} {
-    rect metal2 [expr {[x_of 23] - 4.6}] $y1 348.6 $y2
-}
-set nor_rails {}
-# p-tap of each NOR tier, below its lowest NMOS
-set ptap_ref [expr {$tier_nor_ref - 6.6}]
-set ptap_ground [expr {$tier_nor_ground - 12.6}]
-set vdd_rail [list [expr {$tier_nor_ref + 1.7}] [expr {$tier_nor_ref + 2.5}]]
-set vdd_rails [list $vdd_rail [list [expr {$tier_nor_ground + 1.7}] [expr {$tier_nor_ground + 2.5}]] \
-    [list [expr {$tier_inverters + 2.6}] [expr {$tier_inverters + 3.4}]]]
-set vss_rails [list [list [expr {$ptap_ref - 0.4}] [expr {$ptap_ref + 0.4}]] [list [expr {$ptap_ground - 0.4}] [expr {$ptap_ground + 0.4}]] \
-    [list [expr {$tier_inverters - 6.6}] [expr {$tier_inverters - 5.8}]]]
+# PMOS and short NMOS origins, and the p-tap below the tall NMOS
+set y_p [expr {$vss_bottom - 5.6}]
+set y_n [expr {$y_p - 4.0}]
+set y_ptap [expr {$y_n - 8.655}]
+
+# rails: VDD over the n-tap, also serving the always-on gates, and VSS over the p-tap
+set vdd_rail [list [expr {$y_p + 2.6}] [expr {$y_p + 3.4}]]
 rect metal2 [expr {[x_of 13] - 4.6}] [lindex $vdd_rail 0] 345.0 [lindex $vdd_rail 1]
-foreach r [lrange $vdd_rails 1 end] { rect metal2 [expr {[x_of 23] - 4.6}] [lindex $r 0] 345.0 [lindex $r 1] }
-foreach r $vss_rails { rail {*}$r }
-
-# rails join at the MSB end: VDD on one metal3 strap, VSS on another that lands on the VSS bus
-set vdd_low [lindex $vdd_rails end 0]
-rect metal3 343.6 $vdd_low 344.4 [lindex $vdd_rail 1]
-foreach r $vdd_rails { cuts "" via2 343.7 [expr {[lindex $r 0] + 0.1}] 344.3 [expr {[lindex $r 1] - 0.1}] }
-rect metal3 347.6 [lindex $vss_rails end 0] 348.4 [expr {$vss_bottom + 2.0}]
-foreach r $vss_rails { cuts "" via2 347.7 [expr {[lindex $r 0] + 0.1}] 348.3 [expr {[lindex $r 1] - 0.1}] }
-cuts "" via3 347.7 [expr {$vss_bottom + 0.2}] 348.3 [expr {$vss_bottom + 1.8}]
+rect metal2 [expr {[x_of 23] - 4.6}] [expr {$y_ptap - 0.4}] 348.6 [expr {$y_ptap + 0.4}]
+rect nwell [expr {[x_of 23] - 5.0}] [expr {$y_p - 1.6}] [expr {[x_of 32] + 5.0}] [expr {$y_p + 4.3}]
 label_net VDD metal2 [expr {$bus_right - 9}] [lindex $vdd_rail 0] [expr {$bus_right - 8}] [lindex $vdd_rail 1] 1
+
+# VSS rail up to the VSS bus at the MSB end
+rect metal3 347.6 [expr {$y_ptap - 0.4}] 348.4 [expr {$vss_bottom + 2.0}]
+cuts "" via2 347.7 [expr {$y_ptap - 0.3}] 348.3 [expr {$y_ptap + 0.3}]
+cuts "" via3 347.7 [expr {$vss_bottom + 0.2}] 348.3 [expr {$vss_bottom + 1.8}]
 
 # metal1 lane from a gate strap down to y_end; left lanes serve the upper switch, right lanes the lower
 proc gate_lane {x side y_strap y_end} {
@@ -528,135 +522,54 @@ for {set k 0} {$k <= 8} {incr k} {
 }
 gate_to_vdd [x_of $slot_of(term,b)] right [expr {$y_lower + 5.205}]
 
-device_cell norstack sg13g2::sg13_hv_pmos_draw {w 1 l 0.8 nf 2 guard 0 viagate 0 conn_gates 0 topc 0 botc 1 viasrc 0 viadrn 100 doports 0}
-device_cell norslow sg13g2::sg13_hv_nmos_draw {w 1 l 1.5 nf 1 guard 0 viagate 0 topc 1 botc 0 viasrc 100 viadrn 0 doports 0}
-device_cell norfast sg13g2::sg13_hv_nmos_draw {w 2 l 0.45 nf 1 guard 0 viagate 0 topc 1 botc 0 viasrc 0 viadrn 100 doports 0}
-device_cell norinput sg13g2::sg13_hv_nmos_draw {w 2 l 0.45 nf 1 guard 0 viagate 0 topc 1 botc 0 viasrc 100 viadrn 0 doports 0}
-device_cell norhold sg13g2::sg13_hv_nmos_draw {w 8 l 0.45 nf 1 guard 0 viagate 0 topc 1 botc 0 viasrc 0 viadrn 100 doports 0}
-
-# height of each NMOS origin below its gate contact, and the bottom of its diffusion
-array set nmos_drop {norslow 0.545 norfast 1.045 norinput 1.045 norhold 4.045}
-array set nmos_bottom {norslow 0.595 norfast 1.095 norinput 1.095 norhold 4.095}
-
-# input inverter row: PMOS over NMOS, gates joined in metal1, drains in metal2
-proc inverter {xi y_p} {
-    set y_n [expr {$y_p - 4.0}]
-    place driverp $xi $y_p
-    place drivern $xi $y_n
-    rect metal1 [expr {$xi - 0.18}] [expr {$y_n + 0.545}] [expr {$xi + 0.18}] [expr {$y_p - 1.045}]
-    rect metal2 [expr {$xi - 0.515}] [expr {$y_n - 0.565}] [expr {$xi - 0.29}] [expr {$y_p + 1.065}]
-    rect metal2 [expr {$xi + 0.29}] [expr {$y_p + 1.0}] [expr {$xi + 0.49}] [expr {$y_p + 3.4}]
-    rect metal2 [expr {$xi + 0.315}] [expr {$y_n - 2.6}] [expr {$xi + 0.515}] [expr {$y_n - 0.5}]
-}
-
-# two-input NOR centred on x: series PMOS pair, input A on the left finger and a slow or small NMOS,
-# input B on the right finger and the other NMOS; returns the y of its gate jog and of its output bar
-proc nor_gate {x y_p na nb y_tap} {
-    set y_g [expr {$y_p - 3.4}]
-    set y_j [expr {$y_p - 2.0}]
-    set y_bar [expr {$y_g - 0.7}]
-    set xa [expr {$x - 1.3}]
-    set xb [expr {$x + 1.4}]
-    place norstack $x $y_p
-    place $na $xa [expr {$y_g - $::nmos_drop($na)}]
-    place $nb $xb [expr {$y_g - $::nmos_drop($nb)}]
-
-    # VDD end of the stack up to the n-tap; VSS ends of both NMOS down to the p-tap
-    rect metal1 [expr {$x - 1.33}] [expr {$y_p + 0.4}] [expr {$x - 1.03}] [expr {$y_p + 1.9}]
-    if {$na eq "norslow"} { set left [expr {$xa - 1.07}] } else { set left [expr {$xa - 0.565}] }
-    set bottom_a [expr {$y_g - $::nmos_drop($na) - $::nmos_bottom($na) + 0.3}]
-    set bottom_b [expr {$y_g - $::nmos_drop($nb) - $::nmos_bottom($nb) + 0.3}]
-    rect metal1 $left $y_tap [expr {$left + 0.26}] $bottom_a
-    rect metal1 [expr {$xb + 0.285}] $y_tap [expr {$xb + 0.545}] $bottom_b
-
-    # input A: left finger straight down or jogged to its NMOS gate
-    rect metal1 [expr {$x - 0.89}] [expr {$y_j - 0.15}] [expr {$x - 0.59}] [expr {$y_p - 0.545}]
-    if {$na eq "norslow"} {
-        rect metal1 [expr {$x - 0.89}] $y_g [expr {$x - 0.59}] $y_j
-    } else {
-        rect metal1 [expr {$x - 1.9}] [expr {$y_j - 0.15}] [expr {$x - 0.59}] [expr {$y_j + 0.15}]
-        rect metal1 [expr {$xa - 0.15}] $y_g [expr {$xa + 0.15}] $y_j
-    }
-
-    # input B: right finger jogged to its NMOS gate, with room for a cut beyond it
-    rect metal1 [expr {$x + 0.6}] [expr {$y_j - 0.15}] [expr {$x + 0.9}] [expr {$y_p - 0.545}]
-    rect metal1 [expr {$x + 0.6}] [expr {$y_j - 0.15}] [expr {$x + 2.5}] [expr {$y_j + 0.15}]
-    rect metal1 [expr {$xb - 0.15}] $y_g [expr {$xb + 0.15}] $y_j
-
-    # output: stack drain and both NMOS drains on one metal2 bar
-    rect metal2 [expr {$x + 1.08}] [expr {$y_bar - 0.2}] [expr {$x + 1.28}] [expr {$y_p + 0.565}]
-    if {$na eq "norslow"} { set out_a [expr {$xa + 0.84}] } else { set out_a [expr {$xa + 0.315}] }
-    rect metal2 $out_a [expr {$y_bar - 0.2}] [expr {$x + 1.28}] [expr {$y_bar + 0.2}]
-    return [list $y_j $y_bar]
-}
-
 # driver of bit k; REF_GATE is d<k>_t (left lane), GROUND_GATE is d<k>_b (right lane)
 proc driver {k x} {
-    global y_upper y_lower tier_nor_ref tier_nor_ground tier_inverters ptap_ref ptap_ground
-    lassign [nor_gate $x $tier_nor_ref norslow norfast $ptap_ref] ref_jog ref_bar
-    lassign [nor_gate $x $tier_nor_ground norinput norhold $ptap_ground] ground_jog ground_bar
-    set first [expr {$x + 2.0}]
-    set second [expr {$x - 2.0}]
-    inverter $first $tier_inverters
-    inverter $second $tier_inverters
-    set y_p $tier_inverters
+    global y_upper y_lower y_p y_n y_ptap
+    set xr [expr {$x - 3.38}]
+    set xi [expr {$x - 1.2}]
+    set xg [expr {$x + 2.18}]
+    place refp $xr $y_p
+    place refn $xr $y_n
+    place inputp $xi $y_p
+    place inputn $xi $y_n
+    place groundp $xg $y_p
+    place groundn $xg [expr {$y_n - 3.5}]
 
-    # REF_GATE: bar out to the left lane and to a metal3 strap down to the other NOR's input B
-    rect metal2 [expr {$x - 4.5}] [expr {$ref_bar - 0.2}] [expr {$x + 2.9}] [expr {$ref_bar + 0.2}]
-    set lane [gate_lane $x left [expr {$y_upper + 5.005}] [expr {$ref_bar - 0.3}]]
-    cuts "" via1 [expr {$lane - 0.2}] [expr {$ref_bar - 0.2}] [expr {$lane + 0.2}] [expr {$ref_bar + 0.2}]
-    cuts "" via2 [expr {$x + 2.4}] [expr {$ref_bar - 0.2}] [expr {$x + 2.8}] [expr {$ref_bar + 0.2}]
-    rect metal3 [expr {$x + 2.45}] [expr {$ground_jog - 0.2}] [expr {$x + 2.75}] $ref_bar
-    cuts "" via1 [expr {$x + 2.0}] [expr {$ground_jog - 0.2}] [expr {$x + 2.4}] [expr {$ground_jog + 0.2}]
-    cuts "" via2 [expr {$x + 2.45}] [expr {$ground_jog - 0.2}] [expr {$x + 2.75}] [expr {$ground_jog + 0.2}]
+    # gates joined in metal1; D feeds the input and ground inverters
+    rect metal1 [expr {$xr - 0.15}] [expr {$y_n + 0.545}] [expr {$xr + 0.15}] [expr {$y_p - 0.545}]
+    rect metal1 [expr {$xi - 0.18}] [expr {$y_n + 0.545}] [expr {$xi + 0.18}] [expr {$y_p - 1.045}]
+    rect metal1 [expr {$xg - 0.15}] [expr {$y_n + 0.545}] [expr {$xg + 0.15}] [expr {$y_p - 0.545}]
+    rect metal1 $xi [expr {$y_p - 2.35}] $xg [expr {$y_p - 2.05}]
+    label_net D$k metal1 [expr {$x - 0.1}] [expr {$y_p - 2.3}] [expr {$x + 0.1}] [expr {$y_p - 2.1}] 1
 
-    # GROUND_GATE: bar out to the right lane and to a metal3 strap up to the first NOR's input B
-    rect metal2 [expr {$x + 1.0}] [expr {$ground_bar - 0.2}] [expr {$x + 4.5}] [expr {$ground_bar + 0.2}]
-    set lane [gate_lane $x right [expr {$y_lower + 5.205}] [expr {$ground_bar - 0.3}]]
-    cuts "" via1 [expr {$lane - 0.2}] [expr {$ground_bar - 0.2}] [expr {$lane + 0.2}] [expr {$ground_bar + 0.2}]
-    cuts "" via2 [expr {$x + 3.1}] [expr {$ground_bar - 0.2}] [expr {$x + 3.5}] [expr {$ground_bar + 0.2}]
-    rect metal3 [expr {$x + 3.15}] $ground_bar [expr {$x + 3.45}] [expr {$ref_jog + 0.2}]
-    cuts "" via1 [expr {$x + 2.0}] [expr {$ref_jog - 0.2}] [expr {$x + 2.4}] [expr {$ref_jog + 0.2}]
-    rect metal2 [expr {$x + 2.0}] [expr {$ref_jog - 0.2}] [expr {$x + 3.5}] [expr {$ref_jog + 0.2}]
-    cuts "" via2 [expr {$x + 3.1}] [expr {$ref_jog - 0.2}] [expr {$x + 3.5}] [expr {$ref_jog + 0.2}]
+    # inverted: input drains down the left columns, then across to the reference gates
+    rect metal2 [expr {$xi - 0.515}] [expr {$y_n + 0.3}] [expr {$xi - 0.29}] [expr {$y_p - 0.8}]
+    rect metal2 $xr [expr {$y_p - 3.0}] [expr {$xi - 0.29}] [expr {$y_p - 2.6}]
+    cuts "" via1 [expr {$xr - 0.2}] [expr {$y_p - 3.0}] [expr {$xr + 0.2}] [expr {$y_p - 2.6}]
 
-    # inverted: first inverter's drain to the second inverter's gate and up to input A of the reference NOR
-    rect metal1 $second [expr {$y_p - 2.2}] [expr {$second + 1.05}] [expr {$y_p - 1.8}]
-    cuts "" via1 [expr {$second + 0.55}] [expr {$y_p - 2.2}] [expr {$second + 0.95}] [expr {$y_p - 1.8}]
-    rect metal2 [expr {$second + 0.55}] [expr {$y_p - 2.2}] [expr {$first - 0.29}] [expr {$y_p - 1.8}]
-    cuts "" via2 [expr {$x - 0.94}] [expr {$y_p - 2.2}] [expr {$x - 0.54}] [expr {$y_p - 1.8}]
-    rect metal3 [expr {$x - 0.89}] [expr {$y_p - 2.2}] [expr {$x - 0.59}] [expr {$ref_jog + 0.2}]
-    cuts "" via1 [expr {$x - 0.94}] [expr {$ref_jog - 0.2}] [expr {$x - 0.54}] [expr {$ref_jog + 0.2}]
-    cuts "" via2 [expr {$x - 0.94}] [expr {$ref_jog - 0.2}] [expr {$x - 0.54}] [expr {$ref_jog + 0.2}]
+    # REF_GATE: reference drains joined in metal2, the left lane lands on the PMOS drain
+    rect metal2 [expr {$xr - 1.09}] [expr {$y_n + 0.3}] [expr {$xr - 0.84}] [expr {$y_p - 0.3}]
+    gate_lane $x left [expr {$y_upper + 5.005}] [expr {$y_p + 0.2}]
 
-    # buffered: second inverter's drain up to input A of the ground NOR
-    rect metal2 [expr {$second - 0.515}] [expr {$y_p - 3.15}] [expr {$x - 1.4}] [expr {$y_p - 2.75}]
-    cuts "" via2 [expr {$x - 1.8}] [expr {$y_p - 3.15}] [expr {$x - 1.4}] [expr {$y_p - 2.75}]
-    rect metal3 [expr {$x - 1.75}] [expr {$y_p - 3.15}] [expr {$x - 1.45}] [expr {$ground_jog + 0.2}]
-    cuts "" via1 [expr {$x - 1.8}] [expr {$ground_jog - 0.2}] [expr {$x - 1.4}] [expr {$ground_jog + 0.2}]
-    cuts "" via2 [expr {$x - 1.8}] [expr {$ground_jog - 0.2}] [expr {$x - 1.4}] [expr {$ground_jog + 0.2}]
+    # GROUND_GATE: the right lane lands on the PMOS drain, carried to the NMOS drain in metal2
+    gate_lane $x right [expr {$y_lower + 5.205}] [expr {$y_p + 0.2}]
+    rect metal2 [expr {$xg + 2.09}] [expr {$y_n + 0.6}] [expr {$xg + 2.29}] [expr {$y_p - 0.3}]
+    rect metal2 [expr {$xg + 0.315}] [expr {$y_n + 0.6}] [expr {$xg + 2.29}] [expr {$y_n + 1.0}]
+    rect metal2 [expr {$xg + 0.315}] [expr {$y_n + 0.3}] [expr {$xg + 0.515}] [expr {$y_n + 1.0}]
 
-    # wells and ties of this column
-    foreach y [list $tier_nor_ref $tier_nor_ground] {
-        tie hvnsd hvnsc [expr {$x - 3.5}] [expr {$y + 1.8}] [expr {$x + 3.5}] [expr {$y + 2.4}]
-        cuts "" via1 [expr {$x - 3.3}] [expr {$y + 1.9}] [expr {$x + 3.3}] [expr {$y + 2.3}]
+    # sources: PMOS up to the n-tap, NMOS down to the p-tap
+    foreach source [list [expr {$xr + 0.84}] [expr {$xi + 0.24}] [expr {$xg - 2.34}]] {
+        rect metal1 $source $y_p [expr {$source + 0.3}] [expr {$y_p + 2.8}]
     }
-    foreach y [list $ptap_ref $ptap_ground] {
-        tie hvpsd hvpsc [expr {$x - 3.5}] [expr {$y - 0.3}] [expr {$x + 3.5}] [expr {$y + 0.3}]
-        cuts "" via1 [expr {$x - 3.3}] [expr {$y - 0.2}] [expr {$x + 3.3}] [expr {$y + 0.2}]
+    foreach source [list [expr {$xr + 0.79}] [expr {$xi + 0.265}] [expr {$xg - 0.565}]] {
+        rect metal1 $source $y_ptap [expr {$source + 0.3}] $y_n
     }
     tie hvnsd hvnsc [expr {$x - 3.5}] [expr {$y_p + 2.7}] [expr {$x + 3.5}] [expr {$y_p + 3.3}]
     cuts "" via1 [expr {$x - 3.3}] [expr {$y_p + 2.8}] [expr {$x + 3.3}] [expr {$y_p + 3.2}]
-    tie hvpsd hvpsc [expr {$x - 3.5}] [expr {$y_p - 6.5}] [expr {$x + 3.5}] [expr {$y_p - 5.9}]
-    cuts "" via1 [expr {$x - 3.3}] [expr {$y_p - 6.4}] [expr {$x + 3.3}] [expr {$y_p - 6.0}]
-
-    label_net D$k metal1 [expr {$first - 0.1}] [expr {$y_p - 2.5}] [expr {$first + 0.1}] [expr {$y_p - 2.3}] 1
+    tie hvpsd hvpsc [expr {$x - 3.5}] [expr {$y_ptap - 0.3}] [expr {$x + 3.5}] [expr {$y_ptap + 0.3}]
+    cuts "" via1 [expr {$x - 3.3}] [expr {$y_ptap - 0.2}] [expr {$x + 3.3}] [expr {$y_ptap + 0.2}]
 }
 
-foreach y [list $tier_nor_ref $tier_nor_ground] {
-    rect nwell [expr {[x_of 23] - 5.0}] [expr {$y - 1.3}] [expr {[x_of 32] + 5.0}] [expr {$y + 3.2}]
-}
-rect nwell [expr {[x_of 23] - 5.0}] [expr {$tier_inverters - 1.6}] [expr {[x_of 32] + 5.0}] [expr {$tier_inverters + 4.3}]
 for {set k 0} {$k <= 9} {incr k} {
     driver $k [x_of $slot_of(leg$k,b)]
 }
