@@ -110,3 +110,54 @@ The times below are wall time of one ngspice process on one thread for one range
      - 17.9
 
 The sweep meets 20 s at typical. At ss_3v0_m40c it lies at the limit, and two reruns of the same deck gave 18.5 and 20.8 s. About 19 Newton iterations a point remain there, nearly all spent in the drivers, inverters and switches of the bit that changes, and 80 % of the time is device evaluation.
+
+Crossings
+---------
+
+The corners that CI leaves out are corners of crossings/crossings.toml, which includes signoff/lirladder.toml: ff at 3.0 V and 125 C with bcs passives, ss at 3.0 V and 125 C with bcs passives, and ff at 3.6 V and -40 C with wcs passives. ``make crossings`` runs the function, dc, step, loop and startup benches there with ``signoff sim``, and the offset bench with ten seeds. The figures below come from that target run on commit 244dd0f, with the break-before-make drivers and the ladder's schematic without its estimated wire loads, since the drawn ladder was not yet named in the configuration. Every row was met at every crossing, so no block needed mending there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (range 1 / range 2)
+     - ff_3v0_125c
+     - ss_3v0_125c_bcs
+     - ff_3v6_m40c_wcs
+   * - function error (%FS)
+     - 0.061
+     - 0.052
+     - 0.034
+   * - INL (LSB)
+     - 0.087 / 0.080
+     - 0.109 / 0.099
+     - 0.050 / 0.050
+   * - DNL (LSB)
+     - 0.062 / 0.062
+     - 0.065 / 0.065
+     - 0.036 / 0.036
+   * - settling (us)
+     - 0.70 / 0.63
+     - 0.78 / 0.66
+     - 0.49 / 0.75
+   * - peak reference current (mA)
+     - 1.20
+     - 0.97
+     - 3.27
+   * - phase margin (deg)
+     - 73.2 / 89.2
+     - 73.5 / 89.3
+     - 81.2 / 93.4
+   * - start-up, 1 us ramp (us)
+     - 1.33
+     - 1.12
+     - 0.51
+   * - bias current (uA)
+     - 7.10
+     - 7.24
+     - 3.91
+   * - offset, worst of ten seeds (mV)
+     - 3.55 / 3.30
+     - 3.44 / 3.27
+     - 3.37 / 3.32
+
+The start-up time after a 1 ms ramp is 0 at every crossing, because the bias is already within 5 % of its final current when VDD reaches 90 %.
