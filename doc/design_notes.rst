@@ -45,6 +45,9 @@ Reference current on the rising edge
 Cross-coupled driver and the dc sweep
    The first break-before-make driver was a pair of cross-coupled NOR gates fed back from the switch gates. It met the 5 mA row (0.86 to 2.92 mA), but each code change in the 1024-code sweep then took about 50 Newton iterations instead of 11, and with the buffer in the circuit most rising changes at the cold corners fell back to gmin stepping. One range of the dc bench took 116 s at typical, 1206 s at ff_3v6_m40c and 1679 s at ss_3v0_m40c, against 14 to 21 s before. Solver options (itl2, gminsteps, srcsteps, rshunt, gmin, KLU) and driver variants with and without the feedback did not cure it. The driver is now skewed and has no feedback: the ground gate rises through a very weak PMOS (1u/4u) and falls through a wide NMOS (8u), and the reference gate rises and falls slowly through the long inverter. Non-overlap then rests on timing, which was measured on bit 9 in the step bench at the four corners: when the ground gate has risen to 0.5 V the reference gate is at 0.06 to 0.57 V and the switch node still at 0.79 to 0.83 V, so the reference switch is off, and when the reference gate has risen to 0.5 V the ground gate is at 1.1 mV (ff_3v6_m40c). One range of the dc bench now takes 41 s at ff_3v6_m40c and 56 s at ss_3v0_m40c, wall time of ``signoff sim signoff/lirladder.toml dc --corner C --samples 0 --at gain=1 -j 1`` with the schematic ladder.
 
+Time step of the peak current
+   The step bench takes its peak reference current at the 2 ns maximum time step of its transient. On the cross-coupled driver at ff_3v6_m40c, range 1, a run with a 0.1 ns maximum step gave 2.92153 mA against 2.9216 mA (and 0.3518 against 0.3513 us of settling), so the bench keeps 2 ns. The comparison was not repeated on the skewed driver.
+
 Current pulse in the test case
    The known-answer case of the peak reference current first drove its pulses from a PWL current source. ngspice did not place time points on the corners of that source, so a 2.6 mA pulse read 2.10 mA and the second pulse was missed. The case now drives a voltage PWL through a transconductance.
 
@@ -53,6 +56,12 @@ Drawing
 
 PMOS pins swapped
    The first netlists of bias and gainnet had the source and drain of every PMOS swapped, because the pin table used to write the schematics gave the NMOS symbol's pin positions for the PMOS as well. In sg13_hv_pmos.sym the source is at the top. The schematics were corrected and their netlists checked device by device.
+
+Build
+-----
+
+Python packages missing on a fresh machine
+   Only .ci/run installed requirements.txt, so on a fresh clone with an empty HOME ``make check`` stopped with "No module named pytest", and ``make sim BENCH=dc`` needed numpy in the system's Python for its post script. The Makefile now makes build/venv from requirements.txt before the tests and the simulations, the post scripts run build/venv/bin/python, and .ci/run calls only ``make check``.
 
 Drawn ladder
 ------------

@@ -1,6 +1,6 @@
 # lirladder
 
-lirladder is a 10-bit R-2R voltage-output DAC on IHP SG13G2 that sets bias and set-point voltages on sensor-interface chips. An rppd R-2R ladder divides a 1.0 V reference, an NMOS switch pair in every leg selects the reference or ground, and a two-stage Miller buffer drives the output at a gain of one (0 to 1.0 V) or two (0 to 2.0 V). Every device is sg13_hv. Linearity is specified from code 32 to 1023, since the single-supply buffer cannot follow its input to ground. The test technique is a segmented model of the INL (bits split 4-3-3), solved by least squares from one reading per code.
+lirladder is a 10-bit R-2R voltage-output DAC on IHP SG13G2 that sets bias and set-point voltages on sensor-interface chips. An rppd R-2R ladder divides a 1.0 V reference, an NMOS switch pair in every leg selects the reference or ground through a break-before-make driver, and a two-stage Miller buffer drives the output at a gain of one (0 to 1.0 V) or two (0 to 2.0 V). Every device is sg13_hv. Linearity is specified from code 32 to 1023, since the single-supply buffer cannot follow its input to ground. The test technique is a segmented model of the INL (bits split 4-3-3), solved by least squares from one reading per code.
 
 ```
             +----------------------+  vlad   +------------+
@@ -62,13 +62,15 @@ The second runs the tests: the unit tests and the whole sign-off, with every cor
 
 The unit tests cover the linearity code and the wire share, and run the measurement blocks of the function, step, loop and supply benches on circuits of known answer (tests/cases). The measurements of the offset and startup benches have no test of their own.
 
-`make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical.
+`make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the ladder in Magic into build/layout, with its wire table and the resistance of every branch and bus in ladder_wires.txt. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out.
+
+The Makefile makes the project's own Python environment in build/venv from requirements.txt, and the tests and the post scripts of the benches run in it. doc/plot_layout.py draws doc/ladder_layout.png from the built layout and needs Python with KLayout's module (`$PYTHON_EXE doc/plot_layout.py`).
 
 ## Tools
 
-The sign-off is made by `signoff`, a command installed on the build machine, which the project needs and does not contain. It runs the benches at every corner of signoff/lirladder.limits.toml, holds each figure to the specification's limits and plants the faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+The sign-off is made by `signoff`, a command installed on the build machine, which the project needs and does not contain. It runs the benches at every corner of the locked limits, holds each figure to the specification's limits, checks the drawn ladder's DRC and LVS, extracts it and plants the faults. `make check` runs it on both configurations, signoff/ladder.toml (the drawn ladder alone) and signoff/lirladder.toml (the whole DAC). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
-The rest is ngspice 45 with the kit's models, xschem for netlists, GNU make, and Python 3 with numpy and pytest (requirements.txt). `.ci/run` installs the Python packages and the Debian packages that it needs, then runs `make check`.
+The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with the kit's device generators for the layout, KLayout to add the layer that Magic leaves out of the rppd units, GNU make, and Python 3 with numpy and pytest (requirements.txt). `.ci/run` installs the Debian packages that it needs and runs `make check`, which makes the Python environment first.
 
 ## Files
 
@@ -78,6 +80,8 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, GNU make, and
 | spice/ | lirladder.spice, the hand-written top level |
 | benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, and each block's own bench in block/ |
 | lirladder/ | linearity.py, the endpoint-fit INL and DNL used by the dc bench, and wires.py, the share of the drawn ladder's wire resistance |
-| signoff/ | lirladder.toml, the locked lirladder.limits.toml, and pending |
-| tests/ | pytest tests, and the planted faults in faults/ |
-| doc/ | design_review.rst and design_notes.rst |
+| layout/ | ladder.tcl, the Magic script that draws the ladder, and extblock.py, which adds EXTBlock to its GDS |
+| signoff/ | lirladder.toml and ladder.toml, the locked lirladder.limits.toml and ladder.limits.toml, and pending |
+| crossings/ | crossings.toml, the configuration of the crossings that CI leaves out |
+| tests/ | pytest tests, their cases, and the planted faults in faults/ |
+| doc/ | design_review.rst, design_notes.rst, and the picture of the drawn ladder with its script |
