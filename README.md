@@ -28,27 +28,30 @@ The IP has no clocked logic. The code bits drive the switch drivers directly, so
 
 ## Results
 
-The figures are those of build/signoff/lirladder/spec/table.md and values.csv from `signoff run signoff/lirladder.toml`, run by `.ci/run` on a clean clone of commit b55de71 with an empty HOME (SIGNOFF OPEN, 153 s on 8 cores). The three planted faults were caught in that run. Every figure comes from the schematics of the four cells (xschem netlists with estimated wire loads, no layout yet), simulated as transistors in ngspice. Mismatch rows use ten fixed seeds at typical. The rows of the model have no bench yet and are listed in signoff/pending.
+The figures come from build/signoff/*/spec/table.md of `.ci/run`, run on a clean clone of commit 4b92bd6 with an empty HOME (exit 0, 2545 s on 8 cores). signoff/ladder.toml gave SIGNOFF PASS (zero DRC errors, LVS match, ladder INL at most 0.076 LSB at every corner). signoff/lirladder.toml gave SIGNOFF OPEN, open only on the three model rows in signoff/pending. Every bench simulates the drawn ladder extracted with capacitance only, with the buffer, gain network and bias from their schematics. INL and DNL are those of the extracted ladder with the computed wire share added code by code. Mismatch rows use ten fixed seeds at typical. The four planted faults were caught: miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB) and ladder_leg_on_dummy (lvs).
 
-| Row | Limit | At typical, range 1 / range 2 | Worst, and where | Status |
-|---|---|---|---|---|
-| function_tt: worst settled output error over the code sequence, both ranges | at most 1 %FS | 0.037 | 0.037 at typical | met |
-| function: the same at every corner | at most 1 %FS | 0.037 | 0.043 at ss_3v0_125c | met |
-| inl: peak endpoint-fit INL, codes 32 to 1023 | at most 1.5 LSB | 0.057 / 0.054 | 0.086 at ss_3v0_125c, range 1 | met |
-| inl_mismatch: the same in ten seeds at typical | at most 1.5 LSB | 0.229 / 0.224 | 0.229, seed 9, range 1 | met |
-| dnl: peak DNL, codes 32 to 1023 | at most 0.9 LSB | 0.047 / 0.047 | 0.053 at ss_3v0_125c, range 1 | met |
-| dnl_mismatch: the same in ten seeds at typical | at most 0.9 LSB | 0.370 / 0.370 | 0.370, seed 9, range 1 | met |
-| offset: buffer offset referred to its input, ten seeds at typical | at most 8 mV | 2.88 / 2.75 | 2.88, seed 4, range 1 | met |
-| settling: code 32 to 1023 and back, to 1 LSB, 10 pF | at most 2 us | 0.53 / 0.65 | 0.94 at ss_3v0_125c, range 1 | met |
-| phase_margin: buffer loop into 10 pF | at least 55 deg | 77.8 / 91.5 | 74.7 at ff_3v6_m40c, range 1 | met |
-| supply_current: worst code and range, reference excluded | at most 400 uA | 247 | 247 at typical | met |
-| reference_current: drawn from VREF, worst code (reported) | no limit | 61.1 uA | 61.1 at typical | measured |
-| startup: bias within 5 % of final after VDD reaches 90 % (ramps of 1 us / 1 ms) | at most 20 us | 0.59 / 0 | 1.12 at ss_3v0_125c, 1 us ramp | met |
-| estimator: worst estimator error, 20 noise seeds | at most 0.4 LSB | | | not built |
-| model_agreement: model against transistors, peak INL | at most 0.2 LSB | | | not built |
-| model_agreement_mismatch: the same in ten seeds | at most 0.2 LSB | | | not built |
-| inl_stretch, inl_mismatch_stretch (stretch) | at most 0.75 LSB | 0.057, 0.229 | 0.086, 0.229 | met |
-| settling_stretch (stretch) | at most 1 us | 0.53 / 0.65 | 0.94 at ss_3v0_125c, range 1 | met |
+| Row | Limit | Worst, and where | Status |
+|---|---|---|---|
+| function_tt | at most 1 %FS | 0.037 at typical | met |
+| function | at most 1 %FS | 0.043 at ss_3v0_125c | met |
+| inl | at most 1.5 LSB | 0.087 at ss_3v0_125c, range 1 | met |
+| inl_mismatch | at most 1.5 LSB | 0.230, seed 9, range 1 | met |
+| dnl | at most 0.9 LSB | 0.055 at ss_3v0_125c, range 1 | met |
+| dnl_mismatch | at most 0.9 LSB | 0.338, seed 9, range 2 | met |
+| offset | at most 8 mV | 3.26, seed 8, range 2 | met |
+| settling | at most 2 us | 0.95 at ss_3v0_125c, range 1 | met |
+| phase_margin | at least 55 deg | 74.8 at ff_3v6_m40c, range 1 | met |
+| supply_current | at most 400 uA | 247 at typical | met |
+| reference_current (reported) | no limit | 61.1 uA at typical | measured |
+| startup | at most 20 us | 1.12 at ss_3v0_125c, 1 us ramp | met |
+| vref_peak_current (own row) | at most 5 mA | 3.12 at ff_3v6_m40c | met |
+| wire_share_inl, wire_share_dnl (own rows) | at most 0.05 LSB | 0.0033, 0.0019 at ff_3v6_m40c | met |
+| ladder inl (signoff/ladder.toml) | at most 1.5 LSB | 0.076 at ss_3v0_125c | met |
+| estimator, model_agreement, model_agreement_mismatch | 0.4, 0.2, 0.2 LSB | | not built |
+| inl_stretch, inl_mismatch_stretch (stretch) | at most 0.75 LSB | 0.087, 0.230 | met |
+| settling_stretch (stretch) | at most 1 us | 0.95 at ss_3v0_125c | met |
+
+CI took 42 minutes, over the 30 minutes aimed at, because the 1024-code sweeps of the mismatch seeds need many gmin fallbacks with the break-before-make drivers (up to 560 s for one range); the design notes record what was tried.
 
 ## Use
 
