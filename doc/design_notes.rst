@@ -170,3 +170,8 @@ The corners that CI leaves out are corners of crossings/crossings.toml, which in
      - 3.37 / 3.32
 
 The start-up time after a 1 ms ramp is 0 at every crossing, because the bias is already within 5 % of its final current when VDD reaches 90 %.
+
+DC sweep time with the drawn ladder
+-----------------------------------
+
+In the CI run named in the README (commit 4b92bd6), one range of the dc bench on the extracted ladder took 88 to 156 s at the four corners and 152 to 560 s in the ten mismatch seeds, where 9 to 163 gmin fallbacks a sweep remain. The 20 s of the plan is missed. On seed 7, codes 0 to 255, itl2 from 20 to 500, abstol, reltol, vntol, gminsteps, an ideal nulling resistor, a resistive host driver and plain-inverter or RC-skewed driver variants did not remove the fallbacks, and KLU made the sweep about 1.4 times faster, so the configuration now solves with KLU. The whole CI run took 2545 s against the 30 minutes aimed at.
