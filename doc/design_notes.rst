@@ -61,7 +61,7 @@ Build
 -----
 
 Python packages missing on a fresh machine
-   Only .ci/run installed requirements.txt, so on a fresh clone with an empty HOME ``make check`` stopped with "No module named pytest", and ``make sim BENCH=dc`` needed numpy in the system's Python for its post script. The Makefile now makes build/venv from requirements.txt before the tests and the simulations, the post scripts run build/venv/bin/python, and .ci/run calls only ``make check``.
+   Only .ci/run installed requirements.txt, so on a fresh clone with an empty HOME ``make check`` stopped with "No module named pytest", and ``make sim BENCH=dc`` needed numpy in the system's Python for its post script. The Makefile now makes build/venv from requirements.txt before the tests and the simulations, the post scripts run build/venv/bin/python, and .ci/run calls only ``make check``. From a fresh clone of commit 13e0178 with an empty HOME, ``make sim BENCH=dc`` built the environment, the netlists and the layout and printed INL 0.058 / 0.056 LSB in 130 s, and the CI run named in the README ran ``make check`` the same way from a fresh clone of commit 4b92bd6.
 
 Drawn ladder
 ------------
