@@ -175,3 +175,5 @@ DC sweep time with the drawn ladder
 -----------------------------------
 
 In the CI run named in the README (commit 4b92bd6), one range of the dc bench on the extracted ladder took 88 to 156 s at the four corners and 152 to 560 s in the ten mismatch seeds, where 9 to 163 gmin fallbacks a sweep remain. The 20 s of the plan is missed. On seed 7, codes 0 to 255, itl2 from 20 to 500, abstol, reltol, vntol, gminsteps, an ideal nulling resistor, a resistive host driver and plain-inverter or RC-skewed driver variants did not remove the fallbacks, and KLU made the sweep about 1.4 times faster, so the configuration now solves with KLU. The whole CI run took 2545 s against the 30 minutes aimed at.
+
+The fallbacks come from the mismatch draw of the switch drivers. The run.sp of seed 2 in range 2 from the CI run on commit 4b92bd6, cut to codes 0 to 255 and rerun with ngspice on one thread, took 85.3 s with 31 gmin fallbacks. With the kit's mismatch switch (mm_ok=0) cleared on chosen devices of a scratch copy of that netlist, the counts were as follows: host drivers cleared, 21 fallbacks in 52.4 s; host drivers and every ladder MOS cleared, 3 in 19.8 s; host drivers and the ten break-before-make drivers cleared, 1 in 14.5 s; host drivers and the switches cleared, 40 in 77.7 s; every MOS cleared, 2 in 19.7 s. The buffer, bias and gain network play no part (host drivers and those blocks cleared, 21 in 51.9 s). The fallbacks are spread over the bits. On the copy with the host drivers cleared, KLU off, pivrel=1e-2, gminfactor=100 and itl2=30 left the same 21 fallbacks, and gminsteps=0 traded them for 19 source-stepping runs and 189 s. No option was kept, and the mismatch of the product's drivers stays in every run, since a sample without it would no longer be the kit's.
