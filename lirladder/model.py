@@ -1,0 +1,117 @@
+"""DAC transfer rebuilt from one dc sweep of the transistors, and the segment estimator's error against it."""
+
+import dataclasses
+import functools
+
+import numpy as np
+
+from lirladder import branches, estimate
+from lirladder.linearity import FIRST, SweepError, linearity
+from lirladder.network import CODES, Ladder
+
+# the buffer is a straight line from this code up, and bends below it
+LINE_FIRST = 160
+NOISE_LSB = 0.5
+
+
+@dataclasses.dataclass(frozen=True, eq=False)
+class Model:
+    """Solved ladder, and the buffer as vout = offset + gain * out + bend(out), offset and bend at the output."""
+
+    ladder: Ladder
+    offset: float
+    gain: float
+    bend_input: np.ndarray
+    bend: np.ndarray
+    range_gain: int
+
+    @classmethod
+    def from_sweep(cls, sweep, vref, source, gain):
+        """Model of one dc sweep over every code (arrays indexed by code, volts and amperes)."""
+        if "vout" not in sweep:
+            raise SweepError("the sweep has no vout")
+        out, vout = (np.asarray(sweep[name], dtype=float) for name in ("OUT", "vout"))
+        if out.shape != (CODES,) or vout.shape != (CODES,):
+            raise SweepError(f"a sweep has {CODES} codes, and this one has {out.size} of OUT and {vout.size} of vout")
+        if not (np.all(np.isfinite(out[FIRST:])) and np.all(np.isfinite(vout[FIRST:]))):
+            raise SweepError(f"OUT or vout is not finite between codes {FIRST} and {CODES - 1}")
+        if gain <= 0:
+            raise SweepError(f"the range gain must be positive, not {gain}")
+        ladder = branches.solve(sweep, vref, source)
+
+        # buffer line
+        design = np.column_stack([np.ones(CODES - LINE_FIRST), out[LINE_FIRST:]])
+        (offset, slope), *_ = np.linalg.lstsq(design, vout[LINE_FIRST:], rcond=None)
+
+        # bend near code 32, as a table rising in OUT
+        low = slice(FIRST, LINE_FIRST)
+        order = np.argsort(out[low], kind="stable")
+        bend = vout[low] - offset - slope * out[low]
+        return cls(ladder, float(offset), float(slope), out[low][order], bend[order], gain)
+
+    def buffer(self, out):
+        """Buffer output for a ladder output, the bend falling to zero above its table."""
+        return self.offset + self.gain * out + np.interp(out, self.bend_input, self.bend, right=0.0)
+
+    @functools.cached_property
+    def ladder_transfer(self):
+        """Ladder output and reference current at every code, the source drop included."""
+        return self.ladder.transfer()
+
+    def transfer(self):
+        """DAC output at every code."""
+        return self.buffer(self.ladder_transfer[0])
+
+
+def _worst(estimated, truth):
+    if not np.all(np.isfinite(estimated)):
+        raise SweepError("the estimator gave no INL for a noise seed")
+    return float(np.max(np.abs(estimated - truth)))
+
+
+def figures(model, sweep):
+    """Estimator errors over the noise seeds, model against transistors, and the solved parameters."""
+    transfer = model.transfer()
+    truth = linearity(transfer)
+    transistors = linearity(np.asarray(sweep["vout"], dtype=float))
+    noiseless = estimate.fit(transfer, NOISE_LSB)
+
+    # a flagged seed still counts, with the INL of its fit
+    errors = {"structured": 0.0, "free": 0.0, "noise": 0.0}
+    flagged = {"structured": 0, "free": 0}
+    for seed in estimate.NOISE_SEEDS:
+        readings = transfer + NOISE_LSB * truth.lsb * estimate.reading_noise(seed)
+        for kind in ("structured", "free"):
+            result = estimate.fit(readings, NOISE_LSB, free=kind == "free")
+            flagged[kind] += result.flagged
+            errors[kind] = max(errors[kind], _worst(result.inl, truth.inl))
+            if kind == "structured":
+                errors["noise"] = max(errors["noise"], _worst(result.inl, noiseless.inl))
+
+    # ladder output against the transistors' own, in LSB of the ladder
+    ladder_out, reference = model.ladder_transfer
+    ladder_lsb = linearity(ladder_out).lsb
+    ladder_error = np.max(np.abs(ladder_out[FIRST:] - np.asarray(sweep["OUT"], dtype=float)[FIRST:])) / ladder_lsb
+
+    ladder = model.ladder
+    units = np.r_[ladder.upper, ladder.lower, ladder.arm, ladder.termination[:2]]
+    return {
+        "est_error_lsb": errors["structured"],
+        "est_free_error_lsb": errors["free"],
+        "est_noise_error_lsb": errors["noise"],
+        "agreement_lsb": abs(truth.peak_inl[0] - transistors.peak_inl[0]),
+        "model_inl_lsb": truth.peak_inl[0],
+        "transistor_inl_lsb": transistors.peak_inl[0],
+        "flagged_seeds": flagged["structured"],
+        "flagged_free_seeds": flagged["free"],
+        "ladder_error_lsb": float(ladder_error),
+        "iref_peak_ua": float(np.max(sweep["iref"])) * 1e6,
+        "iref_model_peak_ua": float(np.max(reference)) * 1e6,
+        "unit_mean_ohm": float(np.mean(units)),
+        "unit_spread_pct": float(np.std(units, ddof=1) / np.mean(units)) * 100,
+        "reference_switch_ohm": float(np.mean(ladder.reference_switch)),
+        "ground_switch_ohm": float(np.mean(ladder.ground_switch)),
+        # offset at the buffer's input, as the offset bench reads it
+        "offset_mv": model.offset / model.range_gain * 1e3,
+        "gain_error_pct": (model.gain / model.range_gain - 1) * 100,
+    }
