@@ -31,4 +31,9 @@ meas ac phase_deg find loop_phase at=$&ugf_hz
 let pm_deg = 180 + phase_deg
 let dc_gain_db = db(tloop[0])
 print pm_deg dc_gain_db
+
+* loop gain for the datasheet's plot
+set wr_vecnames
+set wr_singlescale
+wrdata loop.txt loop_mag loop_phase
 .endc

@@ -38,4 +38,9 @@ if settle_down gt settle_up
 end
 let iref_peak_ma = 1e3*vecmax(abs(i(vsource)))
 print settle_us iref_peak_ma
+
+* waveform for the datasheet's step plot
+set wr_vecnames
+set wr_singlescale
+wrdata step.txt v(vout) i(vsource)
 .endc

@@ -1,0 +1,103 @@
+"""Model bench: one ngspice sweep of the whole DAC, then the model built from it."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lirladder.network import CODES, NETS
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "model.sp"
+SOURCE_OHMS = 2.0
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or left a sweep that can't be read."""
+
+
+def vector(net):
+    """wrdata's column name of a labelled ladder net in the bench."""
+    if net == "OUT":
+        return "xdut.xcore.vlad"
+    if net == "VREF":
+        return "vref"
+    return f"xdut.xcore.xladder.{net}"
+
+
+def write_deck(folder, header, netlist):
+    body = DECK.read_text().splitlines()
+
+    # the title stays first, and the corner's models, parameters and cells come before the top level
+    lines = [body[0], f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'spice' / 'lirladder.spice'}", f".include {ROOT / 'benches' / 'stimulus.spice'}"]
+    deck = folder / "run.sp"
+    deck.write_text("\n".join(lines + body[1:]) + "\n")
+    return deck
+
+
+def simulate(folder, deck):
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    if status != 0:
+        raise BenchError(f"ngspice exited with {status}, see {folder / 'run.log'}")
+    for line in text.splitlines():
+        if line.lower().startswith("error") or "simulation interrupted" in line.lower():
+            raise BenchError(f"ngspice: {line.strip()}")
+
+
+def read_sweep(path):
+    """Columns of sweep.txt by vector name, reordered by code; every code exactly once."""
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    with open(path) as handle:
+        names = handle.readline().split()
+        table = np.loadtxt(handle, ndmin=2)
+    if table.shape != (CODES, len(names)):
+        raise BenchError(f"{path}: {table.shape[0]} rows of {table.shape[1] if table.ndim == 2 else 0} columns, "
+                         f"expected {CODES} of {len(names)}")
+    columns = dict(zip(names, table.T))
+    codes = np.rint(columns["code"]).astype(int)
+    if sorted(codes) != list(range(CODES)):
+        raise BenchError(f"{path}: the code column does not hold every code once")
+    order = np.argsort(codes)
+    return {name: values[order] for name, values in columns.items()}
+
+
+def sweep_of(columns):
+    """The model's view of a sweep: labelled net voltages, the output and the reference current."""
+    try:
+        sweep = {net: columns[vector(net)] for net in NETS}
+        sweep["vout"] = columns["vout"]
+        # ngspice's current of the source runs into its positive terminal, so the drawn current is its negative
+        sweep["iref"] = -columns["vsource#branch"]
+    except KeyError as missing:
+        raise BenchError(f"sweep.txt has no column {missing}") from None
+    return sweep
+
+
+def main():
+    from lirladder.model import Model, figures
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    gain = float(os.environ["SIGNOFF_GAIN"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    try:
+        deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        simulate(folder, deck)
+        sweep = sweep_of(read_sweep(folder / "sweep.txt"))
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    model = Model.from_sweep(sweep, vref=vref, source=SOURCE_OHMS, gain=gain)
+    for name, value in figures(model, sweep).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
