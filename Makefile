@@ -7,6 +7,10 @@ SAMPLES ?= 0
 
 export PDK := ihp-sg13g2
 
+# one thread a Python run, since the model bench runs one for every corner and sample at once
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
 # the project's own Python, which the tests, post scripts and command benches use
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
