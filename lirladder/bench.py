@@ -7,10 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+from lirladder import probes
 from lirladder.network import CODES, NETS
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model.sp"
+SCHEMATIC = ROOT / "build" / "spice" / "ladder.spice"
 SOURCE_OHMS = 2.0
 
 
@@ -27,8 +29,10 @@ def vector(net):
     return f"xdut.xcore.xladder.{net}"
 
 
-def write_deck(folder, header, netlist):
+def write_deck(folder, header, netlist, extra=()):
     body = DECK.read_text().splitlines()
+    control = body.index(".control")
+    body = body[:control] + list(extra) + [""] + body[control:]
 
     # the title stays first, and the corner's models, parameters and cells come before the top level
     lines = [body[0], f".include {header}", f".include {netlist}",
@@ -85,16 +89,29 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     gain = float(os.environ["SIGNOFF_GAIN"])
     vref = float(os.environ["SIGNOFF_VREF"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # device probes only where the ladder is the schematic's, since the extraction renumbers its devices
+    devices = probes.ladder_devices(Path(netlist).read_text())
+    branches = probes.assign(devices) if devices == probes.ladder_devices(SCHEMATIC.read_text()) else None
     try:
-        deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], netlist,
+                          probes.save_lines(branches) if branches else ())
         simulate(folder, deck)
-        sweep = sweep_of(read_sweep(folder / "sweep.txt"))
+        columns = read_sweep(folder / "sweep.txt")
+        sweep = sweep_of(columns)
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
     model = Model.from_sweep(sweep, vref=vref, source=SOURCE_OHMS, gain=gain)
-    for name, value in figures(model, sweep).items():
+    results = figures(model, sweep)
+    if branches:
+        results["probe_unit_error_pct"], results["probe_switch_error_pct"] = probes.compare(
+            model.ladder, probed := probes.probed_ohms(branches, columns, sweep))
+        solved, read = model.ladder_transfer[0], probes.probed_ladder(model.ladder, probed).transfer()[0]
+        results["probe_ladder_error_lsb"] = float(np.max(np.abs(solved - read)) / (solved[-1] - solved[0]) * (CODES - 1))
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
 
