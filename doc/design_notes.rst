@@ -177,3 +177,45 @@ DC sweep time with the drawn ladder
 In the CI run named in the README (commit 4b92bd6), one range of the dc bench on the extracted ladder took 88 to 156 s at the four corners and 152 to 560 s in the ten mismatch seeds, where 9 to 163 gmin fallbacks a sweep remain. The 20 s of the plan is missed. On seed 7, codes 0 to 255, itl2 from 20 to 500, abstol, reltol, vntol, gminsteps, an ideal nulling resistor, a resistive host driver and plain-inverter or RC-skewed driver variants did not remove the fallbacks, and KLU made the sweep about 1.4 times faster, so the configuration now solves with KLU. The whole CI run took 2545 s against the 30 minutes aimed at.
 
 The fallbacks come from the mismatch draw of the switch drivers. The run.sp of seed 2 in range 2 from the CI run on commit 4b92bd6, cut to codes 0 to 255 and rerun with ngspice on one thread, took 85.3 s with 31 gmin fallbacks. With the kit's mismatch switch (mm_ok=0) cleared on chosen devices of a scratch copy of that netlist, the counts were as follows: host drivers cleared, 21 fallbacks in 52.4 s; host drivers and every ladder MOS cleared, 3 in 19.8 s; host drivers and the ten break-before-make drivers cleared, 1 in 14.5 s; host drivers and the switches cleared, 40 in 77.7 s; every MOS cleared, 2 in 19.7 s. The buffer, bias and gain network play no part (host drivers and those blocks cleared, 21 in 51.9 s). The fallbacks are spread over the bits. On the copy with the host drivers cleared, KLU off, pivrel=1e-2, gminfactor=100 and itl2=30 left the same 21 fallbacks, and gminsteps=0 traded them for 19 source-stepping runs and 189 s. No option was kept, and the mismatch of the product's drivers stays in every run, since a sample without it would no longer be the kit's.
+
+Model bench
+-----------
+
+The model bench (lirladder/bench.py) runs one ngspice netlist for each corner, range and seed: the whole DAC swept over the 1024 codes in Gray order, saving the output, the reference current, the buffer input and every labelled net of the ladder. The model is built from that sweep alone, so its mismatch is the same draw as the transistors'.
+
+Branch solution weighed by current
+    The first solution of the 61 branch conductances took the current balance at every net and code as one least-squares system. A leg switch carries 25 uA on about 1 mV, so a voltage error of 1 uV there weighs as much as a 0.1 % error in a unit, and on a synthetic ladder with 1 uV of voltage noise the units came out up to 0.8 % wrong. The solution now takes two more passes, in which each code's balance is mapped back to net voltages through the inverse nodal matrix of the last pass, and the common scale is taken from the reference current against the VREF pin voltage and the ladder's input conductance. The same case then gives units within 8e-6 (tests/test_branches.py).
+
+Drain current of a reversed switch
+    The first check of that solution on the schematic read each switch as its drain-source voltage over the drain current, averaged over the codes where it conducts, and gave the arm switches negative resistances. The kit's transistor reports its drain current after swapping drain and source where the voltage reverses, so the sign is lost, and an arm's current passes through zero at some codes. The check now uses magnitudes and fits one ratio over every code.
+
+The check itself is ``signoff sim signoff/lirladder.toml model --schematic --corner tt_3v3_27c --samples 0`` on commit 0508bef. With the schematic ladder in the netlist, lirladder/bench.py also saves each unit's dc resistance and each switch's drain current and prints the comparison. Every unit and termination unit of the current-law solution lay within 0.0025 % of its probed resistance, and every switch within 1.9 %. The ladder rebuilt from the probed resistances differs from the solved one by at most 0.0026 LSB at any code. The switches' differences come from their on-resistance, which changes with the code while the solution holds one value for each switch. In the same run the estimator's error was 0.295 and 0.292 LSB and the model agreement 0.0059 and 0.0069 LSB (range 1 and 2). The extracted ladder, which has no wire resistance, gave the same figures to five digits in ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c --samples 0`` on commit 907f82a.
+
+Gain of the structured fit
+    Every code is the sum of its bits times their binary weights, so a gain term is not independent of the ten bit errors. The structured fit therefore has offset, ten bit errors and the bow term in the MSB index, twelve independent columns, and the free fit has thirty. The gain sits in the nominal bit weights, scaled from the end-point readings. A falling sweep, such as a reversed code order, then leaves a residual and is flagged, where a free gain column would have fitted it.
+
+Model's fault
+~~~~~~~~~~~~~
+
+The model's planted fault (tests/faults/cascode_bias_wrong_net.patch) wires the gates of the folded cascode MN3 and MN4 in the buffer to IBIAS in place of vbn2. The folding nodes rise by about 0.5 V, the input pair loses headroom at the bottom of its range, and the transfer bends near code 32. The fault's runs were made with ``signoff sim`` at tt_3v3_27c on a clone of commit 907f82a with the patch applied and ``make netlist`` rerun. The design's figures come from the ``make signoff`` run of commit 8ec4204.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (range 1 / range 2)
+     - Design
+     - Fault
+   * - dc bench, peak INL (LSB)
+     - 0.058 at code 725 / 0.056 at code 853
+     - 0.502 at code 69 / 0.692 at code 288
+   * - dc bench, inl_bottom_lsb (codes 32 to 160)
+     - 0.022 / 0.015
+     - 0.502 / 0.549
+   * - model bench, est_error_lsb
+     - 0.295 / 0.292
+     - 0.734 / 0.673
+   * - model bench, agreement_lsb
+     - 0.0059 / 0.0069
+     - 0.0054 / 0.096
+
+The structured fit cannot express a bend confined to the lowest codes, so the estimator's error against the model's noiseless INL rises above 0.4 LSB and the fault fails the estimator row with a figure. The agreement stays met, because the model takes the bend from the same sweep. In range 2 the bend reaches code 288, above the model's bend table (codes 32 to 159), and the agreement there moves by 0.09 LSB.

@@ -24,22 +24,22 @@ Findings of the first review
      - At code 32 in range 1 the output NMOS is in triode and the output stage has no gain, so a weak first stage leaves code 32 reading low.
      - serious
      - Folded-cascode first stage of at least 70 dB at every corner, the input pair's n-well at VDD.
-     - Rows inl at ss_3v0_m40c and both gains. The dc bench prints inl_bottom_lsb, the peak INL from code 32 to 160. The recorded runs are ``make sim BENCH=dc CORNER=ss_3v0_m40c SAMPLES=10`` and ``make sim BENCH=offset CORNER=ss_3v0_m40c SAMPLES=10``: the worst-offset seed there is sample 4 (2.79 mV in range 1), whose inl_bottom_lsb is 0.033 LSB (range 1) and 0.036 LSB (range 2). The worst of all ten seeds is 0.068 LSB. The model's use of the transfer near code 32 is not built yet.
+     - Rows inl at ss_3v0_m40c and both gains. The dc bench prints inl_bottom_lsb, the peak INL from code 32 to 160. The recorded runs are ``make sim BENCH=dc CORNER=ss_3v0_m40c SAMPLES=10`` and ``make sim BENCH=offset CORNER=ss_3v0_m40c SAMPLES=10``: the worst-offset seed there is sample 4 (2.79 mV in range 1), whose inl_bottom_lsb is 0.033 LSB (range 1) and 0.036 LSB (range 2). The worst of all ten seeds is 0.068 LSB. The model takes the buffer's transfer from code 32 to 159 from the same sweep as its bend table.
    * - R3
      - A free 4-3-3 fit with one reading per code passes the estimator row in only about one case in six.
      - serious
      - The segment errors are solved under the ladder's structure (16 unknowns besides offset and gain).
-     - Not built yet: the estimator, its test on a synthetic ladder and the estimator row are in signoff/pending.
+     - The estimator row at every corner and range on the model bench (worst 0.303 LSB at ss_3v0_125c, range 1, in the ``make signoff`` run of commit 8ec4204), with the free fit's error printed beside it (at most 0.401 LSB). The recovery test in tests/test_estimate.py, which holds each of the 20 seeds to 0.4 LSB on a synthetic ladder solved by nodal analysis.
    * - R4
      - A bit-reversed sweep is itself a sum over the bits, so an unbounded fit absorbs it with no residual.
      - serious
      - Every term is bounded to 8 LSB, and a residual above twice the stated noise flags the sweep.
-     - Not built yet: the estimator test with the true and the bit-reversed order is in signoff/pending.
+     - tests/test_estimate.py: the bit-reversed order of the planted ladder leaves a residual of about 400 LSB rms and is flagged, by fit() and by the command line (exit status 3), while the true order is accepted.
    * - R5
      - The drop of the reference current in the 2 ohm source is over budget with a 10 kohm unit and crosses segment boundaries.
      - serious
      - 20 kohm unit, the VREF bus fed from the MSB end, and a model that computes the code-dependent reference current.
-     - Row reference_current (the supply bench includes codes 341 and 683, where alternate legs draw the most). The model_agreement rows are not built yet.
+     - Row reference_current (the supply bench includes codes 341 and 683, where alternate legs draw the most). The model_agreement and model_agreement_mismatch rows, whose model computes the reference current of every code from the solved ladder and the 2 ohm source (worst agreement 0.0085 LSB, seed 4, in the ``make signoff`` run of commit 8ec4204).
    * - R6
      - A start-up bench that judges the bias current only against its own final value passes a bias that never starts.
      - serious
@@ -54,7 +54,7 @@ Findings of the first review
      - Once the ladder is drawn, a fault patched into its schematic no longer reaches a simulation, and a ladder fault moves model and transistors alike.
      - serious
      - The ladder fault moves into layout/ladder.tcl once drawn, and a buffer fault (cascode bias on the wrong net) is the one that must move the model.
-     - The fault msb_unit_short now patches layout/ladder.tcl (one MSB unit drawn 2 % short) and fails dnl on the extracted ladder, and ladder_leg_on_dummy fails lvs. The model fault is not built yet and is in signoff/pending.
+     - The fault msb_unit_short now patches layout/ladder.tcl (one MSB unit drawn 2 % short) and fails dnl on the extracted ladder, and ladder_leg_on_dummy fails lvs. The model's fault cascode_bias_wrong_net, a buffer slip, fails the estimator row (0.734 LSB at typical in range 1, recorded in the design notes, Model bench).
    * - R9
      - Half the Miller capacitor may still pass in range 2.
      - minor
@@ -135,12 +135,12 @@ Review of the layout and model plan
      - The drawn ladder is simulated from a flat extraction whose devices are renumbered, so a device probe of a unit or switch voids the model bench.
      - serious
      - The model solves the ladder's branch conductances by Kirchhoff's current law from labelled node voltages and I(VREF). The layout labels every ladder node, leg middle, switch node and arm node on metal in the top cell.
-     - The labels are drawn and pass LVS in signoff/ladder.toml. The model bench and its test on the schematic are not built yet and are in signoff/pending.
+     - The labels are drawn and pass LVS in signoff/ladder.toml. The model rows, whose bench solves the branches from those nets on the extracted ladder at every corner and seed. The known-answer tests in tests/test_branches.py and tests/test_probes.py, and one ``signoff sim --schematic`` run of the model bench against device probes (units within 0.0025 %, switches within 1.9 %), recorded in the design notes, Model bench.
    * - R13
      - Six pairwise MSB terms in the estimator express almost none of the reference drop and raise its noise.
      - serious
      - One quadratic term in the MSB index, 11 unknowns.
-     - Not built yet: the estimator is in signoff/pending.
+     - The estimator row, and est_noise_error_lsb printed beside it at every corner and seed (at most 0.283 LSB from noise alone in the ``make signoff`` run of commit 8ec4204). tests/test_estimate.py uses the same seeds, generator and draw order.
    * - R14
      - The wire share left out contacts and vias, and one unmatched via cut in the MSB leg costs 0.12 to 0.26 LSB.
      - serious
@@ -155,7 +155,7 @@ Review of the layout and model plan
      - The model's fault can move only the estimator row.
      - minor
      - The fault is claimed on the estimator row.
-     - Not built yet: the model fault is in signoff/pending.
+     - The fault cascode_bias_wrong_net in signoff/lirladder.toml, claimed on the estimator row. Its bend in the dc bench and its figures on the model bench are recorded in the design notes, Model bench.
    * - R17
      - No bench gave the peak reference current.
      - minor
