@@ -28,7 +28,7 @@ The IP has no clocked logic. The code bits drive the switch drivers directly, so
 
 ## Results
 
-The figures come from build/signoff/*/spec/table.md of `.ci/run`, run on a clean clone of commit 4b92bd6 with an empty HOME (exit 0, 2545 s on 8 cores). signoff/ladder.toml gave SIGNOFF PASS (zero DRC errors, LVS match, ladder INL at most 0.076 LSB at every corner). signoff/lirladder.toml gave SIGNOFF OPEN, open only on the three model rows in signoff/pending. Every bench simulates the drawn ladder extracted with capacitance only, with the buffer, gain network and bias from their schematics. INL and DNL are those of the extracted ladder with the computed wire share added code by code. Mismatch rows use ten fixed seeds at typical. The four planted faults were caught: miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB) and ladder_leg_on_dummy (lvs).
+The figures come from build/signoff/*/spec/table.md of ``make signoff``, run on a clone of commit 8ec4204 on 8 cores (37 minutes). signoff/ladder.toml gave SIGNOFF PASS (zero DRC errors, LVS match, ladder INL at most 0.076 LSB at every corner). signoff/lirladder.toml met every row, and its verdict was SIGNOFF FAIL only because signoff/pending still held the three model rows, under which nothing failed; they have been removed since. Every bench simulates the drawn ladder extracted with capacitance only, with the buffer, gain network and bias from their schematics. INL and DNL are those of the extracted ladder with the computed wire share added code by code. Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, which builds the Python model from one sweep of the transistors in the same run. The planted faults miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB) and ladder_leg_on_dummy (lvs) were caught in that run. The model's fault cascode_bias_wrong_net, added after it, fails the estimator row at typical with 0.734 LSB (design notes, Model bench).
 
 | Row | Limit | Worst, and where | Status |
 |---|---|---|---|
@@ -44,14 +44,18 @@ The figures come from build/signoff/*/spec/table.md of `.ci/run`, run on a clean
 | supply_current | at most 400 uA | 247 at typical | met |
 | reference_current (reported) | no limit | 61.1 uA at typical | measured |
 | startup | at most 20 us | 1.12 at ss_3v0_125c, 1 us ramp | met |
+| estimator (model) | at most 0.4 LSB | 0.303 at ss_3v0_125c, range 1 | met |
+| model_agreement | at most 0.2 LSB | 0.0069 at typical, range 2 | met |
+| model_agreement_mismatch | at most 0.2 LSB | 0.0085, seed 4, range 1 | met |
 | vref_peak_current (own row) | at most 5 mA | 3.12 at ff_3v6_m40c | met |
 | wire_share_inl, wire_share_dnl (own rows) | at most 0.05 LSB | 0.0033, 0.0019 at ff_3v6_m40c | met |
 | ladder inl (signoff/ladder.toml) | at most 1.5 LSB | 0.076 at ss_3v0_125c | met |
-| estimator, model_agreement, model_agreement_mismatch | 0.4, 0.2, 0.2 LSB | | not built |
 | inl_stretch, inl_mismatch_stretch (stretch) | at most 0.75 LSB | 0.087, 0.230 | met |
 | settling_stretch (stretch) | at most 1 us | 0.95 at ss_3v0_125c | met |
 
-CI took 42 minutes, over the 30 minutes aimed at, because the 1024-code sweeps of the mismatch seeds need many gmin fallbacks with the break-before-make drivers (up to 560 s for one range); the design notes record what was tried.
+Beside the estimator row the model bench prints the error of the free 4-3-3 fit (at most 0.401 LSB, which would miss the row) and the error from noise alone (at most 0.283 LSB). In the ten mismatch seeds the estimator's error stays within 0.297 LSB.
+
+The whole sign-off takes longer than the 30 minutes aimed at, because the 1024-code sweeps of the mismatch seeds need many gmin fallbacks with the break-before-make drivers (up to 1000 s for one range), and the model bench repeats those sweeps with the ladder's nets saved. The design notes record what was tried.
 
 ## Use
 
@@ -63,7 +67,9 @@ The second runs the tests: the unit tests and the whole sign-off, with every cor
 
     make check
 
-The unit tests cover the linearity code and the wire share, and run the measurement blocks of the function, step, loop and supply benches on circuits of known answer (tests/cases). The measurements of the offset and startup benches have no test of their own.
+The unit tests cover the linearity code, the wire share, the estimator (planted segment errors in 20 noise seeds, a bit-reversed order, refused sweeps), the current-law solution of the ladder, the device-probe check and the model, and run the measurement blocks of the function, step, loop and supply benches on circuits of known answer (tests/cases). The measurements of the offset and startup benches have no test of their own.
+
+A tester runs the estimator on one reading of every code as `build/venv/bin/python -m lirladder.estimate SWEEP --noise-lsb SIGMA`, and the datasheet gives its input, output and exit status.
 
 `make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the ladder in Magic into build/layout, with its wire table and the resistance of every branch and bus in ladder_wires.txt. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out.
 
@@ -73,7 +79,7 @@ The Makefile makes the project's own Python environment in build/venv from requi
 
 The sign-off is made by `signoff`, a command installed on the build machine, which the project needs and does not contain. It runs the benches at every corner of the locked limits, holds each figure to the specification's limits, checks the drawn ladder's DRC and LVS, extracts it and plants the faults. `make check` runs it on both configurations, signoff/ladder.toml (the drawn ladder alone) and signoff/lirladder.toml (the whole DAC). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
-The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with the kit's device generators for the layout, KLayout to add the layer that Magic leaves out of the rppd units, GNU make, and Python 3 with numpy and pytest (requirements.txt). `.ci/run` installs the Debian packages that it needs and runs `make check`, which makes the Python environment first.
+The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with the kit's device generators for the layout, KLayout to add the layer that Magic leaves out of the rppd units, GNU make, and Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt). `.ci/run` installs the Debian packages that it needs and runs `make check`, which makes the Python environment first.
 
 ## Files
 
@@ -82,7 +88,7 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with th
 | xschem/ | the leaf cells ladder, buffer, gainnet and bias, the break-before-make switch driver bbmdriver that the ladder places once a bit (.sch and .sym), and the xschemrc |
 | spice/ | lirladder.spice, the hand-written top level |
 | benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, and each block's own bench in block/ |
-| lirladder/ | linearity.py, the endpoint-fit INL and DNL used by the dc bench, and wires.py, the share of the drawn ladder's wire resistance |
+| lirladder/ | linearity.py, the endpoint-fit INL and DNL used by the dc bench; wires.py, the share of the drawn ladder's wire resistance; estimate.py, the segment estimator with its command line; network.py, the nodal solution of the ladder; branches.py, its branch resistances by the current law; model.py, the model DAC; bench.py and probes.py, the model bench |
 | layout/ | ladder.tcl, the Magic script that draws the ladder, and extblock.py, which adds EXTBlock to its GDS |
 | signoff/ | lirladder.toml and ladder.toml, the locked lirladder.limits.toml and ladder.limits.toml, and pending |
 | crossings/ | crossings.toml, the configuration of the crossings that CI leaves out |
