@@ -1,4 +1,3 @@
-import dataclasses
 import os
 import subprocess
 import sys
@@ -9,7 +8,6 @@ import pytest
 
 from lirladder.estimate import CODES, FIRST, NOISE_SEEDS, fit, reading_noise
 from lirladder.linearity import linearity
-from lirladder.network import Ladder
 
 ROOT = Path(__file__).resolve().parents[1]
 NOISE = 0.5
@@ -17,16 +15,9 @@ BAR = 0.4
 
 
 @pytest.fixture(scope="module")
-def planted():
-    """Noiseless transfer of a ladder with a few units off by 0.1 to 0.3 %, 40 ohm switches and the 2 ohm source."""
-    ladder = Ladder.uniform(switch=40.0, source=2.0)
-    upper, lower, arm = ladder.upper.copy(), ladder.lower.copy(), ladder.arm.copy()
-    upper[9] *= 1.003
-    lower[9] *= 1.002
-    arm[8] *= 0.997
-    lower[7] *= 0.998
-    upper[5] *= 1.001
-    volts = dataclasses.replace(ladder, upper=upper, lower=lower, arm=arm).transfer()[0]
+def planted(planted_units):
+    """Noiseless transfer of the planted ladder, and its INL."""
+    volts = planted_units.transfer()[0]
     return volts, linearity(volts)
 
 

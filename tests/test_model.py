@@ -6,7 +6,7 @@ import pytest
 from lirladder.estimate import NOISE_SEEDS
 from lirladder.linearity import FIRST, SweepError
 from lirladder.model import Model, figures
-from lirladder.network import CODES, NETS, Ladder
+from lirladder.network import CODES, NETS
 
 BAR = 0.4
 OFFSET = 4e-3
@@ -14,18 +14,11 @@ GAIN_ERROR = 2e-3
 
 
 @pytest.fixture(scope="module")
-def planted():
-    """A ladder with a few units off by 0.1 to 0.3 %, switches that differ from leg to leg, and the 2 ohm source."""
-    ladder = Ladder.uniform(switch=40.0, source=2.0)
-    upper, lower, arm = ladder.upper.copy(), ladder.lower.copy(), ladder.arm.copy()
-    upper[9] *= 1.003
-    lower[9] *= 1.002
-    arm[8] *= 0.997
-    lower[7] *= 0.998
-    upper[5] *= 1.001
+def planted(planted_units):
+    """The planted ladder with switches that differ from leg to leg."""
     switches = np.linspace(36.0, 46.0, 10)
-    return dataclasses.replace(ladder, upper=upper, lower=lower, arm=arm, reference_switch=switches,
-                               ground_switch=switches[::-1].copy(), arm_switch=np.linspace(19.0, 23.0, 9))
+    return dataclasses.replace(planted_units, reference_switch=switches, ground_switch=switches[::-1].copy(),
+                               arm_switch=np.linspace(19.0, 23.0, 9))
 
 
 @pytest.fixture(scope="module")
