@@ -19,7 +19,7 @@ SYSTEM_PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
 
-.PHONY: all venv netlist layout sim block crossings test signoff check clean
+.PHONY: all venv netlist layout sim block crossings test signoff check clean datasheet
 
 all: netlist
 
@@ -99,6 +99,11 @@ signoff: netlist layout venv
 	status=0; for config in signoff/ladder.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
+
+# the datasheet's table and figures from the signoff folders of one run, RUN=build/signoff/lirladder unless given
+datasheet: venv
+	PYTHONPATH=. $(PYTHON) doc/results.py $(or $(RUN),build/signoff/lirladder) $(if $(RUN_NAME),--run-name '$(RUN_NAME)')
+	PYTHONPATH=. $(PYTHON) doc/plots.py $(or $(RUN),build/signoff/lirladder) $(if $(RUN_NAME),--run-name '$(RUN_NAME)')
 
 clean:
 	rm -rf build

@@ -1,0 +1,194 @@
+lirladder datasheet
+===================
+
+lirladder is a 10-bit R-2R voltage-output DAC on IHP SG13G2 that sets bias and set-point voltages on sensor-interface chips. An rppd R-2R ladder of 20 kohm units divides the 1.0 V reference. Every leg ends in an NMOS switch pair that connects it to VREF or VSS through a break-before-make driver, and the termination leg has an always-on dummy switch. A two-stage Miller buffer with a PMOS input pair drives the output at a gain of one or two, set by a matched rppd feedback pair. A beta-multiplier current reference with a start-up circuit biases the buffer. Every device is sg13_hv, and the IP has no clocked logic.
+
+Linearity is specified from code 32 to 1023, because the single-supply buffer cannot follow its input to ground. Its test technique is a segmented model of the INL, solved by least squares from one reading per code (see `Linearity test`_).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 24 50
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+     - Supply of every block
+   * - VSS
+     - ground
+     - 0 V
+     - Ground of every block and the substrate
+   * - VREF
+     - input
+     - 1.0 V
+     - Ladder reference, from the host through up to 2 ohm
+   * - D0 to D9
+     - input
+     - CMOS, 0 or 3.3 V
+     - Code, D9 is the MSB
+   * - RANGE
+     - input
+     - CMOS, 0 or 3.3 V
+     - Low selects range 1 (0 to 1.0 V), high selects range 2 (0 to 2.0 V)
+   * - VOUT
+     - output
+     - 0 to 2.0 V
+     - Buffered output
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Supply voltage (VDD)
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -40 to 125 C
+   * - Reference voltage (VREF)
+     - 1.0 V, source resistance up to 2 ohm
+   * - Range 1 (RANGE low)
+     - 0 to 1.0 V, 1 LSB = VREF/1024
+   * - Range 2 (RANGE high)
+     - 0 to 2.0 V, 1 LSB = 2 VREF/1024
+   * - Load on VOUT
+     - 10 pF
+   * - Code inputs and RANGE
+     - CMOS from the host's 3.3 V drivers
+   * - Linear codes
+     - 32 to 1023
+
+The rows below are judged at four corners. Rows marked mismatch are judged at typical in ten fixed mismatch seeds of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt_3v3_27c
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+   * - ss_3v0_125c
+     - ss
+     - 3.0 V
+     - 125 C
+     - worst case
+   * - ss_3v0_m40c
+     - ss
+     - 3.0 V
+     - -40 C
+     - worst case
+   * - ff_3v6_m40c
+     - ff
+     - 3.6 V
+     - -40 C
+     - best case
+
+Results
+-------
+
+The table gives every row of the specification with its limit and its worst figure over the corners, the ranges and the seeds of |run|. INL is the peak endpoint-fit INL against the line through codes 32 and 1023, and DNL the peak of every step between them. The Source column says what each figure comes from:
+
+model
+   The Python model of the DAC, which solves the ladder's branch resistances and the buffer's offset, gain and bend from one 1024-code sweep of the transistors at the same corner, and runs the estimator on it.
+
+schematic
+   The whole DAC in ngspice, with the buffer, gain network and bias from their schematics and the drawn ladder extracted with capacitance only.
+
+extracted ladder with wire share
+   The same simulation, with the computed share of the ladder's wire, contact and via resistance added to the transfer code by code (see `Wire and bus resistance`_).
+
+Rows marked ladder judge the drawn ladder alone, extracted and driven through the host drivers. Stretch rows are reported and gate nothing.
+
+.. include:: results.rst
+
+Reference current
+-----------------
+
+The ladder is the only load on VREF. Its current depends on the code and is largest where alternate legs pull against each other (codes |iref_codes|). In |run|, the worst code drew |iref| from VREF at |iref_where|, and the model bench's sweep of every code found its peak of |iref_sweep| at the same codes. This current flows through the source resistance of VREF (2 ohm in every testbench), so the reference seen by the ladder moves with the code. The changing drop causes the code-to-code ripple of the DNL that grows toward full scale in the INL and DNL figure, and the model of typical, range 1, shows no such ripple with the source resistance set to 0 ohm.
+
+A code change also draws a short pulse from VREF, as the switch nodes are recharged and the switch gates couple into the reference. During the full-scale step (code 32 to 1023 and back, 2 ns edges) the peak lay between |iref_peak_least| (|iref_peak_least_where|) and |iref_peak| (|iref_peak_where|) in |run|, against the specification's 5 mA. The step testbench takes the peak at its 2 ns maximum time step.
+
+Wire and bus resistance
+-----------------------
+
+The drawn ladder is extracted with capacitance only, so no wire resistance reaches a simulation by itself. The resistance of every leg, arm and termination connection and of the VREF and VSS buses is computed from the drawn geometry with the kit's sheet resistance and resistance per cut (the high style at ss). Its share of the INL and DNL is added to the simulated transfer code by code, with its sign, before the peaks are taken. The share depends on the process corner alone and is the same in both ranges.
+
+In |run|, the share was at most |wire_inl| of INL (|wire_inl_where|) and |wire_dnl| of DNL (|wire_dnl_where|), and at least |wire_inl_least| and |wire_dnl_least| (|wire_inl_least_where|). The specification allows 0.05 LSB for each.
+
+Linearity test
+--------------
+
+A tester reads VOUT once at every code and passes the 1024 readings to the estimator, which returns the INL of every code from 32 to 1023. The estimator is part of the project's Python package and runs with numpy and scipy:
+
+.. code-block:: text
+
+   python -m lirladder.estimate SWEEP --noise-lsb SIGMA
+
+SWEEP is a CSV file with the header ``code,volts`` and one line for every code from 0 to 1023, in any order. Every code must appear exactly once. The readings need no calibration, because the readings at codes 32 and 1023 set the scale. SIGMA is the rms noise of one reading in LSB, and is used only to judge the residual of the fit.
+
+.. code-block:: text
+
+   code,volts
+   0,0.0032515
+   1,0.0032722
+   ...
+
+On success the estimator writes a CSV to standard output with the header ``code,inl_lsb`` and one line for every code from 32 to 1023, the INL in LSB to four decimals against the line through the fit's own end points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - The INL was written to standard output.
+   * - 3
+     - The sweep was flagged, because the rms residual of the fit is above twice SIGMA. A sweep taken in the wrong code order (bit-reversed, for example) or a DAC far from the ladder's structure gives this. Nothing is written to standard output, and the reason goes to standard error.
+   * - 2
+     - The input was refused. The file is missing or unreadable, its header is not ``code,volts``, a line does not parse, a code is outside 0 to 1023, repeated or missing, a reading is not finite, or SIGMA is missing or not a positive number. The message goes to standard error.
+
+The fit follows the 4-3-3 split of the bits, INL(k) = E_M(k_M) + E_I(k_I) + E_L(k_L), but solves the segment errors under the ladder's structure rather than one by one. The readings less the ideal code are fitted by bounded least squares to an offset, an error in the weight of each of the ten bits, and a bow across the 16 MSB segments that is zero at both ends and one LSB at segments 7 and 8. Every term but the offset is bounded to 8 LSB. A bit-reversed sweep is itself a sum over the bits, and the bound keeps the fit from absorbing it, so it leaves a large residual and is flagged. The option ``--free`` fits the 29 segment errors (15, 7 and 7) without the bit structure, for diagnosis.
+
+On the model of each corner, with 0.5 LSB rms of noise a reading, the worst error of the structured fit over every code and the 20 fixed noise seeds was |estimator| (|estimator_where|) in |run|, against the specification's 0.4 LSB. The free fit gave |estimator_free| (|estimator_free_where|) on the same readings.
+
+Figures
+-------
+
+Every figure but the last is drawn by ``make datasheet`` from the signoff folders of one run, named in its footer, and ``make datasheet RUN=path/to/build/signoff/lirladder`` draws them and the results table from another.
+
+.. figure:: linearity.png
+
+   INL and DNL against code in both ranges, at typical and at the corner of the worst peak INL, with the computed wire share added, from |run|.
+
+.. figure:: step.png
+
+   Full-scale step into 10 pF (code 1023 at 5 us, code 32 at 10 us) in both ranges, at typical and at the corner of the slowest settling, with the current drawn from the VREF source below, from |run|.
+
+.. figure:: loop.png
+
+   Loop gain of the buffer at code 512 into 10 pF (Tian's method at INN) in both ranges, at typical and at the corner of the least phase margin, from |run|.
+
+.. figure:: estimator.png
+
+   Worst INL error of the estimator over every code for each of the 20 noise seeds, with 0.5 LSB rms of noise a reading, on the model of typical in range 1, from |run|. The structured fit is the judged one. The line is the specification's 0.4 LSB.
+
+.. figure:: ladder_layout.png
+   :width: 50%
+
+   The drawn ladder cell. The units stand in one row with two dummies at each end and the leg pairs centred on its middle, the switch pairs and the break-before-make drivers lie below, and the VREF and VSS buses are fed from the MSB end. The picture is drawn from the layout build by doc/plot_layout.py, which needs KLayout, and not by ``make datasheet``.

@@ -1,0 +1,305 @@
+"""Write doc/results.rst, the datasheet's table of rows and its figures, from one signoff run of lirladder."""
+
+import argparse
+import csv
+import datetime
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from lirladder.bench import BenchError, read_sweep, sweep_of
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_RUN = "build/signoff/lirladder"
+TYPICAL = "tt_3v3_27c"
+
+SOURCES = {
+    "model": "model",
+    "dc": "extracted ladder with wire share",
+}
+
+
+class RunError(RuntimeError):
+    """A run folder that lacks what the datasheet needs."""
+
+
+def significant(value, digits=3):
+    text = f"{value:#.{digits}g}"
+    return text.rstrip(".") if "e" not in text else f"{value:.{digits}g}"
+
+
+def rows_of(config):
+    """Spec rows of a configuration, those of its included limits first."""
+    path = ROOT / config
+    table = tomllib.loads(path.read_text())
+    rows = []
+    if "include" in table:
+        rows += rows_of(table["include"])
+    return rows + table.get("spec", [])
+
+
+def parse_where(text):
+    """Corner and conditions of a values.csv place, as in 'tt_3v3_27c gain=1 sample 9'."""
+    words = text.split()
+    where = {"corner": words[0]}
+    index = 1
+    while index < len(words):
+        word = words[index]
+        if word == "sample":
+            where["sample"] = int(words[index + 1])
+            index += 1
+        elif "=" in word:
+            key, value = word.split("=", 1)
+            where[key] = value
+        index += 1
+    return where
+
+
+def describe_where(where):
+    parts = [where["corner"]]
+    if where.get("gain") == "both":
+        parts.append("both ranges")
+    elif "gain" in where:
+        parts.append(f"range {where['gain']}")
+    if "sample" in where:
+        parts.append(f"seed {where['sample']}")
+    if "ramp_us" in where:
+        parts.append(f"{where['ramp_us']} us ramp")
+    return ", ".join(parts)
+
+
+class Run:
+    """report.json and spec/values.csv of one configuration's signoff folder."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        report = self.folder / "report.json"
+        values = self.folder / "spec" / "values.csv"
+        for path in (report, values):
+            if not path.is_file():
+                raise RunError(f"{path} does not exist, so the run is missing or has not finished")
+        self.report = json.loads(report.read_text())
+        self.values = {}
+        with open(values, newline="") as handle:
+            for entry in csv.DictReader(handle):
+                self.values.setdefault(entry["row"], []).append((parse_where(entry["where"]), float(entry["value"])))
+        self.config = f"signoff/{self.report['name']}.toml"
+
+    def figure(self, row):
+        figure = self.report["figures"].get(f"spec.{row}")
+        return None if figure is None else float(figure)
+
+    def place(self, row):
+        """Where the judged figure of a row falls, as the entry of values.csv closest to it."""
+        figure = self.figure(row)
+        entries = self.values.get(row)
+        if figure is None or not entries:
+            return None
+        return self._merged(entries, min(entries, key=lambda entry: abs(entry[1] - figure)))[0]
+
+    def worst(self, row, least=False):
+        entries = self.values.get(row)
+        if not entries:
+            raise RunError(f"{self.folder}: values.csv has no row {row}")
+        return self._merged(entries, (min if least else max)(entries, key=lambda entry: entry[1]))
+
+    @staticmethod
+    def _merged(entries, chosen):
+        # a figure that is the same in both ranges, such as the wire share, is given for both
+        where, value = chosen
+        ties = [other for other, figure in entries if figure == value and other != where
+                and {**other, "gain": None} == {**where, "gain": None}]
+        return ({**where, "gain": "both"} if ties and "gain" in where else where), value
+
+    def status(self, spec):
+        """met, missed, not run, or the stretch row's verdict, as the report gives them."""
+        checks = self.report["checks"].get("spec", {})
+        name = spec["name"]
+        if spec.get("stretch"):
+            for note in checks.get("notes", []):
+                if note.startswith(f"stretch row {name},"):
+                    verdict = note.split(",", 1)[1].split()[0]
+                    return "reported" if verdict == "measured" else f"stretch, {verdict}"
+            return "stretch, not run"
+        for item in checks.get("items", []):
+            if item["name"] == name:
+                return {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+        return "not run"
+
+    def bench_folder(self, bench, corner, gain=None, sample=None):
+        name = corner + (f"_gain_{gain}" if gain is not None else "") + (f"_sample_{sample}" if sample else "")
+        folder = self.folder / "spec" / bench / name
+        if not folder.is_dir():
+            raise RunError(f"{folder} does not exist")
+        return folder
+
+
+def run_name(folder):
+    """`make signoff`, the commit of the clone that holds the run, and the date of its report."""
+    folder = Path(folder).resolve()
+    result = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short=7", "HEAD"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError(f"{folder} is in no git clone, so give the run's name with --run-name")
+    commit = result.stdout.strip()
+    changed = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True).stdout.strip()
+    stamp = (folder / "report.json").stat().st_mtime
+    date = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).date().isoformat()
+    return f"make signoff, commit {commit}{' with local changes' if changed else ''}, {date}"
+
+
+def quoted(name):
+    return name.replace("make signoff", "``make signoff``", 1)
+
+
+def source_of(spec):
+    return SOURCES.get(spec["figure"].split(".")[0], "schematic")
+
+
+def limit_of(spec):
+    if "max" in spec:
+        return f"at most {spec['max']:g} {spec['unit']}"
+    if "min" in spec:
+        return f"at least {spec['min']:g} {spec['unit']}"
+    return "none"
+
+
+def table_rows(run, prefix=""):
+    rows = []
+    for spec in rows_of(run.config):
+        figure = run.figure(spec["name"])
+        place = run.place(spec["name"])
+        rows.append([
+            f"{prefix}{spec['name']}",
+            spec["about"][0].upper() + spec["about"][1:],
+            limit_of(spec),
+            "" if figure is None else f"{significant(figure)} {spec['unit']}",
+            "" if place is None else describe_where(place),
+            source_of(spec),
+            run.status(spec),
+        ])
+    return rows
+
+
+def list_table(title, header, rows, widths):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in row[1:]]
+    return lines
+
+
+def reference_current(run):
+    """Peak reference current in the model bench's sweep at typical, range 1, and the codes that draw it."""
+    sweep = sweep_of(read_sweep(run.bench_folder("model", TYPICAL, 1) / "sweep.txt"))
+    current = sweep["iref"]
+    peak = float(np.max(current))
+    codes = np.flatnonzero(current >= peak * (1 - 1e-5))
+    return peak * 1e6, [int(code) for code in codes]
+
+
+def substitutions(run, name):
+    """Figures that the datasheet's prose quotes, as reST substitutions."""
+    lines = [f".. |run| replace:: {quoted(name)}"]
+
+    iref = run.figure("reference_current")
+    iref_place = run.place("reference_current")
+    peak_ua, codes = reference_current(run)
+    lines += [
+        f".. |iref| replace:: {significant(iref)} uA",
+        f".. |iref_where| replace:: {describe_where(iref_place)}",
+        f".. |iref_codes| replace:: {' and '.join(map(str, codes))}",
+        f".. |iref_sweep| replace:: {significant(peak_ua)} uA",
+    ]
+
+    for row, key in (("vref_peak_current", "iref_peak"), ("wire_share_inl", "wire_inl"),
+                     ("wire_share_dnl", "wire_dnl")):
+        high, low = run.worst(row), run.worst(row, least=True)
+        unit = "mA" if row == "vref_peak_current" else "LSB"
+        digits = 3 if row == "vref_peak_current" else 2
+        lines += [
+            f".. |{key}| replace:: {significant(high[1], digits)} {unit}",
+            f".. |{key}_where| replace:: {describe_where(high[0])}",
+            f".. |{key}_least| replace:: {significant(low[1], digits)} {unit}",
+            f".. |{key}_least_where| replace:: {describe_where(low[0])}",
+        ]
+
+    estimator = run.figure("estimator")
+    free, free_where = free_fit(run)
+    lines += [
+        f".. |estimator| replace:: {significant(estimator)} LSB",
+        f".. |estimator_where| replace:: {describe_where(run.place('estimator'))}",
+        f".. |estimator_free| replace:: {significant(free)} LSB",
+        f".. |estimator_free_where| replace:: {describe_where(free_where)}",
+    ]
+    return lines
+
+
+def free_fit(run):
+    """Worst error of the free fit, which the model bench prints beside the judged one, over the estimator row's runs."""
+    worst = (-1.0, None)
+    for where, _ in run.values.get("estimator", []):
+        log = run.bench_folder("model", where["corner"], where.get("gain"), where.get("sample")) / "command.log"
+        for line in log.read_text().splitlines():
+            key, _, value = line.partition("=")
+            if key.strip() == "est_free_error_lsb" and float(value) > worst[0]:
+                worst = (float(value), where)
+    if worst[1] is None:
+        raise RunError(f"{run.folder}: no model run printed est_free_error_lsb")
+    return worst
+
+
+def render(run, ladder, name):
+    header = ["Row", "Condition", "Limit", "Worst", "Where", "Source", "Status"]
+    rows = table_rows(run) + table_rows(ladder, prefix="ladder: ")
+    lines = [
+        f".. generated by doc/results.py from the signoff folders of {name}",
+        ".. do not edit, run make datasheet instead",
+        "",
+    ]
+    lines += list_table(f"Rows of the specification, {quoted(name)}", header, rows, [12, 30, 10, 9, 14, 12, 8])
+    lines += [
+        "",
+        f"The run ended with SIGNOFF {ladder.report['verdict']} on {ladder.config} "
+        f"and SIGNOFF {run.report['verdict']} on {run.config}.",
+        "",
+    ]
+    for each in (ladder, run):
+        names = {spec["name"] for spec in rows_of(each.config)}
+        failed = [item for item in each.report["checks"].get("spec", {}).get("items", [])
+                  if item["status"] == "fail" and item["name"] not in names]
+        if failed:
+            lines += [f"The spec check of {each.config} also failed on these items, which are not rows of the table:", ""]
+            lines += [f"* {item['name']}: {item['text']}" for item in failed]
+            lines.append("")
+    lines += substitutions(run, name)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet's table of rows from one signoff run.")
+    parser.add_argument("run", nargs="?", default=DEFAULT_RUN, help="signoff folder of signoff/lirladder.toml")
+    parser.add_argument("--ladder", help="signoff folder of signoff/ladder.toml, by default beside the run")
+    parser.add_argument("--run-name", help="name of the run, by default from the clone that holds it")
+    parser.add_argument("--output", default=str(ROOT / "doc" / "results.rst"))
+    args = parser.parse_args(argv)
+
+    try:
+        run = Run(args.run)
+        ladder = Run(args.ladder or Path(args.run).parent / "ladder")
+        name = args.run_name or run_name(args.run)
+        text = render(run, ladder, name)
+    except (RunError, OSError, KeyError, BenchError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
