@@ -28,7 +28,7 @@ The IP has no clocked logic. The code bits drive the switch drivers directly, so
 
 ## Results
 
-The figures come from build/signoff/*/spec/table.md of ``make signoff``, run on a clone of commit 8ec4204 on 8 cores (37 minutes). signoff/ladder.toml gave SIGNOFF PASS (zero DRC errors, LVS match, ladder INL at most 0.076 LSB at every corner). signoff/lirladder.toml met every row, and its verdict was SIGNOFF FAIL only because signoff/pending still held the three model rows, under which nothing failed; they have been removed since. Every bench simulates the drawn ladder extracted with capacitance only, with the buffer, gain network and bias from their schematics. INL and DNL are those of the extracted ladder with the computed wire share added code by code. Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, which builds the Python model from one sweep of the transistors in the same run. The planted faults miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB) and ladder_leg_on_dummy (lvs) were caught in that run. The model's fault cascode_bias_wrong_net, added after it, fails the estimator row at typical with 0.734 LSB (design notes, Model bench).
+The figures come from build/signoff/*/spec/table.md of ``make signoff``, run on a clone of commit 8ec4204 on 8 cores (37 minutes). signoff/ladder.toml gave SIGNOFF PASS (zero DRC errors, LVS match, ladder INL at most 0.076 LSB at every corner). signoff/lirladder.toml met every row, and its verdict was SIGNOFF FAIL only because signoff/pending still held the three model rows, under which nothing failed; they have been removed since. doc/datasheet.rst gives the same run's figures in full. Every bench simulates the drawn ladder extracted with capacitance only, with the buffer, gain network and bias from their schematics. INL and DNL are those of the extracted ladder with the computed wire share added code by code. Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, which builds the Python model from one sweep of the transistors in the same run. The planted faults miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB) and ladder_leg_on_dummy (lvs) were caught in that run. The model's fault cascode_bias_wrong_net, added after it, fails the estimator row at typical with 0.734 LSB (design notes, Model bench).
 
 | Row | Limit | Worst, and where | Status |
 |---|---|---|---|
@@ -93,4 +93,4 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with th
 | signoff/ | lirladder.toml and ladder.toml, the locked lirladder.limits.toml and ladder.limits.toml, and pending |
 | crossings/ | crossings.toml, the configuration of the crossings that CI leaves out |
 | tests/ | pytest tests, their cases, and the planted faults in faults/ |
-| doc/ | design_review.rst, design_notes.rst, and the picture of the drawn ladder with its script |
+| doc/ | datasheet.rst with its generated results.rst and its figures (results.py and plots.py draw them from a signoff run with `make datasheet RUN=...`), design_review.rst, design_notes.rst, and the picture of the drawn ladder with its script |
