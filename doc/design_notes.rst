@@ -219,3 +219,54 @@ The model's planted fault (tests/faults/cascode_bias_wrong_net.patch) wires the 
      - 0.0054 / 0.096
 
 The structured fit cannot express a bend confined to the lowest codes, so the estimator's error against the model's noiseless INL rises above 0.4 LSB and the fault fails the estimator row with a figure. The agreement stays met, because the model takes the bend from the same sweep. In range 2 the bend reaches code 288, above the model's bend table (codes 32 to 159), and the agreement there moves by 0.09 LSB.
+
+In ``signoff run signoff/lirladder.toml --release`` on commit 0675637 the fault failed the estimator row in all eight runs of its corners and ranges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - est_error_lsb (range 1 / 2)
+     - Transistors' peak INL (LSB)
+     - agreement_lsb
+   * - tt_3v3_27c
+     - 0.734 / 0.673
+     - 0.504 / 0.691
+     - 0.0054 / 0.096
+   * - ss_3v0_125c
+     - 1.558 / 0.825
+     - 1.452 / 0.609
+     - 0.013 / 0.014
+   * - ss_3v0_m40c
+     - 0.663 / 0.412
+     - 0.448 / 0.165
+     - 0.013 / 0.0069
+   * - ff_3v6_m40c
+     - 121.5 / 122.0
+     - 132.2 / 133.9
+     - 6.3 / 7.4
+
+At ff_3v6_m40c the fault leaves the buffer without a working first stage over most of the range, every noise seed is flagged, and the model's bend table no longer describes the output, so the agreement fails there too. At ss_3v0_m40c in range 2 the estimator's error lies only 0.012 LSB above its limit.
+
+Release runs
+------------
+
+With every row of the specification built, ``signoff run --release`` was run once on each configuration, on 8 cores with one other sign-off beside it for part of the time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Commit
+     - Verdict
+     - Time
+   * - signoff/ladder.toml
+     - 1607e82
+     - SIGNOFF PASS (lock, pex, lvs, drc, spec 2 of 2, faults 1 of 1)
+     - 1.6 min
+   * - signoff/lirladder.toml
+     - 0675637
+     - SIGNOFF PASS (lock, spec 17 of 17, faults 4 of 4)
+     - 30.8 min
+
+In the lirladder run the spec check took 1502 s and the four faults 346 s. Its worst figures equal those of the ``make signoff`` run of commit 8ec4204 that the README and the datasheet name.
