@@ -16,8 +16,8 @@ from PIL import Image
 
 from lirladder import estimate, wires
 from lirladder.bench import SOURCE_OHMS, BenchError, read_sweep, sweep_of
-from lirladder.linearity import FIRST, LAST, SweepError, linearity, read_transfer
-from lirladder.model import NOISE_LSB, Model
+from lirladder.linearity import FIRST, LAST, SweepError, linearity, read_columns, read_transfer
+from lirladder.model import NOISE_LSB, Model, noisy_fits
 from results import DEFAULT_RUN, ROOT, TYPICAL, Run, RunError, rows_of, run_name
 
 WIDTH = 6.4
@@ -45,13 +45,6 @@ def finish(fig, name, output):
 
     # a palette of 64 colours keeps the dense DNL traces to a few tens of kB
     Image.open(buffer).convert("RGB").quantize(colors=64).save(output, optimize=True)
-
-
-def read_columns(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        table = np.loadtxt(handle, ndmin=2)
-    return dict(zip(names, table.T))
 
 
 # INL and DNL
@@ -146,13 +139,9 @@ def seed_errors(folder, vref):
     model = Model.from_sweep(sweep, vref=vref, source=SOURCE_OHMS, gain=1)
     transfer = model.transfer()
     truth = linearity(transfer)
-    errors = {"structured": [], "free": []}
-    for seed in estimate.NOISE_SEEDS:
-        readings = transfer + NOISE_LSB * truth.lsb * estimate.reading_noise(seed)
-        for kind in errors:
-            result = estimate.fit(readings, NOISE_LSB, free=kind == "free")
-            errors[kind].append(float(np.max(np.abs(result.inl - truth.inl))))
-    return {kind: np.array(values) for kind, values in errors.items()}
+    return {kind: np.array([float(np.max(np.abs(result.inl - truth.inl)))
+                            for result in noisy_fits(transfer, truth.lsb, free=kind == "free")])
+            for kind in ("structured", "free")}
 
 
 def plot_estimator(run, name, output, limit, vref):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lirladder import probes
+from lirladder.linearity import SweepError, read_columns
 from lirladder.network import CODES, NETS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,21 +55,11 @@ def simulate(folder, deck):
 
 
 def read_sweep(path):
-    """Columns of sweep.txt by vector name, reordered by code; every code exactly once."""
-    if not path.is_file():
-        raise BenchError(f"{path} was not written")
-    with open(path) as handle:
-        names = handle.readline().split()
-        table = np.loadtxt(handle, ndmin=2)
-    if table.shape != (CODES, len(names)):
-        raise BenchError(f"{path}: {table.shape[0]} rows of {table.shape[1] if table.ndim == 2 else 0} columns, "
-                         f"expected {CODES} of {len(names)}")
-    columns = dict(zip(names, table.T))
-    codes = np.rint(columns["code"]).astype(int)
-    if sorted(codes) != list(range(CODES)):
-        raise BenchError(f"{path}: the code column does not hold every code once")
-    order = np.argsort(codes)
-    return {name: values[order] for name, values in columns.items()}
+    """Columns of sweep.txt by vector name, in code order."""
+    try:
+        return read_columns(path, code="code")
+    except SweepError as error:
+        raise BenchError(str(error)) from None
 
 
 def sweep_of(columns):

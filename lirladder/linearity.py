@@ -58,8 +58,9 @@ def linearity(volts, first=FIRST, last=LAST):
     return Linearity(first, lsb, (span - line) / lsb, np.diff(span) / lsb - 1)
 
 
-def read_transfer(path, vector, code="v(code)"):
-    """One vector of an ngspice wrdata file (wr_vecnames, wr_singlescale), ordered by the column that holds the code."""
+def read_columns(path, code=None):
+    """Columns of an ngspice wrdata file (wr_vecnames, wr_singlescale) by vector name, and ordered by the
+    column that holds the code where one is named, in which case every code must appear once."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -69,9 +70,6 @@ def read_transfer(path, vector, code="v(code)"):
     if not lines:
         raise SweepError(f"{path} is empty")
     header, rows = lines[0], lines[1:]
-    for name in (code, vector):
-        if name not in header[1:]:
-            raise SweepError(f"{path} has no column {name}; its columns are {' '.join(header)}")
     for number, row in enumerate(rows, start=2):
         if len(row) != len(header):
             raise SweepError(f"{path}, line {number}: {len(row)} fields under a header of {len(header)}")
@@ -79,9 +77,13 @@ def read_transfer(path, vector, code="v(code)"):
         table = np.array([[float(word) for word in row] for row in rows]).reshape(len(rows), len(header))
     except ValueError as error:
         raise SweepError(f"{path}: {error}") from None
+    if code is None:
+        return dict(zip(header, table.T))
+
+    if code not in header[1:]:
+        raise SweepError(f"{path} has no column {code}; its columns are {' '.join(header)}")
     if len(rows) != CODES:
         raise SweepError(f"{path} holds {len(rows)} codes, not {CODES}")
-
     codes = table[:, header.index(code)]
     rounded = np.rint(codes)
     if np.any(np.abs(codes - rounded) > 1e-3):
@@ -91,7 +93,15 @@ def read_transfer(path, vector, code="v(code)"):
     if np.any(rounded[order] != np.arange(CODES)):
         missing = sorted(set(range(CODES)) - set(rounded.astype(int)))
         raise SweepError(f"{path} lacks code {missing[0]}")
-    return table[order, header.index(vector)]
+    return dict(zip(header, table[order].T))
+
+
+def read_transfer(path, vector, code="v(code)"):
+    """One vector of an ngspice wrdata file, ordered by the column that holds the code."""
+    columns = read_columns(path, code)
+    if vector not in columns or vector == next(iter(columns)):
+        raise SweepError(f"{path} has no column {vector}; its columns are {' '.join(columns)}")
+    return columns[vector]
 
 
 def main(argv=None):

@@ -69,6 +69,12 @@ def _worst(estimated, truth):
     return float(np.max(np.abs(estimated - truth)))
 
 
+def noisy_fits(transfer, lsb, free=False):
+    """The estimator's fit of one noisy reading of every code, for each noise seed."""
+    return [estimate.fit(transfer + NOISE_LSB * lsb * estimate.reading_noise(seed), NOISE_LSB, free=free)
+            for seed in estimate.NOISE_SEEDS]
+
+
 def figures(model, sweep):
     """Estimator errors over the noise seeds, model against transistors, and the solved parameters."""
     transfer = model.transfer()
@@ -77,16 +83,12 @@ def figures(model, sweep):
     noiseless = estimate.fit(transfer, NOISE_LSB)
 
     # a flagged seed still counts, with the INL of its fit
-    errors = {"structured": 0.0, "free": 0.0, "noise": 0.0}
-    flagged = {"structured": 0, "free": 0}
-    for seed in estimate.NOISE_SEEDS:
-        readings = transfer + NOISE_LSB * truth.lsb * estimate.reading_noise(seed)
-        for kind in ("structured", "free"):
-            result = estimate.fit(readings, NOISE_LSB, free=kind == "free")
-            flagged[kind] += result.flagged
-            errors[kind] = max(errors[kind], _worst(result.inl, truth.inl))
-            if kind == "structured":
-                errors["noise"] = max(errors["noise"], _worst(result.inl, noiseless.inl))
+    structured, free = noisy_fits(transfer, truth.lsb), noisy_fits(transfer, truth.lsb, free=True)
+    errors = {"structured": max(_worst(result.inl, truth.inl) for result in structured),
+              "free": max(_worst(result.inl, truth.inl) for result in free),
+              "noise": max(_worst(result.inl, noiseless.inl) for result in structured)}
+    flagged = {"structured": sum(result.flagged for result in structured),
+               "free": sum(result.flagged for result in free)}
 
     # ladder output against the transistors' own, in LSB of the ladder
     ladder_out, reference = model.ladder_transfer

@@ -115,6 +115,20 @@ def test_reads_the_named_vector(tmp_path):
     assert read_transfer(path, "v(xdut.xcore.vlad)") == pytest.approx(volts * 0.5)
 
 
+def test_columns_without_a_code_keep_the_file_order(tmp_path):
+    rows = np.column_stack([[0.0, 1e-9, 2e-9], [3.0, 1.0, 2.0], [0.5, 0.25, 0.0]])
+    columns = linearity.read_columns(write(tmp_path / "step.txt", rows, "time v(vout) i(vsource)"))
+    assert list(columns) == ["time", "v(vout)", "i(vsource)"]
+    assert columns["v(vout)"] == pytest.approx([3.0, 1.0, 2.0])
+
+
+def test_columns_by_code_are_put_in_code_order(tmp_path):
+    volts = straight()
+    order = np.random.default_rng(3).permutation(CODES)
+    path = write(tmp_path / "sweep.txt", np.column_stack([order, order, volts[order]]), "v-sweep code vout")
+    assert linearity.read_columns(path, code="code")["vout"] == pytest.approx(volts)
+
+
 def test_missing_file_fails(tmp_path, capsys):
     with pytest.raises(SweepError, match="No such file"):
         read_transfer(tmp_path / "absent.txt", "v(vout)")
