@@ -55,7 +55,7 @@ The figures come from build/signoff/*/spec/table.md of ``make signoff``, run on 
 
 Beside the estimator row the model bench prints the error of the free 4-3-3 fit (at most 0.401 LSB, which would miss the row) and the error from noise alone (at most 0.283 LSB). In the ten mismatch seeds the estimator's error stays within 0.297 LSB.
 
-`.ci/run` on a clean clone of commit c19c5fe, with an empty HOME and the pending list empty, gave SIGNOFF PASS on both configurations and exit 0 in 2134 s on 8 cores (its first 13 minutes beside the release run of signoff/lirladder.toml), with the same figures. That is longer than the 30 minutes aimed at, because the 1024-code sweeps of the mismatch seeds need many gmin fallbacks with the break-before-make drivers (up to 1000 s for one range), and the model bench repeats those sweeps with the ladder's nets saved. The design notes record what was tried, and the release runs of both configurations.
+`.ci/run` on a clean clone of commit c9107af, with an empty HOME and the pending list empty, gave SIGNOFF PASS on both configurations and exit 0 in 2035 s on 8 cores with nothing else running, with the same figures. That is longer than the 30 minutes aimed at, because the 1024-code sweeps of the mismatch seeds need many gmin fallbacks with the break-before-make drivers (up to 1000 s for one range), and the model bench repeats those sweeps with the ladder's nets saved. The design notes record what was tried, and the release runs of both configurations.
 
 ## Use
 
