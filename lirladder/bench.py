@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lirladder import probes
+from lirladder import fallbacks, probes
 from lirladder.linearity import SweepError, read_columns
 from lirladder.network import CODES, NETS
 
@@ -89,14 +89,16 @@ def main():
         deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], netlist,
                           probes.save_lines(branches) if branches else ())
         simulate(folder, deck)
+        fallback_count = fallbacks.count(folder / "run.log")
         columns = read_sweep(folder / "sweep.txt")
         sweep = sweep_of(columns)
-    except BenchError as error:
+    except (BenchError, fallbacks.LogError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
     model = Model.from_sweep(sweep, vref=vref, source=SOURCE_OHMS, gain=gain)
     results = figures(model, sweep)
+    results["gmin_fallbacks"] = fallback_count
     if branches:
         results["probe_unit_error_pct"], results["probe_switch_error_pct"] = probes.compare(
             model.ladder, probed := probes.probed_ohms(branches, columns, sweep))
