@@ -69,13 +69,13 @@ C {lab_pin.sym} 980 290 0 1 {name=l37 lab=f1}
 C {lab_pin.sym} 940 260 0 0 {name=l38 lab=INP}
 C {lab_pin.sym} 980 230 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 980 260 0 1 {name=l40 lab=VDD}
-T {area for 2 mV sigma, gate cap kept low} 920 320 0 0 0.2 0.2 {}
+T {input-referred vt sigma: pair 1.06 mV, fold sinks 1.14 mV; gate cap kept low} 920 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 260 0 0 {name=MP2 l=0.75u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 290 0 1 {name=l41 lab=f2}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=INN}
 C {lab_pin.sym} 1300 230 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 1300 260 0 1 {name=l44 lab=VDD}
-T {area for 2 mV sigma, gate cap kept low} 1240 320 0 0 0.2 0.2 {}
+T {matches mp1} 1240 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 260 0 0 {name=MN1 l=3u w=36u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l45 lab=f1}
 C {lab_pin.sym} 1580 260 0 0 {name=l46 lab=vbn1}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 660 810 0 1 {name=l81 lab=OUT}
 C {lab_pin.sym} 620 780 0 0 {name=l82 lab=IBIAS}
 C {lab_pin.sym} 660 750 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 660 780 0 1 {name=l84 lab=VDD}
-T {30 units, 150 uA load} 600 840 0 0 0.2 0.2 {}
+T {150 uA: gainnet 50 uA at 2 V, 40 uA to slew 10 pF at 4 V/us, mno gm for the second pole} 600 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 780 0 0 {name=RZ w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 750 0 1 {name=l85 lab=out1}
 C {lab_pin.sym} 960 810 0 1 {name=l86 lab=cz}

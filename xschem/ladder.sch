@@ -62,7 +62,7 @@ C {lab_pin.sym} 470 -80 0 1 {name=l49 sig_type=std_logic lab=arm0}
 C {lab_pin.sym} 430 -50 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -20 0 1 {name=l51 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 470 -50 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {two ground switch copies give r/2} 200 0 0 0 0.2 0.2 {}
+T {two ground switch copies: r/2 (11.6 ohm) with the nodes at 0 V, 16.7 ohm near 1 V, less overdrive} 200 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -620 0 0 {name=M14 l=0.45u w=86.4u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -650 0 1 {name=l69 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 880 -620 0 0 {name=l70 sig_type=std_logic lab=d1_t}
