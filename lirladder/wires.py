@@ -39,11 +39,15 @@ CUTS = ("cont",) + VIAS
 # a cont row may land on diffusion or on poly, so it takes the larger of the two
 CONTACTS = ("alldiffcont", "pc")
 
+# a leg's own rows serve both states; its _ref rows (reference switch and VREF tap) are in series only while
+# its bit is high, and its _gnd rows (ground switch and VSS tap) only while it is low
 LEGS = tuple(f"leg{k}" for k in range(BITS))
+REFERENCE_SIDES = tuple(f"leg{k}_ref" for k in range(BITS))
+GROUND_SIDES = tuple(f"leg{k}_gnd" for k in range(BITS))
 ARMS = tuple(f"arm{k}" for k in range(BITS - 1))
 VREF_BUS = tuple(f"vref{k}" for k in reversed(range(BITS)))
 VSS_BUS = tuple(f"vss{k}" for k in reversed(range(BITS))) + ("vss_term",)
-BRANCHES = ("term",) + LEGS + ARMS + VREF_BUS + VSS_BUS
+BRANCHES = ("term",) + LEGS + REFERENCE_SIDES + GROUND_SIDES + ARMS + VREF_BUS + VSS_BUS
 
 HEADER = ["branch", "layer", "length_um", "width_um", "cuts"]
 
@@ -232,8 +236,9 @@ def outputs(ladder, wire):
         resistors += [(f"vref_tap{k + 1}", f"vref_tap{k}", wire[f"vref{k}"]),
                       (f"vss_tap{k + 1}", f"vss_tap{k}", wire[f"vss{k}"]),
                       (f"n{k}", f"n{k + 1}", ladder.unit + ladder.switch / 2 + wire[f"arm{k}"])]
-    legs = [2 * ladder.unit + ladder.switch + wire[f"leg{k}"] for k in range(BITS)]
-    if min(ohms for *_, ohms in resistors) < 0 or min(legs) < 0:
+    high = [2 * ladder.unit + ladder.switch + wire[f"leg{k}"] + wire[f"leg{k}_ref"] for k in range(BITS)]
+    low = [2 * ladder.unit + ladder.switch + wire[f"leg{k}"] + wire[f"leg{k}_gnd"] for k in range(BITS)]
+    if min(ohms for *_, ohms in resistors) < 0 or min(high + low) < 0:
         raise WireError("a branch has a negative resistance")
 
     # a bus piece of zero ohm joins its two taps into one node
@@ -278,9 +283,9 @@ def outputs(ladder, wire):
 
     code = np.arange(CODES)
     for k in range(BITS):
-        high = (code >> k) & 1 == 1
-        stamp(high, f"n{k}", f"vref_tap{k}", legs[k])
-        stamp(~high, f"n{k}", f"vss_tap{k}", legs[k])
+        bit = (code >> k) & 1 == 1
+        stamp(bit, f"n{k}", f"vref_tap{k}", high[k])
+        stamp(~bit, f"n{k}", f"vss_tap{k}", low[k])
 
     volts = np.linalg.solve(conductance, current[..., None])[..., 0]
     return volts[:, index[node("n9")]]

@@ -19,14 +19,17 @@ def metal(**ohms):
     return {branch: Resistance(ohms.get(branch, 0.0), 0.0) for branch in BRANCHES}
 
 
-def thevenin_step(unit, switch, extra):
-    """DNL from code 511 to 512 of an exact R-2R of R' = unit + switch / 2 whose MSB leg carries extra ohm."""
+def thevenin_step(unit, switch, extra, low=None):
+    """DNL from code 511 to 512 of an exact R-2R of R' = unit + switch / 2 whose MSB leg carries extra ohm,
+    or extra while D9 is high and low while it is low."""
     # below OUT the ladder is a source of (code mod 512) / 512 of VREF behind 2R'
     leg = 2 * unit + switch
+    low = extra if low is None else low
 
     def out(code):
-        low, msb = (code % 512) / 512, code // 512
-        return (low / leg + msb / (leg + extra)) / (1 / leg + 1 / (leg + extra))
+        below, msb = (code % 512) / 512, code // 512
+        msb_leg = leg + (extra if msb else low)
+        return (below / leg + msb / msb_leg) / (1 / leg + 1 / msb_leg)
 
     lsb = (out(1023) - out(32)) / 991
     return (out(512) - out(511)) / lsb - 1
@@ -79,6 +82,29 @@ def test_sign_follows_the_weight_of_the_msb():
     heavy_arm = wires.share(metal(arm8=57.0), ladder).dnl[MIDSCALE]
     assert heavy_leg < -0.7 and heavy_arm > 0.7
     assert wires.share(metal(leg9=28.5), ladder).dnl[MIDSCALE] == pytest.approx(heavy_leg / 2, rel=0.01)
+
+
+@pytest.mark.parametrize("side, high, low", [("leg9_ref", 30.0, 0.0), ("leg9_gnd", 0.0, 30.0)])
+def test_a_switch_side_counts_only_in_its_own_state(side, high, low):
+    ladder = dataclasses.replace(wires.ladder_at("tt"), source=0.0)
+    share = wires.share(metal(**{side: 30.0}), ladder)
+    assert share.dnl[MIDSCALE] == pytest.approx(thevenin_step(ladder.unit, ladder.switch, high, low), abs=1e-9)
+
+    # below code 512 the reference side of D9 carries nothing, above it the ground side carries nothing
+    ideal = wires.outputs(ladder, dict.fromkeys(BRANCHES, 0.0))
+    sided = wires.outputs(ladder, {branch: part.total for branch, part in metal(**{side: 30.0}).items()})
+    still = slice(0, 512) if side == "leg9_ref" else slice(512, CODES)
+    moved = slice(512, CODES) if side == "leg9_ref" else slice(0, 512)
+    assert sided[still] == pytest.approx(ideal[still], abs=1e-12)
+    assert np.all(np.abs(sided[moved][1:] - ideal[moved][1:]) > 1e-7)
+
+
+def test_both_switch_sides_equal_the_leg_itself():
+    ladder = wires.ladder_at("ss")
+    sides = wires.share(metal(leg6_ref=12.0, leg6_gnd=12.0), ladder)
+    common = wires.share(metal(leg6=12.0), ladder)
+    assert sides.inl == pytest.approx(common.inl, abs=1e-12)
+    assert sides.dnl == pytest.approx(common.dnl, abs=1e-12)
 
 
 def test_arms_must_carry_half_of_the_legs():
@@ -166,11 +192,14 @@ def test_branch_resistance_of_a_table():
     nominal = wires.resistances(pieces, kit_rules("nominal"))
     high = wires.resistances(pieces, kit_rules("high"))
 
-    # leg0: metal1 20/2 and metal2 170/2 um, 20 contacts and 18 via1 cuts
-    assert (nominal["leg0"].metal, nominal["leg0"].cuts) == (pytest.approx(10 * 0.110 + 85 * 0.088), pytest.approx(17 / 20 + 9 / 18))
-    assert (high["leg0"].metal, high["leg0"].cuts) == (pytest.approx(10 * 0.135 + 85 * 0.103), pytest.approx(22 / 20 + 20 / 18))
-    assert nominal["arm0"].total == pytest.approx(nominal["leg0"].total / 2)
-    assert nominal["term"] == nominal["leg0"]
+    # leg0: metal1 20/2 and metal2 170/2 um and 20 contacts, and 18 via1 cuts on either switch side
+    assert (nominal["leg0"].metal, nominal["leg0"].cuts) == (pytest.approx(10 * 0.110 + 85 * 0.088), pytest.approx(17 / 20))
+    assert (high["leg0"].metal, high["leg0"].cuts) == (pytest.approx(10 * 0.135 + 85 * 0.103), pytest.approx(22 / 20))
+    for side in ("leg0_ref", "leg0_gnd"):
+        assert (nominal[side].metal, nominal[side].cuts) == (0.0, pytest.approx(9 / 18))
+        assert (high[side].metal, high[side].cuts) == (0.0, pytest.approx(20 / 18))
+    assert nominal["arm0"].total == pytest.approx((nominal["leg0"].total + nominal["leg0_gnd"].total) / 2)
+    assert nominal["term"].total == pytest.approx(nominal["leg0"].total + nominal["leg0_gnd"].total)
 
     # leg9 also climbs two via2 cuts and runs 100 um of 1 um metal1
     assert nominal["leg9"].metal - nominal["leg0"].metal == pytest.approx(11.0)
@@ -227,11 +256,14 @@ def test_missing_or_truncated_table_fails(tmp_path):
         wires.read_table(tmp_path / "absent.csv")
     text = BALANCED.read_text()
     (tmp_path / "cut.csv").write_text(text[:text.index("arm4,metal2") + 15])
-    with pytest.raises(WireError, match="line 65: 3 fields, not 5"):
+    with pytest.raises(WireError, match="line 75: 3 fields, not 5"):
         wires.read_table(tmp_path / "cut.csv")
     (tmp_path / "short.csv").write_text("".join(text.splitlines(keepends=True)[:-5]))
     with pytest.raises(WireError, match="no row for vss3 vss2 vss1 vss0 vss_term"):
         wires.read_table(tmp_path / "short.csv")
+    (tmp_path / "sideless.csv").write_text("".join(line for line in text.splitlines(keepends=True) if not line.startswith("leg4_gnd,")))
+    with pytest.raises(WireError, match="no row for leg4_gnd$"):
+        wires.read_table(tmp_path / "sideless.csv")
     (tmp_path / "empty.csv").write_text("")
     with pytest.raises(WireError, match="empty"):
         wires.read_table(tmp_path / "empty.csv")
@@ -244,6 +276,8 @@ def test_missing_or_truncated_table_fails(tmp_path):
     ("leg3,poly,170,2,0", "unknown layer poly"),
     ("leg10,metal2,170,2,0", "unknown branch leg10"),
     ("arm9,metal2,170,2,0", "unknown branch arm9"),
+    ("leg3_vref,via1,0,0,18", "unknown branch leg3_vref"),
+    ("term_gnd,via1,0,0,18", "unknown branch term_gnd"),
     ("leg3,metal2,170,0,0", "length and width above zero"),
     ("leg3,metal2,170,2,4", "no cuts"),
     ("leg3,via1,0,0,0", "whole number of cuts"),
