@@ -45,18 +45,20 @@ build/spice/ladder.spice: xschem/bbmdriver.sch xschem/bbmdriver.sym
 
 layout: build/layout/ladder.gds build/layout/ladder_wires.txt
 
-# magic writes the cell and its wire table; its rppd units lack EXTBlock, which is added after.
-# magic exits 0 after a script error, so the log and both outputs are checked
-build/layout/ladder.gds: layout/ladder.tcl layout/extblock.py
+# magic writes the cell, its wire table and its placement; its rppd units lack EXTBlock, which is added after.
+# magic exits 0 after a script error, so the log and every output are checked. The cell is kept only when
+# every unit has the same metal cover
+build/layout/ladder.gds: layout/ladder.tcl layout/extblock.py layout/cover.py
 	@mkdir -p build/layout
-	@rm -f $@ build/layout/ladder_wires.csv
+	@rm -f $@ build/layout/ladder_wires.csv build/layout/ladder_placement.csv build/layout/ladder_cover.txt
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/ladder.tcl \
 	  > build/layout/magic.log 2>&1 < /dev/null
-	@if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ] || [ ! -s build/layout/ladder_wires.csv ]; then \
-	  tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
+	@if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ] || [ ! -s build/layout/ladder_wires.csv ] \
+	  || [ ! -s build/layout/ladder_placement.csv ]; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
 	klayout -zz -r layout/extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
+	klayout -zz -r layout/cover.py -rd gds=$@ -rd report=build/layout/ladder_cover.txt || { rm -f $@; exit 1; }
 
-build/layout/ladder_wires.csv: build/layout/ladder.gds
+build/layout/ladder_wires.csv build/layout/ladder_placement.csv: build/layout/ladder.gds
 
 sim: netlist layout venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)

@@ -2,53 +2,61 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set outdir [file join $root build layout]
 file mkdir $outdir
 
-# unit row: slot 0 at the LSB end, slot 17 at the centre of the row
+# unit row: slot 0 at the left end, slot 17 at the centre of the row
 set pitch 10.0
 set unit_l 384.8
 set unit_w 5.0
 set half [expr {$unit_l / 2.0}]
 
+# D dummy, T termination, L<k> leg k, A<k> arm k. Every leg's pair is centred on slot 17; the MSB legs
+# stand beside the centre, the termination beside the dummies, and the arms alternate about the centre.
+# A leg's first unit (end a, left) carries its node, the second (end b, right) stands over its switch pair.
+set order {D D T L0 L1 A1 L2 L3 A3 L4 L5 A5 L6 L7 A7 L8 L9 A8 L9 L8 A6 L7 L6 A4 L5 L4 A2 L3 L2 A0 L1 L0 T D D}
+
 set slots {}
-foreach k {0 1} { lappend slots [list $k dummy dummy] }
-for {set k 9} {$k >= 0} {incr k -1} { lappend slots [list [expr {11 - $k}] leg$k a] }
-lappend slots {12 term a}
-for {set k 0} {$k <= 8} {incr k} { lappend slots [list [expr {13 + $k}] arm$k a] }
-lappend slots {22 term b}
-for {set k 0} {$k <= 9} {incr k} { lappend slots [list [expr {23 + $k}] leg$k b] }
-foreach k {33 34} { lappend slots [list $k dummy dummy] }
-
-foreach entry $slots {
-    lassign $entry slot branch end
-    set slot_of($branch,$end) $slot
+set slot 0
+foreach name $order {
+    switch -glob $name {
+        D { set branch dummy }
+        T { set branch term }
+        L* { set branch leg[string range $name 1 end] }
+        A* { set branch arm[string range $name 1 end] }
+    }
+    if {$branch eq "dummy"} {
+        set end dummy
+    } elseif {[info exists slot_of($branch,a)]} {
+        set end b
+    } else {
+        set end a
+    }
+    if {$end ne "dummy"} { set slot_of($branch,$end) $slot }
+    lappend slots [list $slot $branch $end]
     set length($slot) $unit_l
+    incr slot
 }
+set last_slot [expr {$slot - 1}]
 
-# node k lands on its track at the slot of leg k's first unit
+# node k lands at the first unit of leg k
 for {set k 0} {$k <= 9} {incr k} { set landing($k) $slot_of(leg$k,a) }
+set landing(term) $slot_of(term,a)
 
-# vertical plan
+# vertical plan above the switch row
 set pad_top 195.5
+set plate_w 9.2
 set track_y0 -205.0
-set track_pitch 5.8
+set track_pitch 6.0
 set track_w 5.0
 set strap_y0 199.0
 set strap_pitch 5.6
-set y_upper -272.3
-set y_lower [expr {$y_upper - 16.4}]
+set strap_w 4.0
 set bar_h 5.0
-set y_top_bar [expr {$y_upper + 7.8}]
-set y_mid_bar [expr {$y_upper - 8.0}]
-set y_bot_bar [expr {$y_lower - 8.2}]
-set vref_bottom [expr {$y_upper + 5.4}]
-set vref_top [expr {$vref_bottom + 29.5}]
-set vss_top [expr {$y_lower - 5.5}]
-set vss_bottom [expr {$vss_top - 29.5}]
-set bus_right 352.0
+set tie_rail {196.5 197.3}
 
 proc x_of {slot} { return [expr {$slot * $::pitch}] }
 proc lane_l {slot} { set x [x_of $slot]; return [list [expr {$x - 4.6}] [expr {$x - 0.4}]] }
 proc lane_r {slot} { set x [x_of $slot]; return [list [expr {$x + 0.2}] [expr {$x + 4.4}]] }
-proc track_y {k} { return [expr {$::track_y0 - $k * $::track_pitch}] }
+proc centre {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
+proc track_y {track} { return [expr {$::track_y0 - $track * $::track_pitch}] }
 
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -59,6 +67,11 @@ proc rect {layer x1 y1 x2 y2} {
     set yb [snap [expr {max($y1, $y2)}]]
     box values ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
+}
+
+proc unpaint {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    erase $layer
 }
 
 # wire table
@@ -112,6 +125,18 @@ proc label_net {name layer x1 y1 x2 y2 {port 0}} {
     }
 }
 
+# squares of metal2 to metal5 in a branch so far; they share one sheet resistance in every style
+proc squares {branch} {
+    set total 0.0
+    foreach row $::rows {
+        lassign $row b layer length width cuts
+        if {$b eq $branch && $layer in {metal2 metal3 metal4 metal5} && $width > 0} {
+            set total [expr {$total + $length / $width}]
+        }
+    }
+    return $total
+}
+
 # device cells from the kit's generators
 proc device_cell {name draw params} {
     load $name
@@ -157,7 +182,55 @@ set gate_strap(gndswitch) {5.045 5.205 2.49}
 
 load ladder
 
-# one unit with its head pads; every unit carries the same contacts and cuts
+# node tracks
+# node k meets at its junction, the lane where arm k's unit lands (node 9: where leg 9 lands). The leg's
+# run and the run of the branch that feeds the node (arm k-1, or the termination at node 0) share one
+# track when they reach the junction from either side, and otherwise take a track each, the leg's above,
+# joined by a metal4 step at the junction that belongs to the feeding branch
+set tracks 0
+for {set k 0} {$k <= 9} {incr k} {
+    if {$k < 9} { set junction($k) $slot_of(arm$k,a) } else { set junction($k) $landing(9) }
+    if {$k == 0} {
+        set feeder($k) term
+        set feed_slot($k) $landing(term)
+    } else {
+        set feeder($k) arm[expr {$k - 1}]
+        set feed_slot($k) $slot_of(arm[expr {$k - 1}],a)
+    }
+    set node_top($k) $tracks
+    if {($landing($k) - $junction($k)) * ($feed_slot($k) - $junction($k)) <= 0} {
+        set node_low($k) $tracks
+        incr tracks 1
+    } else {
+        set node_low($k) [expr {$tracks + 1}]
+        incr tracks 2
+    }
+}
+set track_bottom [expr {[track_y [expr {$tracks - 1}]] - $track_w / 2.0}]
+
+# switch row, VREF taps 1 um below the last track
+set y_upper [expr {$track_bottom - 10.5}]
+set y_lower [expr {$y_upper - 16.4}]
+set y_top_bar [expr {$y_upper + 7.8}]
+set y_mid_bar [expr {$y_upper - 8.0}]
+set y_bot_bar [expr {$y_lower - 8.2}]
+set tie_y [expr {$y_upper + 11.0}]
+set tie_low [expr {$y_lower - 12.0}]
+
+# buses of two 29.5 um strips with a 1 um slit (Slt.c): VREF on metal5 over the tracks from the reference
+# taps up, VSS on metal4 from the ground taps down over the drivers
+set strip 29.5
+set slit_w 1.0
+set bus_w [expr {2 * $strip}]
+set vref_bottom [expr {$y_top_bar - 1.5}]
+set vref_top [expr {$vref_bottom + 2 * $strip + $slit_w}]
+set vss_top [expr {$y_lower - 5.5}]
+set vss_bottom [expr {$vss_top - 2 * $strip - $slit_w}]
+
+# trim sections, filled in once every other piece is recorded
+set trims {}
+
+# one unit with its head pads and its plate; every unit carries the same contacts, cuts and plate
 proc unit_at {slot branch} {
     set x [x_of $slot]
     set l $::length($slot)
@@ -185,7 +258,10 @@ proc unit_at {slot branch} {
     rect metal1 [expr {$x - 2.48}] 192.6 [expr {$x + 2.48}] $::pad_top
     cuts $branch via1 [expr {$x - 2.3}] 192.9 [expr {$x + 2.3}] 195.3
     cuts $branch via2 [expr {$x - 2.3}] 192.9 [expr {$x + 2.3}] 195.3
-    rect metal3 [expr {$x - 2.4}] 192.8 [expr {$x + 2.4}] $::pad_top
+
+    # plate over the whole unit, tied to the top head
+    set h [expr {$::plate_w / 2.0}]
+    rect metal3 [expr {$x - $h}] -195.2 [expr {$x + $h}] $::pad_top
 }
 
 # gate strap of a switch cell, carried out to a metal1 lane at the column's edge
@@ -224,21 +300,297 @@ proc bar {x y} {
     rect metal2 [expr {$x - 4.6}] [expr {$y - $::bar_h / 2.0}] [expr {$x + 4.4}] [expr {$y + $::bar_h / 2.0}]
 }
 
+# comb columns reach 0.5 um into the bar they join
+set top_in [expr {$y_top_bar - $bar_h / 2.0 + 0.5}]
+set mid_in [expr {$y_mid_bar}]
+set bot_in [expr {$y_bot_bar}]
+
 # units
 foreach entry $slots {
     lassign $entry slot branch end
     if {$branch eq "dummy"} { unit_at $slot "" } else { unit_at $slot $branch }
 }
 
-# switch row
-# comb columns reach 0.5 um into the bar they join
-set top_in [expr {$y_top_bar - $bar_h / 2.0 + 0.5}]
-set mid_in [expr {$y_mid_bar}]
-set bot_in [expr {$y_bot_bar}]
+# straps
+# the two top heads of a leg joined above the row, innermost pair lowest
+set straps {}
+foreach branch [concat term [lmap k {0 1 2 3 4 5 6 7 8 9} { set b leg$k }]] {
+    lappend straps [list $branch [expr {$slot_of($branch,b) - $slot_of($branch,a)}]]
+}
+set j 0
+foreach entry [lsort -integer -index 1 $straps] {
+    set branch [lindex $entry 0]
+    set xa [x_of $slot_of($branch,a)]
+    set xb [x_of $slot_of($branch,b)]
+    set ys [expr {$strap_y0 + $j * $strap_pitch}]
+    foreach xs [list $xa $xb] {
+        rect metal3 [expr {$xs - 2.3}] $pad_top [expr {$xs + 2.3}] [expr {$ys + $strap_w / 2.0}]
+        record $branch metal3 [expr {$ys - 194.1}] 4.6 0
+    }
+    wire $branch metal3 $xa $ys $xb $ys $strap_w
+    label_net ${branch}_mid metal3 [expr {($xa + $xb) / 2.0 - 0.2}] [expr {$ys - 0.2}] [expr {($xa + $xb) / 2.0 + 0.2}] [expr {$ys + 0.2}]
+    incr j
+}
 
-# arms: two always-on copies of the ground switch, in parallel
+# tracks
+for {set k 0} {$k <= 9} {incr k} {
+    set top [track_y $node_top($k)]
+    set low [track_y $node_low($k)]
+    set jx [centre [lane_l $junction($k)]]
+    set ends [list $landing($k) $junction($k)]
+    if {$node_low($k) == $node_top($k)} { lappend ends $feed_slot($k) }
+    set left [lindex [lane_l [tcl::mathfunc::min {*}$ends]] 0]
+    set right [lindex [lane_l [tcl::mathfunc::max {*}$ends]] 1]
+    rect metal4 $left [expr {$top - $track_w / 2.0}] $right [expr {$top + $track_w / 2.0}]
+    if {$node_low($k) != $node_top($k)} {
+        set ends [list $feed_slot($k) $junction($k)]
+        set left [lindex [lane_l [tcl::mathfunc::min {*}$ends]] 0]
+        set right [lindex [lane_l [tcl::mathfunc::max {*}$ends]] 1]
+        rect metal4 $left [expr {$low - $track_w / 2.0}] $right [expr {$low + $track_w / 2.0}]
+        lassign [lane_l $junction($k)] la lb
+        rect metal4 $la $low $lb $top
+    }
+
+    set run [expr {abs([centre [lane_l $landing($k)]] - $jx)}]
+    if {$run > 0} { record leg$k metal4 $run $track_w 0 }
+    set run [expr {abs([centre [lane_l $feed_slot($k)]] - $jx)}]
+    if {$run > 0} { record $feeder($k) metal4 $run $track_w 0 }
+    if {$node_low($k) != $node_top($k)} { record $feeder($k) metal4 $track_pitch 4.2 0 }
+
+    if {$k < 9} {
+        label_net n$k metal4 [expr {$jx - 1}] [expr {$top - 1}] [expr {$jx + 1}] [expr {$top + 1}]
+    } else {
+        label_net OUT metal4 [expr {$jx - 1}] [expr {$top - 1}] [expr {$jx + 1}] [expr {$top + 1}] 1
+    }
+}
+
+# legs
+# node lane from the first unit down to the node's track, the second unit down to the source bar s<k>,
+# the ground switch to the VSS bus and the reference switch to the VREF bus
+proc leg_lanes {branch land slot_b track} {
+    global y_mid_bar y_top_bar y_bot_bar bar_h
+    set y [track_y $track]
+    lassign [lane_l $land] la lb
+    rect metal3 $la [expr {$y - 1.3}] $lb [expr {$y + 3.0}]
+    cuts $branch via3 [expr {$la + 0.2}] [expr {$y - 1.1}] [expr {$lb - 0.2}] [expr {$y + 1.1}]
+    record $branch metal3 2.2 [expr {$lb - $la}] 0
+    record $branch metal3 3.0 [expr {$lb - $la}] 0
+    set sections [list [list [centre [list $la $lb]] -200.0 [expr {$y + 3.0}]]]
+
+    lassign [lane_l $slot_b] la lb
+    rect metal3 $la [expr {$y_mid_bar - 1.3}] $lb [expr {$y_mid_bar + 3.5}]
+    record $branch metal3 2.2 [expr {$lb - $la}] 0
+    record $branch metal3 3.5 [expr {$lb - $la}] 0
+    set sections [linsert $sections 0 [list [centre [list $la $lb]] -200.0 [expr {$y_mid_bar + 3.5}]]]
+    cuts $branch via2 [expr {$la + 0.2}] [expr {$y_mid_bar - 1.1}] [expr {$lb - 0.2}] [expr {$y_mid_bar + 1.1}]
+    record $branch metal2 2.2 $bar_h 0
+    lappend ::trims [list $branch $sections]
+}
+
+proc ground_side {branch slot_b} {
+    global y_bot_bar bar_h
+    switch_rows $branch gndswitch 4 3 1
+    record $branch metal2 2.2 $bar_h 0
+    lassign [lane_r $slot_b] ra rb
+    cuts $branch via2 [expr {$ra + 0.2}] [expr {$y_bot_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bot_bar + 1.1}]
+    cuts $branch via3 [expr {$ra + 0.2}] [expr {$y_bot_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bot_bar + 1.1}]
+}
+
+proc reference_side {branch slot_b} {
+    global y_top_bar bar_h
+    switch_rows $branch refswitch 5 5 1
+    record $branch metal2 2.2 $bar_h 0
+    lassign [lane_r $slot_b] ra rb
+    cuts $branch via2 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]
+    cuts $branch via3 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]
+    cuts $branch via4 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]
+}
+
+leg_lanes term $landing(term) $slot_of(term,b) $node_low(0)
+ground_side term $slot_of(term,b)
+set x [x_of $slot_of(term,b)]
+switch_at gndswitch $x $y_lower 0 $mid_in $bot_in
+bar $x $y_mid_bar
+bar $x $y_bot_bar
+gate_to_lane gndswitch $x $y_lower right
+label_net term_sw metal2 [expr {$x + 1}] [expr {$y_mid_bar - 0.5}] [expr {$x + 2}] [expr {$y_mid_bar + 0.5}]
+
+for {set k 0} {$k <= 9} {incr k} {
+    set slot $slot_of(leg$k,b)
+    set x [x_of $slot]
+    leg_lanes leg$k $landing($k) $slot $node_top($k)
+    ground_side leg${k}_gnd $slot
+    reference_side leg${k}_ref $slot
+    switch_at refswitch $x $y_upper 0 $top_in $mid_in
+    switch_at gndswitch $x $y_lower 0 $mid_in $bot_in
+    bar $x $y_top_bar
+    bar $x $y_mid_bar
+    bar $x $y_bot_bar
+    gate_to_lane refswitch $x $y_upper left
+    gate_to_lane gndswitch $x $y_lower right
+    label_net s$k metal2 [expr {$x + 1}] [expr {$y_mid_bar - 0.5}] [expr {$x + 2}] [expr {$y_mid_bar + 0.5}]
+}
+
+# arms
+# the unit lands on its node's junction; its plate carries the top head down the right lane to both
+# drain bars, and the source bar goes up the left lane to the track that feeds the next node
 for {set k 0} {$k <= 8} {incr k} {
+    set branch arm$k
     set slot $slot_of(arm$k,a)
+    set x [x_of $slot]
+    lassign [lane_l $slot] la lb
+    lassign [lane_r $slot] ra rb
+    set yj [track_y $node_top($k)]
+    set yn [track_y $node_low([expr {$k + 1}])]
+
+    switch_at gndswitch $x $y_upper 0 $top_in $mid_in
+    switch_at gndswitch $x $y_lower 1 $mid_in $bot_in
+    bar $x $y_top_bar
+    bar $x $y_mid_bar
+    bar $x $y_bot_bar
+    gate_to_lane gndswitch $x $y_upper left
+    gate_to_lane gndswitch $x $y_lower right
+
+    cuts $branch via3 [expr {$la + 0.2}] [expr {$yj - 2.3}] [expr {$lb - 0.2}] [expr {$yj + 2.3}]
+    rect metal3 $la [expr {$yj - 2.5}] $lb -200.0
+    record $branch metal3 [expr {-197.8 - $yj}] [expr {$lb - $la}] 0
+
+    record $branch metal3 [expr {194.1 + 195.2}] $plate_w 0
+    rect metal3 $ra -196.0 $rb -195.2
+    record $branch metal3 0.8 [expr {$rb - $ra}] 0
+    rect metal3 $ra [expr {$y_bot_bar - 1.3}] $rb [expr {$y_top_bar + 3.5}]
+    record $branch metal3 [expr {$y_top_bar + 3.5 - $y_mid_bar}] [expr {$rb - $ra}] 0
+    lappend trims [list $branch [list [list [centre [list $ra $rb]] -196.0 [expr {$y_top_bar + 3.5}]]]]
+    set n1 [cuts "" via2 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]]
+    set n2 [cuts "" via2 [expr {$ra + 0.2}] [expr {$y_bot_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bot_bar + 1.1}]]
+    record $branch via2 0 0 [expr {$n1 + $n2}]
+    record $branch metal2 2.2 [expr {2 * $bar_h}] 0
+    switch_rows $branch gndswitch 4 3 2
+    record $branch metal2 2.2 $bar_h 0
+
+    cuts $branch via2 [expr {$la + 0.2}] [expr {$y_mid_bar - 2.3}] [expr {$lb - 0.2}] [expr {$y_mid_bar + 2.3}]
+    rect metal3 $la [expr {$y_mid_bar - 2.5}] $lb [expr {$yn + 2.5}]
+    record $branch metal3 [expr {$yn - $y_mid_bar}] [expr {$lb - $la}] 0
+    cuts $branch via3 [expr {$la + 0.2}] [expr {$yn - 2.3}] [expr {$lb - 0.2}] [expr {$yn + 2.3}]
+
+    label_net arm$k metal3 [expr {$x - 1}] 0 [expr {$x + 1}] 1
+}
+
+# trims
+# an arm must hold half the squares of a leg (with its ground side); the longest arm sets the target and
+# every other branch narrows its trim lanes to reach it. Widths come from the 5 nm grid in two steps one
+# grid step apart, split along the lanes so that the squares come out exact
+proc trim_length {sections} {
+    set total 0.0
+    foreach section $sections {
+        lassign $section xc top bottom
+        set total [expr {$total + $top - $bottom}]
+    }
+    return $total
+}
+
+proc trim {branch sections wanted} {
+    set total [trim_length $sections]
+    set exact [expr {$total / $wanted}]
+    if {$exact < 0.4 || $exact > 4.2 + 1e-9} { error "$branch: a trim lane of $exact um does not fit" }
+    set narrow [expr {min(floor($exact * 200.0 + 1e-6) / 200.0, 4.195)}]
+    set wide [expr {$narrow + 0.005}]
+    set at_narrow [expr {($wanted - $total / $wide) / (1.0 / $narrow - 1.0 / $wide)}]
+    foreach section $sections {
+        lassign $section xc top bottom
+        set span [expr {$top - $bottom}]
+        set piece [snap [expr {min($span, max($at_narrow, 0.0))}]]
+        set at_narrow [expr {$at_narrow - $piece}]
+        foreach {from to w} [list $top [expr {$top - $piece}] $narrow [expr {$top - $piece}] $bottom $wide] {
+            if {$from - $to < 0.004} continue
+            set xa [snap [expr {$xc - $w / 2.0}]]
+            rect metal3 $xa $to [expr {$xa + $w}] $from
+            record $branch metal3 [expr {$from - $to}] $w 0
+        }
+    }
+    return $exact
+}
+
+set arm_squares 0.0
+foreach entry $trims {
+    lassign $entry branch sections
+    set full [expr {[squares $branch] + [trim_length $sections] / 4.2}]
+    if {[string match arm* $branch]} {
+        set arm_squares [expr {max($arm_squares, $full)}]
+    } else {
+        if {$branch ne "term"} { set full [expr {$full + [squares ${branch}_gnd]}] }
+        set arm_squares [expr {max($arm_squares, $full / 2.0)}]
+    }
+}
+foreach entry $trims {
+    lassign $entry branch sections
+    if {[string match arm* $branch]} {
+        set wanted [expr {$arm_squares - [squares $branch]}]
+    } else {
+        set wanted [expr {2.0 * $arm_squares - [squares $branch]}]
+        if {$branch ne "term"} { set wanted [expr {$wanted - [squares ${branch}_gnd]}] }
+    }
+    set trim_width($branch) [trim $branch $sections $wanted]
+}
+
+# buses
+# both fed at the MSB end; the part of the VSS bus beyond the feed serves ties and dummies and carries no current
+set feed_x [expr {[x_of $slot_of(leg9,b)] - 3.6}]
+set taps {}
+for {set k 9} {$k >= 0} {incr k -1} { lappend taps [centre [lane_r $slot_of(leg$k,b)]] }
+set term_tap [centre [lane_r $slot_of(term,b)]]
+
+proc slotted_bus {layer x1 x2 bottom bridges} {
+    set low_top [expr {$bottom + $::strip}]
+    set top [expr {$low_top + $::slit_w + $::strip}]
+    rect $layer $x1 $bottom $x2 $top
+    set edges [list $x1]
+    foreach xb [lsort -real $bridges] { lappend edges [expr {$xb - 2.1}] [expr {$xb + 2.1}] }
+    lappend edges $x2
+    foreach {from to} $edges {
+        if {$to - $from > 2.0} { unpaint $layer [expr {$from + 1.0}] $low_top [expr {$to - 1.0}] [expr {$low_top + $::slit_w}] }
+    }
+}
+
+set vref_right [expr {[lindex $taps end] + 3.1}]
+slotted_bus metal5 [expr {$feed_x - 1.0}] $vref_right $vref_bottom $taps
+set vss_left [expr {[x_of 0] - 5.3}]
+set vss_right [expr {[x_of $last_slot] + 5.3}]
+slotted_bus metal4 $vss_left $vss_right $vss_bottom [concat $taps $term_tap $feed_x]
+label_net VREF metal5 $feed_x [expr {$vref_bottom + 2}] [expr {$feed_x + 1}] [expr {$vref_bottom + $strip - 2}] 1
+label_net VSS metal4 $feed_x [expr {$vss_top - $strip + 2}] [expr {$feed_x + 1}] [expr {$vss_top - 2}] 1
+
+set from $feed_x
+foreach k {9 8 7 6 5 4 3 2 1 0} tap $taps {
+    record vref$k metal5 [expr {$tap - $from}] $bus_w 0
+    record vss$k metal4 [expr {$tap - $from}] $bus_w 0
+    set from $tap
+}
+record vss_term metal4 [expr {$term_tap - $from}] $bus_w 0
+
+# dummies
+# both ends and the plate of every dummy go down their lanes to the VSS bus
+foreach entry $slots {
+    lassign $entry slot branch end
+    if {$branch ne "dummy"} continue
+    foreach lane [list [lane_l $slot] [lane_r $slot]] top {-200.0 -195.2} {
+        lassign $lane la lb
+        rect metal3 $la [expr {$vss_top - 5.0}] $lb $top
+        cuts "" via3 [expr {$la + 0.2}] [expr {$vss_top - 4.5}] [expr {$lb - 0.2}] [expr {$vss_top - 0.5}]
+    }
+}
+
+# dummy switches
+# one column beyond each end of the switch row, all terminals on VSS. The free columns between the arms
+# stay empty, since every dummy finger is one more device in each extracted simulation
+set used {}
+foreach branch [concat term [lmap k {0 1 2 3 4 5 6 7 8 9} { set b leg$k }]] { lappend used $slot_of($branch,b) }
+for {set k 0} {$k <= 8} {incr k} { lappend used $slot_of(arm$k,a) }
+set first_column [expr {[tcl::mathfunc::min {*}$used] - 1}]
+set last_column [expr {[tcl::mathfunc::max {*}$used] + 1}]
+set dummy_columns [list $first_column $last_column]
+
+foreach slot $dummy_columns {
     set x [x_of $slot]
     switch_at gndswitch $x $y_upper 0 $top_in $mid_in
     switch_at gndswitch $x $y_lower 1 $mid_in $bot_in
@@ -247,203 +599,14 @@ for {set k 0} {$k <= 8} {incr k} {
     bar $x $y_bot_bar
     gate_to_lane gndswitch $x $y_upper left
     gate_to_lane gndswitch $x $y_lower right
-}
-
-# termination: one always-on ground switch
-set x [x_of $slot_of(term,b)]
-switch_at gndswitch $x $y_lower 0 $mid_in $bot_in
-bar $x $y_mid_bar
-bar $x $y_bot_bar
-gate_to_lane gndswitch $x $y_lower right
-
-# legs: reference switch above, ground switch below, s<k> between them
-for {set k 0} {$k <= 9} {incr k} {
-    set x [x_of $slot_of(leg$k,b)]
-    switch_at refswitch $x $y_upper 0 $top_in $mid_in
-    switch_at gndswitch $x $y_lower 0 $mid_in $bot_in
-    bar $x $y_top_bar
-    bar $x $y_mid_bar
-    bar $x $y_bot_bar
-    gate_to_lane refswitch $x $y_upper left
-    gate_to_lane gndswitch $x $y_lower right
-}
-
-# arms
-# junction of node k: where arm k's drop meets track k
-set riser_wide [expr {2 * 4.6}]
-for {set k 0} {$k <= 8} {incr k} {
-    set branch arm$k
-    set slot $slot_of(arm$k,a)
-    set x [x_of $slot]
-    lassign [lane_l $slot] la lb
     lassign [lane_r $slot] ra rb
-    set yk [track_y $k]
-    set yn [track_y [expr {$k + 1}]]
-
-    # drop from node k up to the unit (unit rows were recorded with the unit)
-    cuts $branch via3 [expr {$la + 0.2}] [expr {$yk - 2.3}] [expr {$lb - 0.2}] [expr {$yk + 2.3}]
-    rect metal3 $la [expr {$yk - 2.5}] $lb -200.0
-    record $branch metal3 [expr {-197.8 - $yk}] [expr {$lb - $la}] 0
-
-    # riser over the unit, then down its lane to both drain bars
-    rect metal3 [expr {$x - 4.6}] -195.2 [expr {$x + 4.6}] $pad_top
-    record $branch metal3 [expr {194.1 + 195.2}] $riser_wide 0
-    rect metal3 $ra [expr {$y_bot_bar - 1.3}] $rb -195.2
-    record $branch metal3 [expr {-195.2 - $y_mid_bar}] [expr {$rb - $ra}] 0
-    set n1 [cuts "" via2 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]]
-    set n2 [cuts "" via2 [expr {$ra + 0.2}] [expr {$y_bot_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bot_bar + 1.1}]]
-    record $branch via2 0 0 [expr {$n1 + $n2}]
-    record $branch metal2 2.2 [expr {2 * $bar_h}] 0
-    switch_rows $branch gndswitch 4 3 2
-    record $branch metal2 2.2 $bar_h 0
-
-    # source bar up to track k+1, then along it to the next junction
-    cuts $branch via2 [expr {$la + 0.2}] [expr {$y_mid_bar - 2.3}] [expr {$lb - 0.2}] [expr {$y_mid_bar + 2.3}]
-    rect metal3 $la [expr {$y_mid_bar - 2.5}] $lb [expr {$yn + 2.5}]
-    record $branch metal3 [expr {$yn - $y_mid_bar}] [expr {$lb - $la}] 0
-    cuts $branch via3 [expr {$la + 0.2}] [expr {$yn - 2.3}] [expr {$lb - 0.2}] [expr {$yn + 2.3}]
-    record $branch metal4 $pitch $track_w 0
-
-    label_net arm$k metal3 [expr {$x - 1}] 0 [expr {$x + 1}] 1
-}
-
-# tracks of nodes 0 to 9, from the leftmost landing to the junction
-set junction_x {}
-for {set k 0} {$k <= 9} {incr k} {
-    lassign [lane_l [expr {13 + $k}]] la lb
-    set jx [expr {($la + $lb) / 2.0}]
-    lappend junction_x $jx
-    lassign [lane_l [expr {min($landing($k), $slot_of(leg$k,a))}]] ta tb
-    set left $ta
-    if {$k == 0} {
-        lassign [lane_l $slot_of(term,a)] ta tb
-        set left [expr {min($left, $ta)}]
+    rect metal3 $ra [expr {$y_bot_bar - 1.3}] $rb [expr {$tie_y + 0.9}]
+    foreach y [list $y_top_bar $y_mid_bar $y_bot_bar] {
+        cuts "" via2 [expr {$ra + 0.2}] [expr {$y - 1.1}] [expr {$rb - 0.2}] [expr {$y + 1.1}]
     }
-    set right [expr {$jx + 2.1}]
-    rect metal4 $left [expr {[track_y $k] - $track_w / 2.0}] $right [expr {[track_y $k] + $track_w / 2.0}]
-}
-foreach k {0 1 2 3 4 5 6 7 8} {
-    set jx [lindex $junction_x $k]
-    label_net n$k metal4 [expr {$jx - 1}] [expr {[track_y $k] - 1}] [expr {$jx + 1}] [expr {[track_y $k] + 1}]
-}
-set jx [lindex $junction_x 9]
-label_net OUT metal4 [expr {$jx - 1}] [expr {[track_y 9] - 1}] [expr {$jx + 1}] [expr {[track_y 9] + 1}] 1
-
-# legs
-# leg k: track from the junction to its first unit, the two units joined on top,
-# the second unit down to s<k>, and the ground switch to the VSS bus
-proc leg_lower {branch slot_a land slot_b track switch_cell} {
-    global y_mid_bar y_bot_bar bar_h track_w
-    set yk [track_y $track]
-    set jx [lindex $::junction_x $track]
-    lassign [lane_l $land] la lb
-    set ax [expr {($la + $lb) / 2.0}]
-    record $branch metal4 [expr {$jx - $ax}] $track_w 0
-    cuts $branch via3 [expr {$la + 0.2}] [expr {$yk - 1.1}] [expr {$lb - 0.2}] [expr {$yk + 1.1}]
-    lassign [lane_l $slot_a] la lb
-    rect metal3 $la [expr {$yk - 1.3}] $lb -200.0
-    record $branch metal3 [expr {-197.8 - $yk}] [expr {$lb - $la}] 0
-
-    lassign [lane_l $slot_b] la lb
-    rect metal3 $la [expr {$y_mid_bar - 1.3}] $lb -200.0
-    record $branch metal3 [expr {-197.8 - $y_mid_bar}] [expr {$lb - $la}] 0
-    cuts $branch via2 [expr {$la + 0.2}] [expr {$y_mid_bar - 1.1}] [expr {$lb - 0.2}] [expr {$y_mid_bar + 1.1}]
-    record $branch metal2 2.2 $bar_h 0
-    switch_rows $branch $switch_cell 4 3 1
-    record $branch metal2 2.2 $bar_h 0
-
-    # ground tap into the VSS bus
-    lassign [lane_r $slot_b] ra rb
-    cuts $branch via2 [expr {$ra + 0.2}] [expr {$y_bot_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bot_bar + 1.1}]
-    cuts $branch via3 [expr {$ra + 0.2}] [expr {$y_bot_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bot_bar + 1.1}]
-}
-
-# squares of metal2 to metal5 in a branch so far
-proc squares {branch} {
-    set total 0.0
-    foreach row $::rows {
-        lassign $row b layer length width cuts
-        if {$b eq $branch && $layer in {metal2 metal3 metal4 metal5} && $width > 0} {
-            set total [expr {$total + $length / $width}]
-        }
-    }
-    return $total
-}
-
-leg_lower term $slot_of(term,a) $slot_of(term,a) $slot_of(term,b) 0 gndswitch
-for {set k 0} {$k <= 9} {incr k} {
-    leg_lower leg$k $slot_of(leg$k,a) $landing($k) $slot_of(leg$k,b) $k gndswitch
-}
-
-# arms hold half the squares of a leg; each leg's top strap takes up the rest
-set arm_squares 0.0
-for {set k 0} {$k <= 8} {incr k} { set arm_squares [expr {max($arm_squares, [squares arm$k])}] }
-set straps {term 0}
-for {set k 0} {$k <= 9} {incr k} { lappend straps leg$k [expr {$k + 1}] }
-foreach {branch j} $straps {
-    set xa [x_of $slot_of($branch,a)]
-    set xb [x_of $slot_of($branch,b)]
-    set ys [expr {$strap_y0 + $j * $strap_pitch}]
-    set stub [expr {$ys - 194.1}]
-    set wanted [expr {2.0 * $arm_squares - [squares $branch] - 2.0 * $stub / 4.6}]
-    set exact [expr {($xb - $xa) / $wanted}]
-    if {$exact < 0.3 || $exact > $strap_pitch - 0.6} { error "$branch: a top strap of $exact um does not fit" }
-
-    # widths on the 5 nm grid either side of the exact one, with lengths that give the wanted squares
-    set narrow [expr {floor($exact * 200.0) / 200.0}]
-    set wide [expr {$narrow + 0.005}]
-    set split [snap [expr {$xa + ($wanted - ($xb - $xa) / $wide) / (1.0 / $narrow - 1.0 / $wide)}]]
-    set strap_width($branch) $exact
-    foreach xs [list $xa $xb] {
-        rect metal3 [expr {$xs - 2.3}] $pad_top [expr {$xs + 2.3}] [expr {$ys + $wide / 2.0}]
-        record $branch metal3 $stub 4.6 0
-    }
-    wire $branch metal3 $xa $ys $split $ys $narrow
-    wire $branch metal3 $split $ys $xb $ys $wide
-    label_net ${branch}_mid metal3 [expr {($xa + $xb) / 2.0 - 0.2}] [expr {$ys - 0.2}] [expr {($xa + $xb) / 2.0 + 0.2}] [expr {$ys + 0.2}]
-}
-
-# switch-node labels
-label_net term_sw metal2 [expr {[x_of 22] + 1}] [expr {$y_mid_bar - 0.5}] [expr {[x_of 22] + 2}] [expr {$y_mid_bar + 0.5}]
-for {set k 0} {$k <= 9} {incr k} {
-    set x [x_of $slot_of(leg$k,b)]
-    label_net s$k metal2 [expr {$x + 1}] [expr {$y_mid_bar - 0.5}] [expr {$x + 2}] [expr {$y_mid_bar + 0.5}]
-}
-
-# buses
-# VREF above the reference switches and VSS below the ground switches, both fed at the MSB end
-rect metal4 [expr {[x_of 23] - 4.6}] $vref_bottom $bus_right $vref_top
-rect metal4 [expr {[x_of 13] - 4.6}] $vss_bottom $bus_right $vss_top
-set vref_w [expr {$vref_top - $vref_bottom}]
-set vss_w [expr {$vss_top - $vss_bottom}]
-label_net VREF metal4 [expr {$bus_right - 2}] [expr {$vref_bottom + 2}] [expr {$bus_right - 1}] [expr {$vref_top - 2}] 1
-label_net VSS metal4 [expr {$bus_right - 2}] [expr {$vss_bottom + 2}] [expr {$bus_right - 1}] [expr {$vss_top - 2}] 1
-for {set k 9} {$k >= 0} {incr k -1} {
-    set x [x_of $slot_of(leg$k,b)]
-    lassign [lane_r $slot_of(leg$k,b)] ra rb
-    set tap [expr {($ra + $rb) / 2.0}]
-    if {$k == 9} { set from $bus_right } else { set from $previous }
-    record vref$k metal4 [expr {$from - $tap}] $vref_w 0
-    record vss$k metal4 [expr {$from - $tap}] $vss_w 0
-    set previous $tap
-
-    # reference tap
-    cuts "" via2 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]
-    cuts "" via3 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]
-}
-lassign [lane_r $slot_of(term,b)] ra rb
-record vss_term metal4 [expr {$previous - ($ra + $rb) / 2.0}] $vss_w 0
-
-# dummies
-# both ends of every dummy go to VSS, through its lane to the VSS bus or the strip at the LSB end
-set vss_strip_top [expr {$vss_bottom + 10.0}]
-rect metal4 [expr {[x_of 0] - 5.0}] $vss_bottom [expr {[x_of 13] - 4.6}] $vss_strip_top
-foreach slot {0 1 33 34} {
-    set x [x_of $slot]
-    lassign [lane_l $slot] la lb
-    rect metal3 [expr {$x - 2.4}] -196.0 [expr {$x + 2.4}] $pad_top
-    rect metal3 $la [expr {$vss_bottom + 1.0}] $lb -200.0
-    cuts "" via3 [expr {$la + 0.2}] [expr {$vss_bottom + 1.5}] [expr {$lb - 0.2}] [expr {$vss_bottom + 8.5}]
+    cuts "" via3 [expr {$ra + 0.2}] [expr {$y_bot_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bot_bar + 1.1}]
+    cuts "" via1 [expr {$ra + 0.2}] $tie_y [expr {$rb - 0.2}] [expr {$tie_y + 0.8}]
+    cuts "" via2 [expr {$ra + 0.2}] $tie_y [expr {$rb - 0.2}] [expr {$tie_y + 0.8}]
 }
 
 # substrate ties
@@ -453,17 +616,31 @@ proc tie {diffusion contact x1 y1 x2 y2} {
     rect $contact $x1 $y1 $x2 $y2
 }
 
-# a strip above the upper switches, tied through the lane of dummy 33, and one tie below each column
-set tie_y [expr {$y_upper + 11.0}]
-tie hvpsd hvpsc [expr {[x_of 13] - 4.6}] $tie_y [lindex [lane_l 33] 1] [expr {$tie_y + 0.8}]
-lassign [lane_l 33] la lb
-cuts "" via1 [expr {$la + 0.2}] $tie_y [expr {$lb - 0.2}] [expr {$tie_y + 0.8}]
-cuts "" via2 [expr {$la + 0.2}] $tie_y [expr {$lb - 0.2}] [expr {$tie_y + 0.8}]
-set tie_low [expr {$y_lower - 12.0}]
-for {set slot 13} {$slot <= 32} {incr slot} {
+# a strip beside every unit along its whole length, joined by a metal1 rail above the row that meets
+# the top heads of the dummies
+lassign $tie_rail rail_low rail_high
+for {set slot -1} {$slot <= $last_slot} {incr slot} {
+    set x [expr {[x_of $slot] + $pitch / 2.0}]
+    tie psd psc [expr {$x - 0.2}] -192.0 [expr {$x + 0.2}] 192.0
+    rect metal1 [expr {$x - 0.2}] 191.0 [expr {$x + 0.2}] $rail_high
+}
+rect metal1 [expr {[x_of 0] - 5.3}] $rail_low [expr {[x_of $last_slot] + 5.3}] $rail_high
+foreach entry $slots {
+    lassign $entry slot branch end
+    if {$branch eq "dummy"} {
+        rect metal1 [expr {[x_of $slot] - 2.48}] $pad_top [expr {[x_of $slot] + 2.48}] $rail_low
+    }
+}
+
+# a strip above the upper switches, tied at the dummy columns, and one tie below each column
+set column_left [expr {[x_of $first_column] - 4.6}]
+set column_right [expr {[x_of $last_column] + 4.4}]
+tie hvpsd hvpsc $column_left $tie_y $column_right [expr {$tie_y + 0.8}]
+set ground_bars [concat $dummy_columns $slot_of(term,b) [lmap k {0 1 2 3 4 5 6 7 8 9} { set s $slot_of(leg$k,b) }]]
+foreach slot [lsort -integer [concat $used $dummy_columns]] {
     set x [x_of $slot]
     tie hvpsd hvpsc [expr {$x - 3.5}] $tie_low [expr {$x + 3.5}] [expr {$tie_low + 0.8}]
-    if {$slot >= 22} {
+    if {$slot in $ground_bars} {
         rect metal2 [expr {$x - 3.5}] [expr {$tie_low - 0.1}] [expr {$x + 3.5}] $y_bot_bar
         cuts "" via1 [expr {$x - 3.3}] [expr {$tie_low + 0.1}] [expr {$x + 3.3}] [expr {$tie_low + 0.7}]
     } else {
@@ -474,7 +651,7 @@ for {set slot 13} {$slot <= 32} {incr slot} {
 }
 
 # gates and drivers
-# each bit's driver is one tier below the VSS bus, PMOS over NMOS: the reference inverter (M3, M4)
+# each bit's driver is one tier below its switch pair, PMOS over NMOS: the reference inverter (M3, M4)
 # on the side of the left lane, the input inverter (M1, M2) and the ground inverter (M5, M6)
 set driver_pmos {nf 1 guard 0 viagate 0 viasrc 100 viadrn 100 topc 0 botc 1 doports 0}
 set driver_nmos {nf 1 guard 0 viagate 0 viasrc 100 viadrn 100 topc 1 botc 0 doports 0}
@@ -485,22 +662,31 @@ device_cell refn sg13g2::sg13_hv_nmos_draw [concat {w 1 l 1.5} $driver_nmos]
 device_cell groundp sg13g2::sg13_hv_pmos_draw [concat {w 1 l 4} $driver_pmos]
 device_cell groundn sg13g2::sg13_hv_nmos_draw [concat {w 8 l 0.45} $driver_nmos]
 
-# PMOS and short NMOS origins, and the p-tap below the tall NMOS
-set y_p [expr {$vss_bottom - 5.6}]
+# PMOS and short NMOS origins, and the p-tap below the tall NMOS, all under the VSS bus
+set y_p [expr {$y_lower - 40.6}]
 set y_n [expr {$y_p - 4.0}]
 set y_ptap [expr {$y_n - 8.655}]
 
+set driver_slots [lmap k {0 1 2 3 4 5 6 7 8 9} { set s $slot_of(leg$k,b) }]
+set driver_left [tcl::mathfunc::min {*}$driver_slots]
+set driver_right [tcl::mathfunc::max {*}$driver_slots]
+set gate_slots [concat [lmap k {0 1 2 3 4 5 6 7 8} { set s $slot_of(arm$k,a) }] $slot_of(term,b)]
+
 # rails: VDD over the n-tap, also serving the always-on gates, and VSS over the p-tap
 set vdd_rail [list [expr {$y_p + 2.6}] [expr {$y_p + 3.4}]]
-rect metal2 [expr {[x_of 13] - 4.6}] [lindex $vdd_rail 0] 345.0 [lindex $vdd_rail 1]
-rect metal2 [expr {[x_of 23] - 4.6}] [expr {$y_ptap - 0.4}] 348.6 [expr {$y_ptap + 0.4}]
-rect nwell [expr {[x_of 23] - 5.0}] [expr {$y_p - 1.6}] [expr {[x_of 32] + 5.0}] [expr {$y_p + 4.3}]
-label_net VDD metal2 [expr {$bus_right - 9}] [lindex $vdd_rail 0] [expr {$bus_right - 8}] [lindex $vdd_rail 1] 1
+rect metal2 [expr {[x_of [tcl::mathfunc::min {*}$gate_slots]] - 4.6}] [lindex $vdd_rail 0] \
+    [expr {[x_of [tcl::mathfunc::max {*}$gate_slots]] + 4.6}] [lindex $vdd_rail 1]
+rect metal2 [expr {[x_of [expr {$driver_left - 1}]] - 0.5}] [expr {$y_ptap - 0.4}] \
+    [expr {[x_of [expr {$driver_right + 1}]] + 0.5}] [expr {$y_ptap + 0.4}]
+rect nwell [expr {[x_of $driver_left] - 5.0}] [expr {$y_p - 1.6}] [expr {[x_of $driver_right] + 5.0}] [expr {$y_p + 4.3}]
+label_net VDD metal2 [expr {$feed_x + 1}] [lindex $vdd_rail 0] [expr {$feed_x + 2}] [lindex $vdd_rail 1] 1
 
-# VSS rail up to the VSS bus at the MSB end
-rect metal3 347.6 [expr {$y_ptap - 0.4}] 348.4 [expr {$vss_bottom + 2.0}]
-cuts "" via2 347.7 [expr {$y_ptap - 0.3}] 348.3 [expr {$y_ptap + 0.3}]
-cuts "" via3 347.7 [expr {$vss_bottom + 0.2}] 348.3 [expr {$vss_bottom + 1.8}]
+# VSS rail up into the VSS bus beyond both ends of the driver row
+foreach slot [list [expr {$driver_left - 1}] [expr {$driver_right + 1}]] {
+    set x [x_of $slot]
+    cuts "" via2 [expr {$x - 0.4}] [expr {$y_ptap - 0.3}] [expr {$x + 0.4}] [expr {$y_ptap + 0.3}]
+    cuts "" via3 [expr {$x - 0.4}] [expr {$y_ptap - 0.3}] [expr {$x + 0.4}] [expr {$y_ptap + 0.3}]
+}
 
 # metal1 lane from a gate strap down to y_end; left lanes serve the upper switch, right lanes the lower
 proc gate_lane {x side y_strap y_end} {
@@ -521,6 +707,15 @@ for {set k 0} {$k <= 8} {incr k} {
     gate_to_vdd $x right [expr {$y_lower + 5.205}]
 }
 gate_to_vdd [x_of $slot_of(term,b)] right [expr {$y_lower + 5.205}]
+
+# dummy gates to their own bottom bar
+foreach slot $dummy_columns {
+    set x [x_of $slot]
+    foreach side {left right} y_strap [list [expr {$y_upper + 5.205}] [expr {$y_lower + 5.205}]] {
+        set xc [gate_lane $x $side $y_strap [expr {$y_bot_bar - 0.5}]]
+        cuts "" via1 [expr {$xc - 0.2}] [expr {$y_bot_bar - 0.4}] [expr {$xc + 0.2}] $y_bot_bar
+    }
+}
 
 # driver of bit k; REF_GATE is d<k>_t (left lane), GROUND_GATE is d<k>_b (right lane)
 proc driver {k x} {
@@ -579,6 +774,8 @@ gds write [file join $outdir ladder.gds]
 
 set order {term}
 foreach k {0 1 2 3 4 5 6 7 8 9} { lappend order leg$k }
+foreach k {0 1 2 3 4 5 6 7 8 9} { lappend order leg${k}_ref }
+foreach k {0 1 2 3 4 5 6 7 8 9} { lappend order leg${k}_gnd }
 foreach k {0 1 2 3 4 5 6 7 8} { lappend order arm$k }
 foreach k {9 8 7 6 5 4 3 2 1 0} { lappend order vref$k }
 foreach k {9 8 7 6 5 4 3 2 1 0} { lappend order vss$k }
@@ -591,4 +788,23 @@ foreach branch $order {
     }
 }
 close $csv
+
+# placement of every unit: a leg's unit 1 carries its node, unit 2 meets its switch pair
+set csv [open [file join $outdir ladder_placement.csv] w]
+puts $csv "branch,unit,slot,x_um"
+set count(dummy) 0
+foreach entry $slots {
+    lassign $entry slot branch end
+    if {$branch eq "dummy"} {
+        set unit [incr count(dummy)]
+    } else {
+        set unit [expr {$end eq "a" ? 1 : 2}]
+    }
+    puts $csv [format "%s,%d,%d,%.3f" $branch $unit $slot [x_of $slot]]
+}
+close $csv
+
+foreach branch [lsort [array names trim_width]] {
+    puts [format "trim %s %.3f um" $branch $trim_width($branch)]
+}
 quit -noprompt
