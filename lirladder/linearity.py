@@ -113,16 +113,18 @@ def main(argv=None):
     parser.add_argument("--bottom", type=int, help="also print the peak INL of the output from code 32 to this code")
     parser.add_argument("--wires", help="wire table of the drawn ladder, whose share is added to the INL and DNL")
     parser.add_argument("--process", help="process corner of the wire share, by default SIGNOFF_PROCESS")
+    parser.add_argument("--placement", help="placement of the drawn ladder's units, whose response to gradients is printed")
     args = parser.parse_args(argv)
 
-    # imported late, since wires itself imports this module
-    from lirladder import wires
+    # imported late, since wires and placement themselves import this module
+    from lirladder import placement, wires
 
     try:
         judged = [("", args.output)] + [("_ladder", args.ladder)] * bool(args.ladder)
         results = [(suffix, linearity(read_transfer(args.transfer, vector, args.code))) for suffix, vector in judged]
         share = wires.share_at(args.wires, wires.process_of(args.process)) if args.wires else None
-    except (SweepError, wires.WireError) as error:
+        gradients = placement.figures(args.placement) if args.placement else {}
+    except (SweepError, wires.WireError, placement.PlacementError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
     if args.bottom is not None and not FIRST < args.bottom <= LAST:
@@ -144,6 +146,8 @@ def main(argv=None):
     if share is not None:
         for name, value in share.peaks.items():
             print(f"wire_{name}_lsb = {value:.6g}")
+    for name, value in gradients.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
