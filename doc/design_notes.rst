@@ -66,7 +66,68 @@ Python packages missing on a fresh machine
 Drawn ladder
 ------------
 
-The ladder is drawn by layout/ladder.tcl in Magic and checked by ``signoff run signoff/ladder.toml``. Its units stand in one row at a 10 um pitch, from the LSB end: two dummies, the first unit of legs 9 down to 0, the first termination unit, the nine arm units about the centre, the second termination unit, the second unit of legs 0 to 9, and two dummies. Every pair is centred on the row's middle. The VREF and VSS buses are Metal4, 29.5 um wide, fed from the MSB end.
+The ladder is drawn by layout/ladder.tcl in Magic and checked by ``signoff run signoff/ladder.toml``. Its 35 units stand in one row at a 10 um pitch, in this order from the left end (D dummy, T termination, L leg, A arm)::
+
+    D D T L0 L1 A1 L2 L3 A3 L4 L5 A5 L6 L7 A7 L8 L9 A8 L9 L8 A6 L7 L6 A4 L5 L4 A2 L3 L2 A0 L1 L0 T D D
+
+Both units of every leg and of the termination are centred on the middle of the row. The MSB legs stand beside the centre and the termination beside the dummies, so that a bowl across the row and a shift of the outer units fall on the least significant branches. The arms alternate about the centre, each about as far out as its own leg, so that a bowl moves each arm with its leg and a linear gradient moves successive arms in opposite directions. A leg's left unit carries its node and its right unit stands over its switch pair, which puts the switch pairs in leg order from leg 9 beside the centre to the termination at slot 32, with the arm switches under their own units. A dummy switch column closes each end of the switch row (slots 4 and 33), and the drivers stand below their switch pairs.
+
+The layout build writes the branch, slot and position of every unit to build/layout/ladder_placement.csv, and the ladder's dc post script solves the ladder with every unit moved by a gradient across the row (lirladder/placement.py). The linear gradient rises by 0.1 % of the unit resistance from one end of the row to the other, and the bowl is zero at the centre and +0.1 % at both ends, quadratic in between, the ends being the outermost dummies. Four rows of signoff/ladder.toml hold each figure at 0.05 LSB. The new figures come from ``signoff run signoff/ladder.toml -j 2`` on commit 8acef33 (SIGNOFF PASS), and those of the release placement from ``lirladder.placement.figures`` on its order in tests/cases/placement_release.csv at the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gradient
+     - Release INL (LSB)
+     - Release DNL (LSB)
+     - INL (LSB)
+     - DNL (LSB)
+   * - linear, 0.1 % end to end
+     - 0.0199
+     - 0.0368
+     - 0.0089
+     - 0.0096
+   * - bowl, +0.1 % at the ends
+     - 0.1473
+     - 0.2701
+     - 0.0062
+     - 0.0086
+
+Every unit, dummies included, lies under the same Metal3 plate, 9.2 um wide, from 0.4 um above its bottom head pad to the top of its top head and tied to its top head. The plates of the dummies go to VSS with their heads. The layout build measures the share of every rppd body under each metal from the GDS (layout/cover.py), deletes the cell when the units differ, and keeps the figures in build/layout/ladder_cover.txt. In ``make layout`` on commit 8acef33 all 35 bodies lay 100 % under Metal3 and 0 % under every other metal. Substrate ties, pSD strips with contacts along their whole length, run beside every unit over the length of its body, 36 strips in all, and join a Metal1 rail above the row that meets the top heads of the dummies.
+
+A leg's two top heads are joined by a Metal3 strap above the row, innermost pair lowest. Below the row each node runs on Metal4 and meets at its junction, the lane where arm k's unit lands (node 9: where leg 9 lands). The leg's run and the run of the branch that feeds the node (arm k-1, or the termination at node 0) share one track where they reach the junction from either side, and otherwise take a track each, joined at the junction by a Metal4 step that belongs to the feeding branch. Because the arms alternate about the centre, every arm's run crosses the row from its own unit to the next arm's, 240 um from arm 0 to arm 1. An arm's plate carries its top head down its right lane to both drain bars, and its source bar goes up its left lane to the next node's track.
+
+Every leg has the same layer changes and cut arrays, and every arm the same with twice the cuts. The squares are matched with trim lanes: the arm with the most squares (arm 0) sets the target, every other arm narrows the lane from its plate to its drain bars, and every leg narrows the lanes from its bottom heads to its node track and to its source bar, so that a leg with its ground side holds exactly twice an arm's squares. In the same build the leg trims came out 0.63 to 0.92 um wide and the arm trims 1.38 to 4.2 um. The wire table lists each leg's reference side (its reference switch's contact and via1 rows, its top bar and the via2, via3 and via4 of its VREF tap) and its ground side apart, and lirladder/wires.py puts each in series only while the leg's bit is in that state. Both buses are fed beside leg 9's switch pair. The resistances below come from build/layout/ladder_wires.txt of that build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Nominal (ohm)
+     - High style (ohm)
+   * - leg, both states
+     - 31.869
+     - 39.814
+   * - leg, reference side
+     - 1.113
+     - 2.207
+   * - leg, ground side
+     - 1.049
+     - 1.974
+   * - termination
+     - 32.918
+     - 41.788
+   * - arm
+     - 16.459
+     - 20.894
+   * - VREF bus, end to end
+     - 0.203
+     - 0.237
+   * - VSS bus, end to end
+     - 0.218
+     - 0.255
+
+Their share of the endpoint fit is at most 0.0013 LSB of INL and 0.0004 LSB of DNL (ss), and most of it comes from the difference between the reference and ground sides. ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 2`` on commit 8acef33 gave INL 0.057 and 0.055 LSB and DNL 0.048 LSB in ranges 1 and 2, with a wire share of 0.0008 LSB of INL and 0.0004 LSB of DNL and two gmin fallbacks a sweep, and ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c --samples 0 -j 2`` on the same commit read every labelled net of the new layout and gave an estimator error of 0.295 and 0.292 LSB and a model agreement of 0.0059 and 0.0069 LSB. No other corner and no mismatch seed of signoff/lirladder.toml was run on this layout.
 
 Generators draw at the origin
    The kit's Magic generators reset the box to the origin, so each device is drawn once into a cell of its own and placed with getcell. The script reloads the ladder cell after each generator call, because a later paint otherwise landed in a device cell and left the driver n-wells out (NW.b1, LU.a, NW.d1).
@@ -75,22 +136,28 @@ Missing EXTBlock
    Magic writes rppd without EXTBlock (111/0), and LVS then found no rppd in the layout. layout/extblock.py copies each unit's pSD, which lies 0.18 um outside its poly as Rppd.d requires, to EXTBlock after Magic writes the GDS.
 
 Magic's exit status
-   Magic exits 0 after a script error, which would leave a stale GDS standing. The make rule deletes both outputs first and fails on an Error line in the log or a missing output.
+   Magic exits 0 after a script error, which would leave a stale GDS standing. The make rule deletes its outputs first and fails on an Error line in the log or a missing output (the cell, the wire table or the placement).
 
 Bus slits
-   Metal4 wider than 30 um needs slits (Slt.c.M4), so the buses are 29.5 um wide, which still keeps each under 0.5 ohm end to end (0.357 and 0.387 ohm nominal, 0.418 and 0.453 ohm in the high style).
+   Metal wider than 30 um needs slits (Slt.c). With both buses fed beside the MSB at the centre, a single 29.5 um strip of the VSS bus would run 146 um to the termination and measure 0.51 ohm end to end in the high style. Each bus is therefore two 29.5 um strips beside a 1 um slit, bridged at every tap and at the feed, VREF in Metal5 over the node tracks and VSS in Metal4 over the drivers, and the wire table counts the pair as one wire 59 um wide.
 
 Latch-up and tap enclosure
-   Every NMOS needs a p-tap within 20 um (LU.b), so the switch row has a tap strip above its upper switches, tied to VSS through the lane of dummy 33, and a tie below each column, and each driver tier has its own taps. Tap contacts painted alone have no active or pSD around the cuts (Cnt.c, Cnt.g2), so the tap diffusion is painted 0.1 um past the contacts, and an hv n-tap gets 0.62 um of NWell around it (NW.e1).
+   Every NMOS needs a p-tap within 20 um (LU.b), so the switch row has a tap strip above its upper switches, tied to VSS at the two dummy switch columns, and a tie below each column, and each driver tier has its own taps. Tap contacts painted alone have no active or pSD around the cuts (Cnt.c, Cnt.g2), so the tap diffusion is painted 0.1 um past the contacts, and an hv n-tap gets 0.62 um of NWell around it (NW.e1).
 
 Notches
    A lane ending 0.045 um short of a gate strap, a via pad 0.15 um from a gate jog and a via pad 0.125 um from an inverter's source column each broke a spacing rule (M1.b, M2.b), and each was moved or extended.
 
-Grid rounding of straps
-   Strap widths rounded to the 5 nm grid left up to 0.04 ohm between legs. Each strap is now drawn as two pieces one grid step apart in width, split so that every leg gets exactly twice an arm's squares.
+Straps cannot balance the MSB legs
+   With the MSB legs beside the centre their top straps span only 20 um, while every arm carries its whole plate (42 squares) and two lanes through the switch row. Leg 9 fell about 230 squares short of twice an arm, which a 20 um strap could only supply below 0.1 um wide. The trims moved from the straps to the long lanes below the row (up to 193 um a leg), and the straps are 4 um wide.
+
+Dummy switches in every free column
+   Dummy switch columns were first drawn in every free column of the switch row as well as beyond its ends. Each of their 120 fingers, all terminals on VSS, is a device of the extracted netlist and so of every simulation, about 30 % more MOS in the ladder. Only the columns beyond the two ends were kept.
+
+Grid rounding of trims
+   Trim widths rounded to the 5 nm grid would leave up to about 0.2 ohm between legs. Each trim is drawn in two widths one grid step apart, split so that every leg gets exactly twice an arm's squares.
 
 LVS merges a leg's units
-   A leg's two units are compared as one merged resistor within 1 %, so a unit drawn 377.1 um long (2 % short) failed LVS. The planted fault msb_unit_short draws it 377.2 um long (1.98 % short), which LVS passes and the DNL of the extracted ladder catches.
+   A leg's two units are compared as one merged resistor within 1 %, so a unit drawn 377.1 um long (2 % short) failed LVS. The planted fault msb_unit_short draws leg 9's second unit 377.2 um long (1.98 % short), which LVS passes and the DNL of the extracted ladder catches. With the placement above, ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 2`` on a copy of commit 8acef33 with the patch applied and ``make layout`` rerun gave DNL 5.12 LSB and INL 2.63 LSB in both ranges. The fault ladder_leg_on_dummy lands node 9 on the dummy at slot 1 and fails LVS (VSS and OUT shorted) in the run above.
 
 DC sweep time
 -------------

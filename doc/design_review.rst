@@ -69,7 +69,7 @@ Findings of the first review
      - Bus resistance never reaches a simulation, since extraction is capacitance only.
      - minor
      - Buses sized so that their computed share stays below 0.05 LSB, given in the datasheet.
-     - The VREF and VSS buses are drawn 29.5 um wide in Metal4, and lirladder/wires.py computes their resistance from the drawn geometry (under 0.5 ohm end to end in both styles) and their share of INL and DNL, which the dc post script adds. The datasheet gives that share from the run that its results table names (section Wire and bus resistance).
+     - The VREF bus is drawn in Metal5 and the VSS bus in Metal4, each as two 29.5 um strips beside a slit, and lirladder/wires.py computes their resistance from the drawn geometry (under 0.5 ohm end to end in both styles) and their share of INL and DNL, which the dc post script adds. The datasheet gives that share from the run that its results table names (section Wire and bus resistance).
 
 Cases from a second review
 --------------------------
