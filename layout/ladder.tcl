@@ -8,9 +8,9 @@ set unit_l 384.8
 set unit_w 5.0
 set half [expr {$unit_l / 2.0}]
 
-# D dummy, T termination, L<k> leg k, A<k> arm k. Every leg's pair is centred on slot 17; the MSB legs
+# D dummy, T termination, L<k> leg k, A<k> arm k. Every leg's pair is centred on slot 17, the MSB legs
 # stand beside the centre, the termination beside the dummies, and the arms alternate about the centre.
-# A leg's first unit (end a, left) carries its node, the second (end b, right) stands over its switch pair.
+# A leg's first unit (end a, left) carries its node and the second (end b, right) stands over its switch pair.
 set order {D D T L0 L1 A1 L2 L3 A3 L4 L5 A5 L6 L7 A7 L8 L9 A8 L9 L8 A6 L7 L6 A4 L5 L4 A2 L3 L2 A0 L1 L0 T D D}
 
 set slots {}
@@ -125,7 +125,7 @@ proc label_net {name layer x1 y1 x2 y2 {port 0}} {
     }
 }
 
-# squares of metal2 to metal5 in a branch so far; they share one sheet resistance in every style
+# squares of metal2 to metal5 in a branch so far, which share one sheet resistance in every style
 proc squares {branch} {
     set total 0.0
     foreach row $::rows {
@@ -230,7 +230,7 @@ set vss_bottom [expr {$vss_top - 2 * $strip - $slit_w}]
 # trim sections, filled in once every other piece is recorded
 set trims {}
 
-# one unit with its head pads and its plate; every unit carries the same contacts, cuts and plate
+# one unit with its head pads and its plate, the same contacts, cuts and plate on every unit
 proc unit_at {slot branch} {
     set x [x_of $slot]
     set l $::length($slot)
@@ -477,9 +477,9 @@ for {set k 0} {$k <= 8} {incr k} {
 }
 
 # trims
-# an arm must hold half the squares of a leg (with its ground side); the longest arm sets the target and
-# every other branch narrows its trim lanes to reach it. Widths come from the 5 nm grid in two steps one
-# grid step apart, split along the lanes so that the squares come out exact
+# an arm must hold half the squares of a leg with its ground side. The arm with the most squares sets the
+# target and every other branch narrows its trim lanes to reach it. Widths come from the 5 nm grid in two
+# steps one grid step apart, split along the lanes so that the squares come out exact
 proc trim_length {sections} {
     set total 0.0
     foreach section $sections {
@@ -534,7 +534,7 @@ foreach entry $trims {
 }
 
 # buses
-# both fed at the MSB end; the part of the VSS bus beyond the feed serves ties and dummies and carries no current
+# both fed at the MSB end. The part of the VSS bus beyond the feed serves ties and dummies and carries no current
 set feed_x [expr {[x_of $slot_of(leg9,b)] - 3.6}]
 set taps {}
 for {set k 9} {$k >= 0} {incr k -1} { lappend taps [centre [lane_r $slot_of(leg$k,b)]] }

@@ -12,7 +12,7 @@ from lirladder.network import BITS, UNIT, Ladder
 GRADIENT = 1e-3
 HEADER = ["branch", "unit", "slot", "x_um"]
 
-# units that each branch must have; a leg's unit 1 carries its node and unit 2 meets its switch pair
+# units that each branch must have, a leg's unit 1 carrying its node and unit 2 meeting its switch pair
 UNITS = {"term": (1, 2), **{f"leg{k}": (1, 2) for k in range(BITS)}, **{f"arm{k}": (1,) for k in range(BITS - 1)}}
 
 

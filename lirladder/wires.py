@@ -39,7 +39,7 @@ CUTS = ("cont",) + VIAS
 # a cont row may land on diffusion or on poly, so it takes the larger of the two
 CONTACTS = ("alldiffcont", "pc")
 
-# a leg's own rows serve both states; its _ref rows (reference switch and VREF tap) are in series only while
+# a leg's own rows serve both states. Its _ref rows (reference switch and VREF tap) are in series only while
 # its bit is high, and its _gnd rows (ground switch and VSS tap) only while it is low
 LEGS = tuple(f"leg{k}" for k in range(BITS))
 REFERENCE_SIDES = tuple(f"leg{k}_ref" for k in range(BITS))
