@@ -72,7 +72,7 @@ The ladder is drawn by layout/ladder.tcl in Magic and checked by ``signoff run s
 
 Both units of every leg and of the termination are centred on the middle of the row. The MSB legs stand beside the centre and the termination beside the dummies, so that a bowl across the row and a shift of the outer units fall on the least significant branches. The arms alternate about the centre, each about as far out as its own leg, so that a bowl moves each arm with its leg and a linear gradient moves successive arms in opposite directions. A leg's left unit carries its node and its right unit stands over its switch pair, which puts the switch pairs in leg order from leg 9 beside the centre to the termination at slot 32, with the arm switches under their own units. A dummy switch column closes each end of the switch row (slots 4 and 33), and the drivers stand below their switch pairs.
 
-The layout build writes the branch, slot and position of every unit to build/layout/ladder_placement.csv, and the ladder's dc post script solves the ladder with every unit moved by a gradient across the row (lirladder/placement.py). The linear gradient rises by 0.1 % of the unit resistance from one end of the row to the other, and the bowl is zero at the centre and +0.1 % at both ends, quadratic in between, the ends being the outermost dummies. Four rows of signoff/ladder.toml hold each figure at 0.05 LSB. The new figures come from ``signoff run signoff/ladder.toml -j 2`` on commit 8acef33 (SIGNOFF PASS), and those of the release placement from ``lirladder.placement.figures`` on its order in tests/cases/placement_release.csv at the same commit.
+The layout build writes the branch, slot and position of every unit to build/layout/ladder_placement.csv, and the ladder's dc post script solves the ladder with every unit moved by a gradient across the row (lirladder/placement.py). The linear gradient rises by 0.1 % of the unit resistance from one end of the row to the other, and the bowl is zero at the centre and +0.1 % at both ends, quadratic in between, the ends being the outermost dummies. Four rows of signoff/ladder.toml hold each figure at 0.05 LSB. The new figures come from ``signoff run signoff/ladder.toml -j 2`` on commit a580a3f (SIGNOFF PASS, with the ladder's own INL at 0.053 to 0.076 LSB over its four corners and at most one gmin fallback a sweep), and those of the release placement from ``lirladder.placement.figures`` on its order in tests/cases/placement_release.csv at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ Straps cannot balance the MSB legs
    With the MSB legs beside the centre their top straps span only 20 um, while every arm carries its whole plate (42 squares) and two lanes through the switch row. Leg 9 fell about 230 squares short of twice an arm, which a 20 um strap could only supply below 0.1 um wide. The trims moved from the straps to the long lanes below the row (up to 193 um a leg), and the straps are 4 um wide.
 
 Dummy switches in every free column
-   Dummy switch columns were first drawn in every free column of the switch row as well as beyond its ends. Each of their 120 fingers, all terminals on VSS, is a device of the extracted netlist and so of every simulation, about 30 % more MOS in the ladder. Only the columns beyond the two ends were kept.
+   Dummy switch columns were first drawn in every free column of the switch row as well as beyond its ends. Each of their 120 fingers, all terminals on VSS, is a device of the extracted netlist and so of every simulation, 37 % more MOS than the ladder's 324. Only the columns beyond the two ends were kept, which add 24.
 
 Grid rounding of trims
    Trim widths rounded to the 5 nm grid would leave up to about 0.2 ohm between legs. Each trim is drawn in two widths one grid step apart, split so that every leg gets exactly twice an arm's squares.
