@@ -127,7 +127,7 @@ Every leg has the same layer changes and cut arrays, and every arm the same with
      - 0.218
      - 0.255
 
-Their share of the endpoint fit is at most 0.0013 LSB of INL and 0.0004 LSB of DNL (ss), and most of it comes from the difference between the reference and ground sides. ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 2`` on commit 8acef33 gave INL 0.057 and 0.055 LSB and DNL 0.048 LSB in ranges 1 and 2, with a wire share of 0.0008 LSB of INL and 0.0004 LSB of DNL and two gmin fallbacks a sweep, and ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c --samples 0 -j 2`` on the same commit read every labelled net of the new layout and gave an estimator error of 0.295 and 0.292 LSB and a model agreement of 0.0059 and 0.0069 LSB. No other corner and no mismatch seed of signoff/lirladder.toml was run on this layout.
+Their share of the endpoint fit is at most 0.0013 LSB of INL and 0.0004 LSB of DNL (ss). Computed from the same table with lirladder.wires.share, the buses alone would give 0.0008 to 0.0009 LSB of INL and the difference between each leg's reference and ground sides alone 0.0004 to 0.0013 LSB, and the two partly cancel. ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 2`` on commit 8acef33 gave INL 0.057 and 0.055 LSB and DNL 0.048 LSB in ranges 1 and 2, with a wire share of 0.0008 LSB of INL and 0.0004 LSB of DNL and two gmin fallbacks a sweep, and ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c --samples 0 -j 2`` on the same commit read every labelled net of the new layout and gave an estimator error of 0.295 and 0.292 LSB and a model agreement of 0.0059 and 0.0069 LSB. No other corner and no mismatch seed of signoff/lirladder.toml was run on this layout.
 
 Generators draw at the origin
    The kit's Magic generators reset the box to the origin, so each device is drawn once into a cell of its own and placed with getcell. The script reloads the ladder cell after each generator call, because a later paint otherwise landed in a device cell and left the driver n-wells out (NW.b1, LU.a, NW.d1).
