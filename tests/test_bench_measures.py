@@ -61,7 +61,7 @@ def crossing(transfer):
 
 @pytest.mark.parametrize("rin, rsource, c2", [(1e9, 1.0, 15.915e-12), (10e3, 10e3, 15.915e-12), (1e9, 1.0, 47.7e-12)])
 def test_tian_phase_margin(tmp_path, rin, rsource, c2):
-    values = simulate(tmp_path, "loop_two_pole.cir", "loop.sp", rin=rin, rsource=rsource, c2=c2)
+    values = simulate(tmp_path, "loop_two_pole.cir", "loopgain.spice", rin=rin, rsource=rsource, c2=c2)
     share = rin / (rin + rsource)
     transfer = lambda frequency: share * two_pole(frequency, 1000, 1 / (2 * math.pi * 100e3 * 159.15e-12),
                                                   1 / (2 * math.pi * 10e3 * c2))
