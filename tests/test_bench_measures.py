@@ -127,3 +127,41 @@ def test_supply_current_is_the_worst_dwell(tmp_path, worst):
     values = simulate(tmp_path, "supply_currents.cir", "supply.sp", worst=worst)
     assert values["idd_ua"] == pytest.approx(300, abs=0.01)
     assert values["iref_ua"] == pytest.approx(30, abs=0.01)
+
+
+STARTUP = ["startup_supply.cir", "startup_bias.cir"]
+
+
+def settled(log):
+    return bool(re.search(r"(?m)^settle_us\s*=", log))
+
+
+# a rise to 5 uA enters the 5 % band at 95 % of its line, an overshoot to 8 or an undershoot to 2 uA on the way back,
+# and a rise to 5 that sags to 4 uA only where it comes within 5 % of 4; the supply reaches 90 % at 0.9 us
+@pytest.mark.parametrize("level, final, expected", [(5, 5, 2 + 9.5 - 0.9), (8, 5, 12 + 10 * 2.75 / 3 - 0.9),
+                                                    (2, 5, 12 + 10 * 2.75 / 3 - 0.9), (5, 4, 12 + 8 - 0.9)])
+def test_startup_settles_where_the_bias_current_enters_its_band(tmp_path, level, final, expected):
+    values = simulate(tmp_path, STARTUP, "startup.sp", level=level, final=final)
+    assert values["settle_us"] == pytest.approx(expected, abs=0.02)
+    assert values["bias_ua"] == pytest.approx(final, abs=1e-3)
+    assert values["cell_ua"] == pytest.approx(12, abs=1e-3)
+
+
+def test_startup_reads_zero_when_the_bias_settles_during_the_ramp(tmp_path):
+    values = simulate(tmp_path, STARTUP, "startup.sp", ramp_us=1000)
+    assert values["settle_us"] == 0
+
+
+# half of the 5 uA design value, and a current that flows the wrong way
+@pytest.mark.parametrize("final, started", [(2.6, True), (2.4, False), (-5, False)])
+def test_startup_needs_half_the_design_current(tmp_path, final, started):
+    returncode, log = run_deck(tmp_path, STARTUP, "startup.sp", level=final, final=final)
+    assert not failed(returncode, log), log[-2000:]
+    assert settled(log) == started
+    assert re.search(r"(?m)^bias_ua\s*=", log), log[-2000:]
+
+
+def test_startup_needs_the_bias_ammeter(tmp_path):
+    returncode, log = run_deck(tmp_path, "startup_supply.cir", "startup.sp")
+    assert failed(returncode, log)
+    assert not settled(log), log[-2000:]
