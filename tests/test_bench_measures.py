@@ -129,6 +129,21 @@ def test_supply_current_is_the_worst_dwell(tmp_path, worst):
     assert values["iref_ua"] == pytest.approx(30, abs=0.01)
 
 
+OFFSET = ["offset_input.cir", "offset_output.cir"]
+
+
+@pytest.mark.parametrize("input, output, expected", [(0.5, 0.5031, 3.1), (0.5, 0.4969, 3.1), (0.3, 0.2921, 7.9)])
+def test_buffer_offset_is_the_magnitude_of_output_less_input(tmp_path, input, output, expected):
+    values = simulate(tmp_path, OFFSET, "buffer_offset.sp", input=input, output=output)
+    assert values["vos_abs_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_buffer_offset_needs_the_output(tmp_path):
+    returncode, log = run_deck(tmp_path, "offset_input.cir", "buffer_offset.sp")
+    assert failed(returncode, log)
+    assert not re.search(r"(?m)^vos_abs_mv\s*=", log), log[-2000:]
+
+
 STARTUP = ["startup_supply.cir", "startup_bias.cir"]
 
 
