@@ -94,9 +94,11 @@ build/layout/ladder_wires.txt: build/layout/ladder_wires.csv lirladder/wires.py 
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run whole, and a failure of the first still lets the second run
+# every configuration runs whole, and a failure of one still lets the rest run
+CONFIGS := signoff/ladder.toml signoff/buffer.toml signoff/gainnet.toml signoff/bias.toml $(CONFIG)
+
 signoff: netlist layout venv
-	status=0; for config in signoff/ladder.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
