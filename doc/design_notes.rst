@@ -270,3 +270,66 @@ With every row of the specification built, ``signoff run --release`` was run onc
      - 30.8 min
 
 In the lirladder run the spec check took 1502 s and the four faults 346 s. Its worst figures equal those of the ``make signoff`` run of commit 8ec4204 that the README and the datasheet name.
+
+Block configurations
+--------------------
+
+signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml each include their block's locked limits file and hold its one row. Each bench instantiates its block with the blocks that bias and load it, and the configuration lists all of them on their schematics, with the estimated wire loads inside the cells and ``layout = ""``, because none of them is drawn yet. signoff judges the row on the schematics as the item ROW/schematic and fails the row itself while a layout is missing, so signoff/pending holds the row open. The pending row names the whole bench's missing layouts, since signoff reports them as one item (for the buffer: "bias, buffer, gainnet has no layout yet; met on the schematic"). A pending row for ROW/schematic is refused while that item passes ("nothing fails under the pending row").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Circuit
+     - Row
+   * - signoff/buffer.toml
+     - offset (benches/buffer_offset.sp)
+     - the buffer as a follower in range 1, INP at 0.5 V through one 20 kohm ladder unit, biased by the bias cell, loaded by the gain network and 10 pF, one operating point
+     - offset.vos_abs_mv, ten seeds at typical
+   * - signoff/gainnet.toml
+     - loop (benches/gainnet_loop.sp)
+     - the same circuit with RANGE from a host driver and the loop opened between FB and INN, measured by benches/loopgain.spice, which the whole DAC's loop bench includes too
+     - loop.pm_deg at both gains and every corner
+   * - signoff/bias.toml
+     - startup (benches/startup.sp, shared with signoff/lirladder.toml)
+     - the bias with the buffer as its load, VDD ramped over 1 us or 1 ms
+     - startup.settle_us at both ramps and every corner
+
+The offset bench's operating point falls back to gmin stepping once and completes. For the worst seed of the ten, a transient from a 1 us ramp of every supply gave the same 4.9029 mV, so the operating point is the started bias and not the zero-current state.
+
+Start-up branch behind device probes
+   The start-up bench read the bias current and the start-up branch (the pull-up chain and the injector) as drain currents of MOUT, MPULL3 and MSTART, which an extracted bias renumbers. The bias current is now read by an ammeter in the IBIAS line between the buffer's diode and the bias cell's sink. No port of the cell carries the start-up branch alone, so the bench prints the cell's own supply current (cell_ua) from an ammeter in its VDD line. It holds both mirror branches, the pull-up chain and, twice over through the mirror, any current still injected. Its excess over twice the bias current cannot stand in for the branch, because the mirrors' channel-length modulation outweighs it: at typical the cell drew 10.164 uA against twice 5.101 uA, while the pull-up chain alone carried 0.387 uA (device probes on a scratch copy of the run's netlist).
+
+The figures before and after the change, from ``signoff sim signoff/lirladder.toml startup -j 2`` on commit c207bec and on commit c179bdb, are below. The ammeter reads the sink's terminal current, which moves the start-up time at typical from 0.591 to 0.601 us, and the ladder unit in front of the buffer's input moves it to 0.600 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 1 us ramp
+     - bias_ua before / after
+     - settle_us before / after
+     - startup_ua before
+     - cell_ua after
+   * - tt_3v3_27c
+     - 5.0989 / 5.1013
+     - 0.591 / 0.600
+     - 0.387
+     - 10.164
+   * - ss_3v0_125c
+     - 5.5207 / 5.5210
+     - 1.123 / 1.124
+     - 0.223
+     - 10.959
+   * - ss_3v0_m40c
+     - 3.8345 / 3.8348
+     - 0.721 / 0.730
+     - 0.353
+     - 7.722
+   * - ff_3v6_m40c
+     - 5.1498 / 5.1607
+     - 0.442 / 0.445
+     - 0.611
+     - 10.322
+
+After a 1 ms ramp the start-up time is 0 at every corner, before and after. With the fault startup_gate_low applied to a copy and ``make netlist`` rerun, the bench printed a bias current of 5 to 89 pA at every corner and ramp and no settle_us, in both configurations.

@@ -43,8 +43,8 @@ Findings of the first review
    * - R6
      - A start-up bench that judges the bias current only against its own final value passes a bias that never starts.
      - serious
-     - The bench prints settle_us only if the final bias current is at least half its design value of 5 uA, runs 200 us past the ramp, and prints the start-up branch's current.
-     - Row startup at every corner with ramps of 1 us and 1 ms, and the fault startup_gate_low.
+     - The bench prints settle_us only if the final bias current is at least half its design value of 5 uA, runs 200 us past the ramp, and prints the bias cell's own supply current, which holds the start-up branch. Both currents are read through ammeters in the bench.
+     - Row startup at every corner with ramps of 1 us and 1 ms in signoff/lirladder.toml and signoff/bias.toml, the fault startup_gate_low, and the known-answer tests of the bench's measurement in tests/test_bench_measures.py.
    * - R7
      - The phase-margin budget misses its own 55 degree row once the feedback pole and a mirror doublet are counted.
      - serious

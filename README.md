@@ -67,7 +67,7 @@ The second runs the tests: the unit tests and the whole sign-off, with every cor
 
     make check
 
-The unit tests cover the linearity code, the wire share, the estimator (planted segment errors in 20 noise seeds, a bit-reversed order, refused sweeps), the current-law solution of the ladder, the device-probe check and the model, and run the measurement blocks of the function, step, loop and supply benches on circuits of known answer (tests/cases). The measurements of the offset and startup benches have no test of their own.
+The unit tests cover the linearity code, the wire share, the estimator (planted segment errors in 20 noise seeds, a bit-reversed order, refused sweeps), the current-law solution of the ladder, the device-probe check and the model, and run the measurement blocks of the function, step, loop, supply, startup and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
 
 A tester runs the estimator on one reading of every code as `build/venv/bin/python -m lirladder.estimate SWEEP --noise-lsb SIGMA`, and the datasheet gives its input, output and exit status.
 
@@ -77,7 +77,7 @@ The Makefile makes the project's own Python environment in build/venv from requi
 
 ## Tools
 
-The sign-off is made by `signoff`, a command installed on the build machine, which the project needs and does not contain. It runs the benches at every corner of the locked limits, holds each figure to the specification's limits, checks the drawn ladder's DRC and LVS, extracts it and plants the faults. `make check` runs it on both configurations, signoff/ladder.toml (the drawn ladder alone) and signoff/lirladder.toml (the whole DAC). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+The sign-off is made by `signoff`, a command installed on the build machine, which the project needs and does not contain. It runs the benches at every corner of the locked limits, holds each figure to the specification's limits, checks the drawn ladder's DRC and LVS, extracts it and plants the faults. `make check` runs it on five configurations, each run whole even when an earlier one fails: signoff/ladder.toml (the drawn ladder alone), signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml (one row each on the buffer, the gain network and the bias, judged on their schematics until they are drawn), and signoff/lirladder.toml (the whole DAC). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
 The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with the kit's device generators for the layout, KLayout to add the layer that Magic leaves out of the rppd units, GNU make, and Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt). `.ci/run` installs the Debian packages that it needs and runs `make check`, which makes the Python environment first.
 
@@ -87,10 +87,10 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with th
 |---|---|
 | xschem/ | the leaf cells ladder, buffer, gainnet and bias, the break-before-make switch driver bbmdriver that the ladder places once a bit (.sch and .sym), and the xschemrc |
 | spice/ | lirladder.spice, the hand-written top level |
-| benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, and each block's own bench in block/ |
+| benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, the loop-gain measurement that both loop benches include in loopgain.spice, and each block's own bench in block/ |
 | lirladder/ | linearity.py, the endpoint-fit INL and DNL used by the dc bench; wires.py, the share of the drawn ladder's wire resistance; estimate.py, the segment estimator with its command line; network.py, the nodal solution of the ladder; branches.py, its branch resistances by the current law; model.py, the model DAC; bench.py and probes.py, the model bench |
 | layout/ | ladder.tcl, the Magic script that draws the ladder, and extblock.py, which adds EXTBlock to its GDS |
-| signoff/ | lirladder.toml and ladder.toml, the locked lirladder.limits.toml and ladder.limits.toml, and pending |
+| signoff/ | lirladder.toml, ladder.toml, buffer.toml, gainnet.toml and bias.toml, the locked limits file of each, and pending |
 | crossings/ | crossings.toml, the configuration of the crossings that CI leaves out |
 | tests/ | pytest tests, their cases, and the planted faults in faults/ |
 | doc/ | datasheet.rst with its generated results.rst and its figures (results.py and plots.py draw them from a signoff run with `make datasheet RUN=...`), design_review.rst, design_notes.rst, and the picture of the drawn ladder with its script |
