@@ -61,7 +61,7 @@ def crossing(transfer):
 
 @pytest.mark.parametrize("rin, rsource, c2", [(1e9, 1.0, 15.915e-12), (10e3, 10e3, 15.915e-12), (1e9, 1.0, 47.7e-12)])
 def test_tian_phase_margin(tmp_path, rin, rsource, c2):
-    values = simulate(tmp_path, "loop_two_pole.cir", "loop.sp", rin=rin, rsource=rsource, c2=c2)
+    values = simulate(tmp_path, "loop_two_pole.cir", "loopgain.spice", rin=rin, rsource=rsource, c2=c2)
     share = rin / (rin + rsource)
     transfer = lambda frequency: share * two_pole(frequency, 1000, 1 / (2 * math.pi * 100e3 * 159.15e-12),
                                                   1 / (2 * math.pi * 10e3 * c2))
@@ -127,3 +127,56 @@ def test_supply_current_is_the_worst_dwell(tmp_path, worst):
     values = simulate(tmp_path, "supply_currents.cir", "supply.sp", worst=worst)
     assert values["idd_ua"] == pytest.approx(300, abs=0.01)
     assert values["iref_ua"] == pytest.approx(30, abs=0.01)
+
+
+OFFSET = ["offset_input.cir", "offset_output.cir"]
+
+
+@pytest.mark.parametrize("input, output, expected", [(0.5, 0.5031, 3.1), (0.5, 0.4969, 3.1), (0.3, 0.2921, 7.9)])
+def test_buffer_offset_is_the_magnitude_of_output_less_input(tmp_path, input, output, expected):
+    values = simulate(tmp_path, OFFSET, "buffer_offset.sp", input=input, output=output)
+    assert values["vos_abs_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_buffer_offset_needs_the_output(tmp_path):
+    returncode, log = run_deck(tmp_path, "offset_input.cir", "buffer_offset.sp")
+    assert failed(returncode, log)
+    assert not re.search(r"(?m)^vos_abs_mv\s*=", log), log[-2000:]
+
+
+STARTUP = ["startup_supply.cir", "startup_bias.cir"]
+
+
+def settled(log):
+    return bool(re.search(r"(?m)^settle_us\s*=", log))
+
+
+# a rise to 5 uA enters the 5 % band at 95 % of its line, an overshoot to 8 or an undershoot to 2 uA on the way back,
+# and a rise to 5 that sags to 4 uA only where it comes within 5 % of 4; the supply reaches 90 % at 0.9 us
+@pytest.mark.parametrize("level, final, expected", [(5, 5, 2 + 9.5 - 0.9), (8, 5, 12 + 10 * 2.75 / 3 - 0.9),
+                                                    (2, 5, 12 + 10 * 2.75 / 3 - 0.9), (5, 4, 12 + 8 - 0.9)])
+def test_startup_settles_where_the_bias_current_enters_its_band(tmp_path, level, final, expected):
+    values = simulate(tmp_path, STARTUP, "startup.sp", level=level, final=final)
+    assert values["settle_us"] == pytest.approx(expected, abs=0.02)
+    assert values["bias_ua"] == pytest.approx(final, abs=1e-3)
+    assert values["cell_ua"] == pytest.approx(12, abs=1e-3)
+
+
+def test_startup_reads_zero_when_the_bias_settles_during_the_ramp(tmp_path):
+    values = simulate(tmp_path, STARTUP, "startup.sp", ramp_us=1000)
+    assert values["settle_us"] == 0
+
+
+# half of the 5 uA design value, and a current that flows the wrong way
+@pytest.mark.parametrize("final, started", [(2.6, True), (2.4, False), (-5, False)])
+def test_startup_needs_half_the_design_current(tmp_path, final, started):
+    returncode, log = run_deck(tmp_path, STARTUP, "startup.sp", level=final, final=final)
+    assert not failed(returncode, log), log[-2000:]
+    assert settled(log) == started
+    assert re.search(r"(?m)^bias_ua\s*=", log), log[-2000:]
+
+
+def test_startup_needs_the_bias_ammeter(tmp_path):
+    returncode, log = run_deck(tmp_path, "startup_supply.cir", "startup.sp")
+    assert failed(returncode, log)
+    assert not settled(log), log[-2000:]
