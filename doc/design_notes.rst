@@ -299,9 +299,9 @@ signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml each include the
 The offset bench's operating point falls back to gmin stepping once and completes. For the worst seed of the ten, a transient from a 1 us ramp of every supply gave the same 4.9029 mV, so the operating point is the started bias and not the zero-current state.
 
 Start-up branch behind device probes
-   The start-up bench read the bias current and the start-up branch (the pull-up chain and the injector) as drain currents of MOUT, MPULL3 and MSTART, which an extracted bias renumbers. The bias current is now read by an ammeter in the IBIAS line between the buffer's diode and the bias cell's sink. No port of the cell carries the start-up branch alone, so the bench prints the cell's own supply current (cell_ua) from an ammeter in its VDD line. It holds both mirror branches, the pull-up chain and, twice over through the mirror, any current still injected. Its excess over twice the bias current cannot stand in for the branch, because the mirrors' channel-length modulation outweighs it: at typical the cell drew 10.164 uA against twice 5.101 uA, while the pull-up chain alone carried 0.387 uA (device probes on a scratch copy of the run's netlist).
+   The start-up bench read the bias current and the start-up branch (the pull-up chain and the injector) as drain currents of MOUT, MPULL3 and MSTART, which an extracted bias renumbers. The bias current is now read by an ammeter in the IBIAS line between the buffer's diode and the bias cell's sink. No port of the cell carries the start-up branch alone, so the bench prints the cell's own supply current (cell_ua) from an ammeter in its VDD line. It holds both mirror branches, the pull-up chain and, twice over through the mirror, any current still injected. Its excess over twice the bias current cannot stand in for the branch, because the mirrors' channel-length modulation outweighs it: at typical the cell drew 10.164 uA against twice 5.101 uA, while the pull-up chain alone carried 0.387 uA (ammeters and device probes added to a scratch copy of the netlist of the run before the change).
 
-The figures before and after the change, from ``signoff sim signoff/lirladder.toml startup -j 2`` on commit c207bec and on commit c179bdb, are below. The ammeter reads the sink's terminal current, which moves the start-up time at typical from 0.591 to 0.601 us, and the ladder unit in front of the buffer's input moves it to 0.600 us.
+The figures before the change come from ``signoff sim signoff/lirladder.toml startup -j 2`` on a copy of commit c207bec, and those after it from ``signoff run signoff/lirladder.toml -j 2`` on commit d1985fd, which gave SIGNOFF PASS. The ammeter reads the sink's terminal current, which moves the start-up time at typical from 0.591 to 0.601 us, and the ladder unit in front of the buffer's input moves it to 0.600 us.
 
 .. list-table::
    :header-rows: 1
@@ -332,4 +332,32 @@ The figures before and after the change, from ``signoff sim signoff/lirladder.to
      - 0.611
      - 10.322
 
-After a 1 ms ramp the start-up time is 0 at every corner, before and after. With the fault startup_gate_low applied to a copy and ``make netlist`` rerun, the bench printed a bias current of 5 to 89 pA at every corner and ramp and no settle_us, in both configurations.
+After a 1 ms ramp the start-up time is 0 at every corner, before and after. In the same run of commit d1985fd the fault startup_gate_low failed the startup row with no settle_us at every corner and ramp, and miller_quarter still failed phase_margin through the shared loop measurement (29.9 deg at ff_3v6_m40c, range 1). On a copy of commit 1787bd0 with the fault applied and ``make netlist`` rerun, ``signoff sim signoff/bias.toml startup -j 2`` printed a bias current of 5 to 89 pA and no settle_us at every corner and ramp. The block configurations list no faults of their own. On a copy of commit d1985fd with miller_quarter applied, ``signoff sim signoff/gainnet.toml loop -j 2`` missed the row in five of its eight runs (27.2 deg at ff_3v6_m40c, range 1).
+
+The block rows from ``signoff run signoff/NAME.toml -j 2`` on commit 1787bd0, each ending SIGNOFF OPEN with its one row pending, are below. The CPU time is that of each run.sp of the run rerun alone with ngspice on one thread. The offset row runs its ten seeds at typical alone. ``signoff sim signoff/buffer.toml offset --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c --samples 10 -j 2``, outside CI, gave at most 4.95 mV (ss_3v0_125c, seed 4) over the 40 runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst, on the schematics
+     - Runs in CI
+     - CPU time a run
+     - CPU time of the configuration
+   * - offset (buffer)
+     - 4.90 mV at typical, seed 4 (ten seeds from 0.57 mV)
+     - 10
+     - 0.35 s at typical, 0.36 to 0.49 s at the other corners
+     - 4.9 s
+   * - phase_margin (gainnet)
+     - 73.9 deg at ff_3v6_m40c, range 1 (92.7 deg at most)
+     - 8
+     - 0.5 s
+     - 5.4 s
+   * - startup (bias)
+     - 1.12 us at ss_3v0_125c, 1 us ramp
+     - 8
+     - 6.1 to 6.4 s for the 1 us ramp, 3.7 to 3.8 s for the 1 ms ramp
+     - 44 s
+
+The configuration's CPU time is that of the whole ``signoff run`` (user and system, under /usr/bin/time), and the three add under one CPU-minute to CI. The whole DAC's run of commit d1985fd on 2 cores took 89 minutes and 10347 CPU-seconds, with the spec check at 4921 s and the four faults at 443 s.

@@ -57,6 +57,8 @@ Beside the estimator row the model bench prints the error of the free 4-3-3 fit 
 
 `.ci/run` on a clean clone of commit c9107af, with an empty HOME and the pending list empty, gave SIGNOFF PASS on both configurations and exit 0 in 2035 s on 8 cores with nothing else running, with the same figures. That is longer than the 30 minutes aimed at, because the 1024-code sweeps of the mismatch seeds need many gmin fallbacks with the break-before-make drivers (up to 1000 s for one range), and the model bench repeats those sweeps with the ladder's nets saved. The design notes record what was tried, and the release runs of both configurations.
 
+The buffer, the gain network and the bias each have a configuration of their own with one row, judged on the schematics until the block is drawn, so each ends SIGNOFF OPEN with that row pending. In ``signoff run signoff/NAME.toml -j 2`` on commit 1787bd0 the buffer's offset was at most 4.90 mV over ten seeds, the phase margin of the gain network's loop around the buffer at least 73.9 deg, and the bias's start-up at most 1.12 us. The three runs take under one CPU-minute together (design notes, Block configurations).
+
 ## Use
 
 Two commands cover the work. The first runs the main job, the 1024-code DC sweep of the whole DAC at typical in both ranges, and prints INL and DNL:
