@@ -21,7 +21,8 @@ xcode vio 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 range sequence
 xdut vdd 0 vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 range vout lirladder
 cload vout 0 10p
 
-.save v(vout) i(vsource)
+.save v(vout) i(vsource) v(vref)
+.save v(xdut.xcore.xladder.d9_t) v(xdut.xcore.xladder.d9_b) v(xdut.xcore.xladder.s9)
 
 .control
 tran 2n 15u 0 2n
@@ -38,6 +39,22 @@ if settle_down gt settle_up
 end
 let iref_peak_ma = 1e3*vecmax(abs(i(vsource)))
 print settle_us iref_peak_ma
+
+* break-before-make of bit 9
+* a switch conducts while its gate is more than 0.3 V above the lower of its two terminals. The ground
+* switch passes 1 uA at 0.31 V at ff, 125 C, the lowest of the kit's corners, so no real conduction is missed
+let switch_node = v(xdut.xcore.xladder.s9)
+let reference_gate = v(xdut.xcore.xladder.d9_t) - v(vref) + (v(vref) - switch_node)*(switch_node lt v(vref))
+let ground_gate = v(xdut.xcore.xladder.d9_b) - switch_node*(switch_node lt 0)
+meas tran bbm_rise trig ground_gate val=0.3 fall=last td=5e-6 targ reference_gate val=0.3 rise=1 td=5e-6
+meas tran bbm_fall trig reference_gate val=0.3 fall=last td=10e-6 targ ground_gate val=0.3 rise=1 td=10e-6
+let bbm_rise_ns = 1e9*bbm_rise
+let bbm_fall_ns = 1e9*bbm_fall
+let bbm_margin_ns = bbm_rise_ns
+if bbm_fall_ns lt bbm_rise_ns
+  let bbm_margin_ns = bbm_fall_ns
+end
+print bbm_rise_ns bbm_fall_ns bbm_margin_ns
 
 * waveform for the datasheet's step plot
 set wr_vecnames

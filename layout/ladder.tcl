@@ -549,10 +549,12 @@ proc driver {k x} {
 
     # REF_GATE: reference drains joined in metal2, the left lane lands on the PMOS drain
     rect metal2 [expr {$xr - 1.09}] [expr {$y_n + 0.3}] [expr {$xr - 0.84}] [expr {$y_p - 0.3}]
-    gate_lane $x left [expr {$y_upper + 5.005}] [expr {$y_p + 0.2}]
+    set lane [gate_lane $x left [expr {$y_upper + 5.005}] [expr {$y_p + 0.2}]]
+    label_net d${k}_t metal1 [expr {$lane - 0.1}] [expr {$y_p + 1.4}] [expr {$lane + 0.1}] [expr {$y_p + 1.6}]
 
     # GROUND_GATE: the right lane lands on the PMOS drain, carried to the NMOS drain in metal2
-    gate_lane $x right [expr {$y_lower + 5.205}] [expr {$y_p + 0.2}]
+    set lane [gate_lane $x right [expr {$y_lower + 5.205}] [expr {$y_p + 0.2}]]
+    label_net d${k}_b metal1 [expr {$lane - 0.1}] [expr {$y_p + 1.4}] [expr {$lane + 0.1}] [expr {$y_p + 1.6}]
     rect metal2 [expr {$xg + 2.09}] [expr {$y_n + 0.6}] [expr {$xg + 2.29}] [expr {$y_p - 0.3}]
     rect metal2 [expr {$xg + 0.315}] [expr {$y_n + 0.6}] [expr {$xg + 2.29}] [expr {$y_n + 1.0}]
     rect metal2 [expr {$xg + 0.315}] [expr {$y_n + 0.3}] [expr {$xg + 0.515}] [expr {$y_n + 1.0}]

@@ -70,7 +70,7 @@ def test_tian_phase_margin(tmp_path, rin, rsource, c2):
     assert values["dc_gain_db"] == pytest.approx(20 * math.log10(1000 * share), abs=0.01)
 
 
-STEP = ["step_ramps.cir", "step_reference.cir"]
+STEP = ["step_ramps.cir", "step_reference.cir", "step_switches.cir"]
 
 
 def band_entry(length):
@@ -109,6 +109,53 @@ def test_reference_peak_needs_the_reference_source(tmp_path):
     returncode, log = run_deck(tmp_path, "step_ramps.cir", "step.sp")
     assert failed(returncode, log)
     assert not re.search(r"(?m)^iref_peak_ma\s*=", log), log[-2000:]
+
+
+# linear gate edges: the ground gate falls in 1 ns and rises in 4 ns, the reference gate moves in 2 ns,
+# and a switch conducts above 0.3 V from the lower of its terminals (s9 at switch_level, or VREF)
+def bbm_expected(ground_down=0.0, reference_up=1.2, reference_down=0.0, ground_up=2.0, switch_level=0.98):
+    vref = 1 / (10e3 + 2) * 10e3
+    ground_off = ground_down + 1 * (3.3 - 0.3) / 3.3
+    reference_on = reference_up + 2 * 0.3 / 3.3
+    reference_off = reference_down + 2 * (3.3 - 0.3 - min(switch_level, vref)) / 3.3
+    ground_on = ground_up + 4 * 0.3 / 3.3
+    return reference_on - ground_off, ground_on - reference_off
+
+
+def nanoseconds(**delays):
+    return {name: f"{value}n" if name != "switch_level" else value for name, value in delays.items()}
+
+
+@pytest.mark.parametrize("delays", [dict(reference_up=1.2, ground_up=3.0), dict(reference_up=3.0, ground_up=1.5),
+                                    dict(ground_down=0.5, reference_up=2.5, reference_down=0.4, ground_up=2.2)])
+def test_break_before_make_margin_is_the_smaller_edge(tmp_path, delays):
+    values = simulate(tmp_path, STEP, "step.sp", **nanoseconds(**delays))
+    rise, fall = bbm_expected(**delays)
+    assert values["bbm_rise_ns"] == pytest.approx(rise, abs=0.005)
+    assert values["bbm_fall_ns"] == pytest.approx(fall, abs=0.005)
+    assert values["bbm_margin_ns"] == pytest.approx(min(rise, fall), abs=0.005)
+
+
+# the reference switch is made to conduct before the ground switch lets go, on one edge and then on the other
+@pytest.mark.parametrize("delays", [dict(ground_down=1.0, reference_up=0.0), dict(reference_down=2.0, ground_up=0.5)])
+def test_break_before_make_overlap_is_negative(tmp_path, delays):
+    values = simulate(tmp_path, STEP, "step.sp", **nanoseconds(**delays))
+    rise, fall = bbm_expected(**delays)
+    assert min(rise, fall) < -0.5
+    assert values["bbm_margin_ns"] == pytest.approx(min(rise, fall), abs=0.005)
+
+
+# with the switch node above VREF the reference switch's source is VREF
+@pytest.mark.parametrize("switch_level", [0.5, 1.3])
+def test_break_before_make_reads_the_lower_terminal(tmp_path, switch_level):
+    values = simulate(tmp_path, STEP, "step.sp", switch_level=switch_level)
+    assert values["bbm_fall_ns"] == pytest.approx(bbm_expected(switch_level=switch_level)[1], abs=0.005)
+
+
+def test_break_before_make_needs_the_gate_nets(tmp_path):
+    returncode, log = run_deck(tmp_path, ["step_ramps.cir", "step_reference.cir"], "step.sp")
+    assert failed(returncode, log)
+    assert not re.search(r"(?m)^bbm_\w+\s*=", log), log[-2000:]
 
 
 @pytest.mark.parametrize("first_error, second_error, expected", [("3m", "-5m", 0.3), ("1m", "-9m", 0.45)])
