@@ -657,10 +657,10 @@ set driver_pmos {nf 1 guard 0 viagate 0 viasrc 100 viadrn 100 topc 0 botc 1 dopo
 set driver_nmos {nf 1 guard 0 viagate 0 viasrc 100 viadrn 100 topc 1 botc 0 doports 0}
 device_cell inputp sg13g2::sg13_hv_pmos_draw [concat {w 2 l 0.4} $driver_pmos]
 device_cell inputn sg13g2::sg13_hv_nmos_draw [concat {w 1 l 0.45} $driver_nmos]
-device_cell refp sg13g2::sg13_hv_pmos_draw [concat {w 1 l 1.6} $driver_pmos]
+device_cell refp sg13g2::sg13_hv_pmos_draw [concat {w 0.3 l 1.6} $driver_pmos]
 device_cell refn sg13g2::sg13_hv_nmos_draw [concat {w 1 l 1.5} $driver_nmos]
-device_cell groundp sg13g2::sg13_hv_pmos_draw [concat {w 1 l 4} $driver_pmos]
-device_cell groundn sg13g2::sg13_hv_nmos_draw [concat {w 8 l 0.45} $driver_nmos]
+device_cell groundp sg13g2::sg13_hv_pmos_draw [concat {w 0.5 l 4} $driver_pmos]
+device_cell groundn sg13g2::sg13_hv_nmos_draw [concat {w 1 l 0.45} $driver_nmos]
 
 # PMOS and short NMOS origins, and the p-tap below the tall NMOS, all under the VSS bus
 set y_p [expr {$y_lower - 40.6}]
@@ -728,12 +728,12 @@ proc driver {k x} {
     place inputp $xi $y_p
     place inputn $xi $y_n
     place groundp $xg $y_p
-    place groundn $xg [expr {$y_n - 3.5}]
+    place groundn $xg $y_n
 
     # gates joined in metal1; D feeds the input and ground inverters
-    rect metal1 [expr {$xr - 0.15}] [expr {$y_n + 0.545}] [expr {$xr + 0.15}] [expr {$y_p - 0.545}]
+    rect metal1 [expr {$xr - 0.15}] [expr {$y_n + 0.545}] [expr {$xr + 0.15}] [expr {$y_p - 0.195}]
     rect metal1 [expr {$xi - 0.18}] [expr {$y_n + 0.545}] [expr {$xi + 0.18}] [expr {$y_p - 1.045}]
-    rect metal1 [expr {$xg - 0.15}] [expr {$y_n + 0.545}] [expr {$xg + 0.15}] [expr {$y_p - 0.545}]
+    rect metal1 [expr {$xg - 0.15}] [expr {$y_n + 0.545}] [expr {$xg + 0.15}] [expr {$y_p - 0.295}]
     rect metal1 $xi [expr {$y_p - 2.35}] $xg [expr {$y_p - 2.05}]
     label_net D$k metal1 [expr {$x - 0.1}] [expr {$y_p - 2.3}] [expr {$x + 0.1}] [expr {$y_p - 2.1}] 1
 
@@ -743,18 +743,21 @@ proc driver {k x} {
     cuts "" via1 [expr {$xr - 0.2}] [expr {$y_p - 3.0}] [expr {$xr + 0.2}] [expr {$y_p - 2.6}]
 
     # REF_GATE: reference drains joined in metal2, the left lane lands on the PMOS drain
-    rect metal2 [expr {$xr - 1.09}] [expr {$y_n + 0.3}] [expr {$xr - 0.84}] [expr {$y_p - 0.3}]
+    rect metal2 [expr {$xr - 1.09}] [expr {$y_n + 0.3}] [expr {$xr - 0.84}] [expr {$y_p + 0.24}]
     set lane [gate_lane $x left [expr {$y_upper + 5.005}] [expr {$y_p + 0.2}]]
     label_net d${k}_t metal1 [expr {$lane - 0.1}] [expr {$y_p + 1.4}] [expr {$lane + 0.1}] [expr {$y_p + 1.6}]
 
     # GROUND_GATE: the right lane lands on the PMOS drain, carried to the NMOS drain in metal2
     set lane [gate_lane $x right [expr {$y_lower + 5.205}] [expr {$y_p + 0.2}]]
     label_net d${k}_b metal1 [expr {$lane - 0.1}] [expr {$y_p + 1.4}] [expr {$lane + 0.1}] [expr {$y_p + 1.6}]
-    rect metal2 [expr {$xg + 2.09}] [expr {$y_n + 0.6}] [expr {$xg + 2.29}] [expr {$y_p - 0.3}]
+    rect metal2 [expr {$xg + 2.09}] [expr {$y_n + 0.6}] [expr {$xg + 2.29}] [expr {$y_p + 0.315}]
     rect metal2 [expr {$xg + 0.315}] [expr {$y_n + 0.6}] [expr {$xg + 2.29}] [expr {$y_n + 1.0}]
     rect metal2 [expr {$xg + 0.315}] [expr {$y_n + 0.3}] [expr {$xg + 0.515}] [expr {$y_n + 1.0}]
 
-    # sources: PMOS up to the n-tap, NMOS down to the p-tap
+    # sources: PMOS up to the n-tap, NMOS down to the p-tap; the narrow PMOS's via pads grown to the metal2 area rule
+    foreach pad [list [expr {$xr + 0.99}] [expr {$xg - 2.19}]] {
+        rect metal2 [expr {$pad - 0.1}] [expr {$y_p - 0.2}] [expr {$pad + 0.1}] [expr {$y_p + 0.6}]
+    }
     foreach source [list [expr {$xr + 0.84}] [expr {$xi + 0.24}] [expr {$xg - 2.34}]] {
         rect metal1 $source $y_p [expr {$source + 0.3}] [expr {$y_p + 2.8}]
     }
