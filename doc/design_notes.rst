@@ -45,6 +45,62 @@ Reference current on the rising edge
 Cross-coupled driver and the dc sweep
    The first break-before-make driver was a pair of cross-coupled NOR gates fed back from the switch gates. It met the 5 mA row (0.86 to 2.92 mA), but each code change in the 1024-code sweep then took about 50 Newton iterations instead of 11, and with the buffer in the circuit most rising changes at the cold corners fell back to gmin stepping. One range of the dc bench took 116 s at typical, 1206 s at ff_3v6_m40c and 1679 s at ss_3v0_m40c, against 14 to 21 s before. Solver options (itl2, gminsteps, srcsteps, rshunt, gmin, KLU) and driver variants with and without the feedback did not cure it. The driver is now skewed and has no feedback: the ground gate rises through a very weak PMOS (1u/4u) and falls through a wide NMOS (8u), and the reference gate rises and falls slowly through the long inverter. Non-overlap then rests on timing, which was measured on bit 9 in the step bench at the four corners: when the ground gate has risen to 0.5 V the reference gate is at 0.06 to 0.57 V and the switch node still at 0.79 to 0.83 V, so the reference switch is off, and when the reference gate has risen to 0.5 V the ground gate is at 1.1 mV (ff_3v6_m40c). One range of the dc bench now takes 41 s at ff_3v6_m40c and 56 s at ss_3v0_m40c, wall time of ``signoff sim signoff/lirladder.toml dc --corner C --samples 0 --at gain=1 -j 1`` with the schematic ladder.
 
+Driver that stalled the mismatch sweeps
+   With the skewed driver (M6, the ground-gate NMOS, 8 um wide against a 1/4 um PMOS), a 1024-code dc sweep needed 2 gmin fallbacks at typical but 35 and 224 in seeds 1 and 2 (range 1, ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 2`` on commit c207bec), and the ten seeds of the release run needed up to 224. Sweeps of the ladder alone over codes 0 to 255, on scratch copies of those runs with only the driver's sizes changed, located the cause in the ratio of the ground-gate inverter. Each code change first drives the driver's nodes hundreds of volts away in Newton's iterations (read from the iteration trace of a scratch run), and whether they come back within the iteration limit depends on that inverter's ratio and on the draw. With the ground-gate NMOS 2 um wide Newton failed at about every other code at fs, 3.6 V, -40 C (130 fallbacks in 255 codes), with 4 um at sf and fs, 3.6 V, -40 C, and with 8 um in the seeds. With 1 um it converged at every locked and skewed corner and in eight seeds with at most 2 fallbacks and about 16 Newton iterations a code. The NMOS is now 1/0.45 um. The lost pull-down speed is matched by a slower reference gate and a weaker ground-gate pull-up, narrowed rather than lengthened so that every device keeps its drawn footprint: M3 is 0.3/1.6 um (was 1/1.6) and M5 0.5/4 um (was 1/4). The input inverter and M4 are unchanged.
+
+   The step bench now prints the break-before-make margin of bit 9 on both edges from the labelled gate nets d9_t and d9_b and the switch node s9. A switch counts as conducting while its gate is more than 0.3 V above the lower of its two terminals. The ground switch passes 1 uA at 0.31 V at ff, 125 C, so conduction starts later than that, and the margin is conservative. The old driver measured this way overlapped on the falling edge at typical (-0.20 ns), ff_3v6_m40c (-0.28 ns) and sf_3v6_m40c (-0.39 ns), although the peak reference current stayed under 3.2 mA. The row bbm_margin of signoff/lirladder.toml holds the margin at 0.1 ns or more at every corner. Figures of commit 9f26ab9, from ``signoff sim signoff/lirladder.toml step`` at the four corners and ``signoff sim crossings/crossings.toml step`` at the skewed ones, on the drawn ladder with the new driver (range 1; range 2 differs by under 0.003 ns):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Rising bit (ns)
+        - Falling bit (ns)
+        - Peak VREF current (mA)
+        - Settling, range 1 / 2 (us)
+      * - tt_3v3_27c
+        - 0.885
+        - 1.131
+        - 1.77
+        - 0.550 / 0.660
+      * - ss_3v0_125c
+        - 2.146
+        - 2.317
+        - 0.93
+        - 0.956 / 0.912
+      * - ss_3v0_m40c
+        - 0.911
+        - 1.629
+        - 1.78
+        - 0.537 / 0.792
+      * - ff_3v6_m40c
+        - 0.335
+        - 0.635
+        - 3.15
+        - 0.371 / 0.505
+      * - sf_3v0_125c
+        - 1.759
+        - 1.871
+        - 0.98
+        - 0.838 / 0.762
+      * - fs_3v0_125c
+        - 2.262
+        - 2.377
+        - 1.09
+        - 0.826 / 0.767
+      * - sf_3v6_m40c
+        - 0.242
+        - 0.521
+        - 2.61
+        - 0.444 / 0.626
+      * - fs_3v6_m40c
+        - 0.467
+        - 0.778
+        - 2.95
+        - 0.443 / 0.636
+
+   The thinnest margin is 0.24 ns on the rising bit at sf, 3.6 V, -40 C. The two switches of a leg never conduct together, so non-overlap rests on timing alone with that margin. On the same commit the dc bench needed 1 to 3 fallbacks in each of the ten seeds in both ranges (``--samples 10``, 20 sweeps, 14 CPU-minutes in all), and 2 to 14 at the corners (14 at ss_3v0_m40c in range 2, 8 in range 1). The model bench needed 1 to 3 in the ten seeds. INL and DNL moved by under 0.002 LSB at typical.
+
 Time step of the peak current
    The step bench takes its peak reference current at the 2 ns maximum time step of its transient. On the cross-coupled driver at ff_3v6_m40c, range 1, a run with a 0.1 ns maximum step gave 2.92153 mA against 2.9216 mA (and 0.3518 against 0.3513 us of settling), so the bench keeps 2 ns. The comparison was not repeated on the skewed driver.
 
