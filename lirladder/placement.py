@@ -1,11 +1,11 @@
 """Response of the drawn ladder's placement to a gradient of unit resistance across its row."""
 
-import csv
 import dataclasses
 from pathlib import Path
 
 import numpy as np
 
+from lirladder import tables
 from lirladder.linearity import linearity
 from lirladder.network import BITS, UNIT, Ladder
 
@@ -43,23 +43,8 @@ PROFILES = {"linear": linear, "bowl": bowl}
 
 def read_placement(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PlacementError(f"{path}: {error.strerror}") from None
-    rows = list(csv.reader(text.splitlines()))
-    if not rows:
-        raise PlacementError(f"{path} is empty")
-    if [word.strip() for word in rows[0]] != HEADER:
-        raise PlacementError(f"{path}: the header must read {','.join(HEADER)}")
-
     units = []
-    for number, row in enumerate(rows[1:], start=2):
-        if not row:
-            continue
-        if len(row) != len(HEADER):
-            raise PlacementError(f"{path}, line {number}: {len(row)} fields, not {len(HEADER)}")
-        branch, unit, slot, x = (word.strip() for word in row)
+    for number, (branch, unit, slot, x) in tables.rows(path, HEADER, PlacementError):
         if branch not in UNITS and branch != "dummy":
             raise PlacementError(f"{path}, line {number}: unknown branch {branch}")
         try:

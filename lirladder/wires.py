@@ -1,7 +1,6 @@
 """Wire, contact and via resistance of the drawn ladder, and its share of the endpoint-fit INL and DNL."""
 
 import argparse
-import csv
 import dataclasses
 import os
 import sys
@@ -9,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lirladder import tables
 from lirladder.linearity import CODES, linearity
 
 BITS = 10
@@ -163,23 +163,7 @@ def read_rules(path, style):
 
 def read_table(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise WireError(f"{path}: {error.strerror}") from None
-    rows = list(csv.reader(text.splitlines()))
-    if not rows:
-        raise WireError(f"{path} is empty")
-    if [word.strip() for word in rows[0]] != HEADER:
-        raise WireError(f"{path}: the header must read {','.join(HEADER)}")
-
-    pieces = []
-    for number, row in enumerate(rows[1:], start=2):
-        if not row:
-            continue
-        if len(row) != len(HEADER):
-            raise WireError(f"{path}, line {number}: {len(row)} fields, not {len(HEADER)}")
-        pieces.append(piece(path, number, *[word.strip() for word in row]))
+    pieces = [piece(path, number, *row) for number, row in tables.rows(path, HEADER, WireError)]
 
     missing = [branch for branch in BRANCHES if branch not in {item.branch for item in pieces}]
     if missing:
