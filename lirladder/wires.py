@@ -21,6 +21,9 @@ STYLES = {"nominal": "", "high": "hrhc"}
 # rppd sheet resistance at res typ, wcs and bcs, which the locked corners pair with tt, ss and ff
 PROCESSES = {"tt": ("nominal", 260.0), "ss": ("high", 286.0), "ff": ("nominal", 234.0)}
 
+# the skewed MOS corners sf and fs run only as crossings, with typical passives
+SKEWED = {"sf": "tt", "fs": "tt"}
+
 UNIT_OHMS = 20e3
 UNIT_SHEET = 260.0
 SOURCE_OHMS = 2.0
@@ -292,8 +295,9 @@ def process_of(option=None):
     process = option or os.environ.get("SIGNOFF_PROCESS")
     if not process:
         raise WireError("no process: give --process, or run under signoff, which sets SIGNOFF_PROCESS")
+    process = SKEWED.get(process, process)
     if process not in PROCESSES:
-        raise WireError(f"process {process} is none of {' '.join(PROCESSES)}")
+        raise WireError(f"process {process} is none of {' '.join(PROCESSES)} {' '.join(SKEWED)}")
     return process
 
 

@@ -310,6 +310,11 @@ def test_process_comes_from_the_option_or_signoff(monkeypatch):
         wires.process_of("nokit")
 
 
+def test_skewed_corners_take_typical_passives():
+    assert wires.process_of("sf") == "tt"
+    assert wires.process_of("fs") == "tt"
+
+
 # dc post script
 
 def test_dc_post_adds_the_share_code_by_code(tmp_path, capsys, monkeypatch):
