@@ -33,6 +33,20 @@ Gain network
 Lead capacitor too large
    CCOMP across the upper resistor was first sized at 3.75 pF, from the gain network alone with an estimated 0.2 pF at FB and the rule that the feedback pole lie above ten times the unity-gain frequency. In the whole DAC its phase lead put the phase margin at 94 degrees in range 1 and 108 degrees in range 2, and it made the margin rest on the gain network rather than on the Miller capacitor: with a quarter of the Miller capacitor the loop still met 55 degrees at both slow corners. The loop bench run on scratch copies of the gain network's netlist showed at least 72 degrees at every corner and gain without CCOMP, because the input pair's capacitance is only about 90 fF. CCOMP is now 0.22 pF (12 by 12 um), which gives at least 74.7 degrees, and a quarter of the Miller capacitor then leaves 29.7 to 38 degrees in range 1 at every corner.
 
+Size notes against runs
+-----------------------
+
+Three notes in the schematics gave reasons that the runs did not bear out, and were reworded with measured ones. The figures come from operating points at typical of the buffer and ladder netlists of commit 253f90d (ngspice on scratch decks that instantiate the cells from build/spice), and for the offset from the kit's threshold mismatch (4.5 mV um for PMOS, 7 mV um for NMOS, over the root of W L) referred to the input by the transconductance ratios.
+
+Input pair and offset
+   The pair's note claimed its area for a 2 mV offset sigma. The pair (48/0.75 um) gives 1.06 mV at the input, the fold sinks MN1 and MN2 (36/3 um, 229 uS against the pair's 192 uS) 1.14 mV, and the loads MPL1 and MPL2 (6/2 um, 48 uS) 0.47 mV, 1.62 mV in all from threshold mismatch. The 200-sample run above gave 1.9 to 2.0 mV with every mismatch parameter drawn. The note now gives the pair's and the sinks' shares.
+
+Output source
+   MPO's note gave only its 150 uA. That current carries the gain network's 50 uA at a 2.0 V output in range 2 and about 40 uA to slew 10 pF at 4 V/us, and it biases MNO, whose 1.96 mS at typical sets the second pole. The note now says so.
+
+Arm switches
+   The ladder's note said that two copies of the ground switch give r/2. With the ladder at code 0 the two copies of every arm measure 11.6 ohm against the legs' 23.25 ohm, exactly r/2, but at code 1023 they measure 15.3 to 16.7 ohm, because their sources then sit at the node voltages, up to 1 V, and their gates see less overdrive. The linearity rows include this, and the note now gives both figures.
+
 Switch drivers
 --------------
 
@@ -300,6 +314,8 @@ DC sweep time with the drawn ladder
 In the CI run named in the README (commit 4b92bd6), one range of the dc bench on the extracted ladder took 88 to 156 s at the four corners and 152 to 560 s in the ten mismatch seeds, where 9 to 163 gmin fallbacks a sweep remain. The 20 s of the plan is missed. On seed 7, codes 0 to 255, itl2 from 20 to 500, abstol, reltol, vntol, gminsteps, an ideal nulling resistor, a resistive host driver and plain-inverter or RC-skewed driver variants did not remove the fallbacks, and KLU made the sweep about 1.4 times faster, so the configuration now solves with KLU. The whole CI run took 2545 s against the 30 minutes aimed at.
 
 The fallbacks come from the mismatch draw of the switch drivers. The run.sp of seed 2 in range 2 from the CI run on commit 4b92bd6, cut to codes 0 to 255 and rerun with ngspice on one thread, took 85.3 s with 31 gmin fallbacks. With the kit's mismatch switch (mm_ok=0) cleared on chosen devices of a scratch copy of that netlist, the counts were as follows: host drivers cleared, 21 fallbacks in 52.4 s; host drivers and every ladder MOS cleared, 3 in 19.8 s; host drivers and the ten break-before-make drivers cleared, 1 in 14.5 s; host drivers and the switches cleared, 40 in 77.7 s; every MOS cleared, 2 in 19.7 s. The buffer, bias and gain network play no part (host drivers and those blocks cleared, 21 in 51.9 s). The fallbacks are spread over the bits. On the copy with the host drivers cleared, KLU off, pivrel=1e-2, gminfactor=100 and itl2=30 left the same 21 fallbacks, and gminsteps=0 traded them for 19 source-stepping runs and 189 s. No option was kept, and the mismatch of the product's drivers stays in every run, since a sample without it would no longer be the kit's.
+
+The driver was then resized (Switch drivers, "Driver that stalled the mismatch sweeps"), and every sweep now prints its count of fallbacks, read from its own ngspice log by lirladder/fallbacks.py: every start of dynamic, true or spice3 gmin stepping and of source stepping counts, and a log without exactly one finished sweep of 1024 points fails the bench. Rows of the project's own hold the count at 20 or fewer in the dc and model benches at every corner and in every seed (dc_fallbacks, dc_fallbacks_mismatch, model_fallbacks, model_fallbacks_mismatch in signoff/lirladder.toml, and dc_fallbacks in signoff/ladder.toml), so that a slow sweep fails by count rather than by seconds.
 
 Model bench
 -----------

@@ -166,3 +166,121 @@ Review of the layout and model plan
      - minor
      - The layout fault is a connectivity slip, a leg node landing on a dummy whose ends are tied to VSS.
      - The fault ladder_leg_on_dummy in signoff/ladder.toml, which fails lvs.
+
+Review of the release
+---------------------
+
+The released circuit was rerun on a clean clone, its netlists, layout and Python were read, and the step bench was rerun at the kit's skewed corners. The cause of the slow mismatch sweeps was located on scratch copies of one CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The 1024-code sweeps of the ten mismatch seeds took 83 to 747 s each against 33 to 59 s at a corner, with up to 224 gmin fallbacks, about four CPU-hours a CI run. The ground-gate inverter of the break-before-make driver caused almost all of them.
+     - serious
+     - The driver's ground-gate NMOS is 1 um wide, with a narrower reference-gate PMOS and ground-gate PMOS to keep the timing. Every dc and model sweep prints its fallback count from its own ngspice log.
+     - The rows dc_fallbacks, dc_fallbacks_mismatch, model_fallbacks and model_fallbacks_mismatch of signoff/lirladder.toml and dc_fallbacks of signoff/ladder.toml (at most 20), the known-answer tests in tests/test_fallbacks.py, and the CPU time that .ci/run prints. The counts before and after are in the design notes, Switch drivers.
+   * - V2
+     - The estimator accepts errors outside its structure (one code 26 LSB off, two swapped codes, a -4 LSB bend at code 32).
+     - serious
+     - Local flags on every code and every block of 32 codes.
+     - Not built yet. It stands in signoff/pending.
+   * - V3
+     - The model agreement holds by construction, since the buffer's transfer is fitted to the VOUT sweep that the model is compared with.
+     - serious
+     - The buffer's transfer from a second instance of its own in the model bench's run, and a code-by-code agreement row.
+     - Not built yet. It stands in signoff/pending.
+   * - V4
+     - Metal3 covered every arm unit and the dummies but no leg or termination unit, so a shift under the cover moved every R against every 2R (0.34 LSB of DNL per 0.1 %).
+     - serious
+     - The same Metal3 plate over every unit, tied to its own top head, the dummies' plates at VSS.
+     - layout/cover.py, run by ``make layout``, which deletes the cell when the units' metal cover differs, with tests in tests/test_cover.py. Every one of the 35 units lies 100 % under Metal3 and 0 % under every other metal (design notes, Drawn ladder).
+   * - V5
+     - The MSB legs stood at the ends of the row, so a 0.1 % bowl gave 0.27 LSB of DNL and 0.147 LSB of INL.
+     - serious
+     - The MSB legs beside the centre, the termination beside the dummies and the arms spread along the row.
+     - The rows gradient_linear_inl, gradient_linear_dnl, gradient_bowl_inl and gradient_bowl_dnl of signoff/ladder.toml (at most 0.05 LSB), computed by lirladder/placement.py from the placement that the layout build writes, with tests in tests/test_placement.py on the release order and the new one.
+   * - V6
+     - Tester files that the estimator handles badly (a byte-order mark, a meter overload, a falling sweep, a closed pipe, a run outside the repository).
+     - minor
+     - Accept the mark, refuse overloads and falling sweeps, close quietly, and an installable package.
+     - Not built yet. It stands in signoff/pending.
+   * - V7
+     - The datasheet's results name an older run and an open verdict.
+     - minor
+     - Regenerate them from the release run of the current code.
+     - Not built yet. It stands in signoff/pending.
+   * - V8
+     - Four size notes that the runs contradict (the input pair's offset share, the arm switches' r/2, the driver's margin, the output source's 150 uA).
+     - minor
+     - The notes reworded with measured reasons.
+     - The notes in xschem/buffer.sch, xschem/ladder.sch and xschem/bbmdriver.sch, with their figures and runs in the design notes, Size notes against runs and Switch drivers. Checked by reading.
+   * - V9
+     - No substrate ties along the resistor row, arms not centroided, and no dummy beyond the outermost switch pair.
+     - minor
+     - Ties beside every unit, the arms spread with the new order, and a dummy switch column at each end of the switch row.
+     - DRC and LVS of signoff/ladder.toml, and the gradient rows of V5.
+   * - V10
+     - The class-A output stage sets both the worst settling and most of the supply current.
+     - margin
+     - A class-AB output stage.
+     - Not built. The rows are met with margin, and it is named for later work.
+
+Review of the changed plan after the release
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The three circuit faults patch the buffer and bias schematics, so they stop reaching a run once those blocks are drawn.
+     - serious
+     - The faults become patches of the layout scripts when the blocks are drawn.
+     - Not built yet: the buffer, gain network and bias are not drawn, so the faults still patch their schematics and still fail their rows.
+   * - P2
+     - The start-up bench read device probes, which an extracted bias renumbers.
+     - serious
+     - Bench ammeters in the IBIAS line and in the bias cell's VDD line.
+     - benches/startup.sp, run by signoff/lirladder.toml and signoff/bias.toml, with known-answer tests in tests/test_bench_measures.py. The fault startup_gate_low still fails the startup row.
+   * - P3
+     - A CI budget of 90 CPU-minutes cannot be met.
+     - serious
+     - An aim of 150 CPU-minutes (75 minutes on 2 cores), printed by .ci/run and not a gate.
+     - .ci/run prints the CPU time of ``make check`` and its children beside its wall time. The README gives both figures of the CI run that it names.
+   * - P4
+     - A drawn block's bench around a schematic stripped of its wire loads overstates its figures.
+     - serious
+     - Each block configuration lists every block that its bench instantiates, each with its layout once drawn.
+     - The cells of signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml list every block of their benches, on the schematics with their wire loads. The part with the drawn blocks is not built yet.
+   * - P5
+     - The three new limits files, copied without configurations, would leave their rows neither judged nor pending.
+     - serious
+     - The configurations come with the copy, judging the schematics, with the layouts pending.
+     - signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml, run whole by ``make check``, and their rows in signoff/pending.
+   * - P6
+     - Refusing tester files by their end readings misfires on an overload at an end code.
+     - minor
+     - A robust range from all readings and a falling test on the least-squares slope.
+     - Not built yet. It stands in signoff/pending.
+   * - P7
+     - The driver's margin was guarded only outside CI, since CI runs no sf or fs corner.
+     - minor
+     - A break-before-make margin row on the step bench at every corner, and sf and fs in the crossings.
+     - The row bbm_margin of signoff/lirladder.toml (at least 0.1 ns), the known-answer tests of its measurement in tests/test_bench_measures.py, and the step bench at sf and fs in ``make crossings`` (design notes, Switch drivers and Crossings).
+   * - P8
+     - A row once met cannot move to the pending list.
+     - minor
+     - Rows stay met with the blocks drawn, and a block that loses one is mended.
+     - CI, which fails on any row of signoff/lirladder.toml that is missed.
