@@ -46,7 +46,7 @@ Cross-coupled driver and the dc sweep
    The first break-before-make driver was a pair of cross-coupled NOR gates fed back from the switch gates. It met the 5 mA row (0.86 to 2.92 mA), but each code change in the 1024-code sweep then took about 50 Newton iterations instead of 11, and with the buffer in the circuit most rising changes at the cold corners fell back to gmin stepping. One range of the dc bench took 116 s at typical, 1206 s at ff_3v6_m40c and 1679 s at ss_3v0_m40c, against 14 to 21 s before. Solver options (itl2, gminsteps, srcsteps, rshunt, gmin, KLU) and driver variants with and without the feedback did not cure it. The driver is now skewed and has no feedback: the ground gate rises through a very weak PMOS (1u/4u) and falls through a wide NMOS (8u), and the reference gate rises and falls slowly through the long inverter. Non-overlap then rests on timing, which was measured on bit 9 in the step bench at the four corners: when the ground gate has risen to 0.5 V the reference gate is at 0.06 to 0.57 V and the switch node still at 0.79 to 0.83 V, so the reference switch is off, and when the reference gate has risen to 0.5 V the ground gate is at 1.1 mV (ff_3v6_m40c). One range of the dc bench now takes 41 s at ff_3v6_m40c and 56 s at ss_3v0_m40c, wall time of ``signoff sim signoff/lirladder.toml dc --corner C --samples 0 --at gain=1 -j 1`` with the schematic ladder.
 
 Driver that stalled the mismatch sweeps
-   With the skewed driver (M6, the ground-gate NMOS, 8 um wide against a 1/4 um PMOS), a 1024-code dc sweep needed 2 gmin fallbacks at typical but 35 and 224 in seeds 1 and 2 (range 1, ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 2`` on commit c207bec), and the ten seeds of the release run needed up to 224. Sweeps of the ladder alone over codes 0 to 255, on scratch copies of those runs with only the driver's sizes changed, located the cause in the ratio of the ground-gate inverter. Each code change first drives the driver's nodes hundreds of volts away in Newton's iterations (read from the iteration trace of a scratch run), and whether they come back within the iteration limit depends on that inverter's ratio and on the draw. With the ground-gate NMOS 2 um wide Newton failed at about every other code at fs, 3.6 V, -40 C (130 fallbacks in 255 codes), with 4 um at sf and fs, 3.6 V, -40 C, and with 8 um in the seeds. With 1 um it converged at every locked and skewed corner and in eight seeds with at most 2 fallbacks and about 16 Newton iterations a code. The NMOS is now 1/0.45 um. The lost pull-down speed is matched by a slower reference gate and a weaker ground-gate pull-up, narrowed rather than lengthened so that every device keeps its drawn footprint: M3 is 0.3/1.6 um (was 1/1.6) and M5 0.5/4 um (was 1/4). The input inverter and M4 are unchanged.
+   With the skewed driver (M6, the ground-gate NMOS, 8 um wide against a 1/4 um PMOS), a 1024-code dc sweep needed 2 gmin fallbacks at typical but 35 and 224 in seeds 1 and 2 (range 1, ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 2`` on commit c207bec), and the ten seeds of the release run needed up to 224. Sweeps of the ladder alone over codes 0 to 255, on scratch copies of those runs with only the driver's sizes changed, located the cause in the ground-gate NMOS. On every rising bit Newton's first iterations take that NMOS in saturation, where the drain current over the drain conductance is about 40 V, and throw the ground gate that far below ground, since the kit's PSP model has no voltage limiting. With a single NMOS finger 2 um wide or more the following iterations often settle into a three-step cycle (near -40, -9 and +3 V for a 4 um NMOS at sf, 3.6 V, -40 C) that lasts until the iteration limit, or they overshoot while the ground switch is still on and push the switch node above VREF, where the reference switch starts a cycle of its own. Probes that print each iteration's node voltages showed both. The inverter alone, with its input stepped by an ideal source, reproduces the cycle, and a strong PMOS beside the NMOS does not remove it, so the cause is the NMOS and not the ratio. Mismatch only moves the device off the nominal one, which happened to converge: the nominal 8 um NMOS drawn 8.1 um wide, or 0.452 um long, gave 26 and 25 fallbacks in codes 0 to 255 of seed 2 with no mismatch on it, against 3 for the nominal device and 40 with its draw. Note that clearing the kit's mismatch switch (mm_ok=0) on a device also shifts the draws of every later device, because a zero-sigma agauss takes no random number. A cleared copy is therefore another sample, and a clear that keeps the draws needs a tiny non-zero sigma in a scratch copy of the kit's library. With the ground-gate NMOS 2 um wide Newton failed at about every other code at fs, 3.6 V, -40 C (130 fallbacks in 255 codes), with 4 um at sf and fs, 3.6 V, -40 C, and with 8 um in the seeds. With 1 um it converged at every locked and skewed corner and in eight seeds with at most 2 fallbacks and about 16 Newton iterations a code. The NMOS is now 1/0.45 um. The lost pull-down speed is matched by a slower reference gate and a weaker ground-gate pull-up, narrowed rather than lengthened so that every device keeps its drawn footprint: M3 is 0.3/1.6 um (was 1/1.6) and M5 0.5/4 um (was 1/4). The input inverter and M4 are unchanged.
 
    The step bench now prints the break-before-make margin of bit 9 on both edges from the labelled gate nets d9_t and d9_b and the switch node s9. A switch counts as conducting while its gate is more than 0.3 V above the lower of its two terminals. The ground switch passes 1 uA at 0.31 V at ff, 125 C, so conduction starts later than that, and the margin is conservative. The old driver measured this way overlapped on the falling edge at typical (-0.20 ns), ff_3v6_m40c (-0.28 ns) and sf_3v6_m40c (-0.39 ns), although the peak reference current stayed under 3.2 mA. The row bbm_margin of signoff/lirladder.toml holds the margin at 0.1 ns or more at every corner. Figures of commit 9f26ab9, from ``signoff sim signoff/lirladder.toml step`` at the four corners and ``signoff sim crossings/crossings.toml step`` at the skewed ones, on the drawn ladder with the new driver (range 1; range 2 differs by under 0.003 ns):
 
@@ -102,7 +102,7 @@ Driver that stalled the mismatch sweeps
    The thinnest margin is 0.24 ns on the rising bit at sf, 3.6 V, -40 C. The two switches of a leg never conduct together, so non-overlap rests on timing alone with that margin. On the same commit the dc bench needed 1 to 3 fallbacks in each of the ten seeds in both ranges (``--samples 10``, 20 sweeps, 14 CPU-minutes in all), and 2 to 14 at the corners (14 at ss_3v0_m40c in range 2, 8 in range 1). The model bench needed 1 to 3 in the ten seeds. INL and DNL moved by under 0.002 LSB at typical.
 
 Time step of the peak current
-   The step bench takes its peak reference current at the 2 ns maximum time step of its transient. On the cross-coupled driver at ff_3v6_m40c, range 1, a run with a 0.1 ns maximum step gave 2.92153 mA against 2.9216 mA (and 0.3518 against 0.3513 us of settling), so the bench keeps 2 ns. The comparison was not repeated on the skewed driver.
+   The step bench takes its peak reference current at the 2 ns maximum time step of its transient. On the cross-coupled driver at ff_3v6_m40c, range 1, a run with a 0.1 ns maximum step gave 2.92153 mA against 2.9216 mA (and 0.3518 against 0.3513 us of settling), so the bench keeps 2 ns. On the driver of commit 9f26ab9, with the edges 0.3 us apart, a 20 ps maximum step moved the break-before-make margins by at most 4 ps and the peak current by 0.001 mA at sf_3v6_m40c and ff_3v6_m40c, range 1.
 
 Current pulse in the test case
    The known-answer case of the peak reference current first drove its pulses from a PWL current source. ngspice did not place time points on the corners of that source, so a 2.6 mA pulse read 2.10 mA and the second pulse was missed. The case now drives a voltage PWL through a transconductance.
