@@ -308,6 +308,112 @@ The corners that CI leaves out are corners of crossings/crossings.toml, which in
 
 The start-up time after a 1 ms ramp is 0 at every crossing, because the bias is already within 5 % of its final current when VDD reaches 90 %.
 
+The crossings were run again with the drawn ladder, the resized driver and the kit's skewed corners sf and fs at 3.0 V and 125 C and at 3.6 V and -40 C, which run with typical passives and are named like the others in crossings/crossings.toml and the Makefile's CROSSINGS list. The figures below come from ``make crossings`` on commit c3d212b. Every row was met at every crossing, so no block needed mending there. The break-before-make margin is the smaller of the two edges, the same in both ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (range 1 / range 2)
+     - ff_3v0_125c
+     - ss_3v0_125c_bcs
+     - ff_3v6_m40c_wcs
+     - sf_3v0_125c
+     - fs_3v0_125c
+     - sf_3v6_m40c
+     - fs_3v6_m40c
+   * - function error (%FS)
+     - 0.061
+     - 0.052
+     - 0.034
+     - 0.048
+     - 0.049
+     - 0.035
+     - 0.034
+   * - INL (LSB)
+     - 0.088 / 0.081
+     - 0.110 / 0.100
+     - 0.051 / 0.050
+     - 0.092 / 0.085
+     - 0.081 / 0.077
+     - 0.055 / 0.054
+     - 0.055 / 0.055
+   * - DNL (LSB)
+     - 0.063 / 0.063
+     - 0.065 / 0.065
+     - 0.036 / 0.036
+     - 0.059 / 0.059
+     - 0.057 / 0.057
+     - 0.042 / 0.042
+     - 0.041 / 0.041
+   * - dc gmin fallbacks
+     - 3 / 2
+     - 2 / 2
+     - 3 / 2
+     - 2 / 2
+     - 2 / 1
+     - 11 / 11
+     - 8 / 8
+   * - settling (us)
+     - 0.72 / 0.63
+     - 0.80 / 0.67
+     - 0.50 / 0.76
+     - 0.84 / 0.76
+     - 0.83 / 0.77
+     - 0.44 / 0.63
+     - 0.44 / 0.64
+   * - peak reference current (mA)
+     - 1.16
+     - 0.93
+     - 3.15
+     - 0.98
+     - 1.09
+     - 2.61
+     - 2.95
+   * - break-before-make margin (ns)
+     - 1.90
+     - 2.18
+     - 0.33
+     - 1.76
+     - 2.26
+     - 0.24
+     - 0.47
+   * - phase margin (deg)
+     - 73.3 / 89.3
+     - 73.6 / 89.3
+     - 81.3 / 93.5
+     - 76.8 / 91.0
+     - 77.2 / 91.1
+     - 78.0 / 91.9
+     - 78.5 / 91.9
+   * - start-up, 1 us ramp (us)
+     - 1.33
+     - 1.12
+     - 0.51
+     - 1.08
+     - 1.21
+     - 0.52
+     - 0.53
+   * - bias current (uA)
+     - 7.10
+     - 7.24
+     - 3.92
+     - 6.26
+     - 6.17
+     - 4.53
+     - 4.46
+   * - offset, worst of ten seeds (mV)
+     - 2.99 / 3.35
+     - 2.92 / 3.18
+     - 2.75 / 2.88
+     - 2.90 / 3.14
+     - 2.89 / 3.17
+     - 2.69 / 2.84
+     - 2.71 / 2.85
+
+The start-up time after a 1 ms ramp is 0 at every one of these crossings too.
+
+The dc post script takes the wire share at the crossing's process corner, so the crossings with bcs or wcs passives use the sheet resistance of their process's locked corner. The share is at most 0.0013 LSB there, far below the figures it is added to.
+
 DC sweep time with the drawn ladder
 -----------------------------------
 
