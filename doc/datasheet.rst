@@ -191,4 +191,4 @@ Every figure but the last is drawn by ``make datasheet`` from the signoff folder
 .. figure:: ladder_layout.png
    :width: 50%
 
-   The drawn ladder cell. The units stand in one row under equal Metal3 plates, with two dummies at each end, the leg pairs centred on its middle and the MSB legs beside it. The switch pairs and the break-before-make drivers lie below, and the VREF and VSS buses are fed beside the MSB switch pair. The picture is drawn from the layout build by doc/plot_layout.py, which needs KLayout, and not by ``make datasheet``.
+   The drawn ladder cell. The units stand in one row under equal Metal3 plates, with two dummies at each end, the leg pairs centred on its middle and the MSB legs beside it. The switch pairs and the break-before-make drivers lie below, and the VREF and VSS buses are fed beside the MSB switch pair. The picture is drawn by doc/plot_layout.py, which needs KLayout, and not by ``make datasheet``, from the layout build of the ``.ci/run`` on a clean clone of commit a7db43c.

@@ -28,36 +28,45 @@ The IP has no clocked logic. The code bits drive the switch drivers directly, so
 
 ## Results
 
-The figures come from build/signoff/*/spec/table.md of ``make signoff``, run on a clone of commit 8ec4204 on 8 cores (37 minutes). signoff/ladder.toml gave SIGNOFF PASS (zero DRC errors, LVS match, ladder INL at most 0.076 LSB at every corner). signoff/lirladder.toml met every row, and its verdict was SIGNOFF FAIL only because signoff/pending still held the three model rows, under which nothing failed; they have been removed since. doc/datasheet.rst gives the same run's figures in full. Every bench simulates the drawn ladder extracted with capacitance only, with the buffer, gain network and bias from their schematics. INL and DNL are those of the extracted ladder with the computed wire share added code by code. Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, which builds the Python model from one sweep of the transistors in the same run. The planted faults miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB) and ladder_leg_on_dummy (lvs) were caught in that run. The model's fault cascode_bias_wrong_net, added after it, fails the estimator row at typical with 0.734 LSB (design notes, Model bench).
+The figures come from build/signoff/*/spec/table.md of `.ci/run` on a clean clone of commit a7db43c, with an empty HOME and a read-only shared/ beside it, on 8 cores with nothing else running. It ran `signoff run` whole on all five configurations and exited 0 in 657 s of wall time and 61.2 CPU-minutes, the user and system time of `make check` and its children that `.ci/run` prints. On a 2-core machine that is at least 31 minutes, against an aim of 150 CPU-minutes (75 minutes on 2 cores). signoff/ladder.toml and signoff/lirladder.toml gave SIGNOFF PASS. The configurations of the buffer, the gain network and the bias gave SIGNOFF OPEN, with only their own rows pending, because those blocks are not drawn yet and their rows are judged on the schematics.
+
+Every bench of signoff/lirladder.toml simulates the drawn ladder extracted with capacitance only, with the buffer, gain network and bias from their schematics. INL and DNL are those of the extracted ladder with the computed wire share added code by code. Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, which builds the Python model from one sweep of the transistors in the same run. The planted faults miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB), cascode_bias_wrong_net (estimator error 0.41 to 122 LSB) and ladder_leg_on_dummy (lvs) were caught in that run. doc/datasheet.rst still gives the figures of an older run (signoff/pending).
 
 | Row | Limit | Worst, and where | Status |
 |---|---|---|---|
 | function_tt | at most 1 %FS | 0.037 at typical | met |
 | function | at most 1 %FS | 0.043 at ss_3v0_125c | met |
 | inl | at most 1.5 LSB | 0.087 at ss_3v0_125c, range 1 | met |
-| inl_mismatch | at most 1.5 LSB | 0.230, seed 9, range 1 | met |
-| dnl | at most 0.9 LSB | 0.055 at ss_3v0_125c, range 1 | met |
-| dnl_mismatch | at most 0.9 LSB | 0.338, seed 9, range 2 | met |
-| offset | at most 8 mV | 3.26, seed 8, range 2 | met |
-| settling | at most 2 us | 0.95 at ss_3v0_125c, range 1 | met |
+| inl_mismatch | at most 1.5 LSB | 0.244, seed 8, range 1 | met |
+| dnl | at most 0.9 LSB | 0.054 at ss_3v0_125c, range 1 | met |
+| dnl_mismatch | at most 0.9 LSB | 0.360, seed 8, range 2 | met |
+| offset | at most 8 mV | 2.95, seed 2, range 2 | met |
+| settling | at most 2 us | 0.956 at ss_3v0_125c, range 1 | met |
 | phase_margin | at least 55 deg | 74.8 at ff_3v6_m40c, range 1 | met |
 | supply_current | at most 400 uA | 247 at typical | met |
 | reference_current (reported) | no limit | 61.1 uA at typical | measured |
 | startup | at most 20 us | 1.12 at ss_3v0_125c, 1 us ramp | met |
 | estimator (model) | at most 0.4 LSB | 0.303 at ss_3v0_125c, range 1 | met |
 | model_agreement | at most 0.2 LSB | 0.0069 at typical, range 2 | met |
-| model_agreement_mismatch | at most 0.2 LSB | 0.0085, seed 4, range 1 | met |
-| vref_peak_current (own row) | at most 5 mA | 3.12 at ff_3v6_m40c | met |
-| wire_share_inl, wire_share_dnl (own rows) | at most 0.05 LSB | 0.0033, 0.0019 at ff_3v6_m40c | met |
+| model_agreement_mismatch | at most 0.2 LSB | 0.0063, seed 6, range 1 | met |
+| vref_peak_current (own row) | at most 5 mA | 3.15 at ff_3v6_m40c | met |
+| bbm_margin (own row) | at least 0.1 ns | 0.335 at ff_3v6_m40c | met |
+| wire_share_inl, wire_share_dnl (own rows) | at most 0.05 LSB | 0.0013 at ss_3v0_125c, 0.0004 at ff_3v6_m40c | met |
+| dc_fallbacks, model_fallbacks (own rows) | at most 20 | 14 at ss_3v0_m40c, range 2 | met |
+| dc_fallbacks_mismatch, model_fallbacks_mismatch (own rows) | at most 20 | 3, seed 1, range 2 | met |
 | ladder inl (signoff/ladder.toml) | at most 1.5 LSB | 0.076 at ss_3v0_125c | met |
-| inl_stretch, inl_mismatch_stretch (stretch) | at most 0.75 LSB | 0.087, 0.230 | met |
-| settling_stretch (stretch) | at most 1 us | 0.95 at ss_3v0_125c | met |
+| ladder dc_fallbacks (own row) | at most 20 | 1 at ss_3v0_m40c | met |
+| gradient_linear_inl, gradient_linear_dnl (own rows) | at most 0.05 LSB | 0.0089, 0.0096 | met |
+| gradient_bowl_inl, gradient_bowl_dnl (own rows) | at most 0.05 LSB | 0.0062, 0.0086 | met |
+| buffer offset (signoff/buffer.toml) | at most 8 mV | 4.90, seed 4, on the schematics | met, pending the layout |
+| gainnet phase_margin (signoff/gainnet.toml) | at least 55 deg | 73.9 at ff_3v6_m40c, range 1, on the schematics | met, pending the layout |
+| bias startup (signoff/bias.toml) | at most 20 us | 1.12 at ss_3v0_125c, 1 us ramp, on the schematics | met, pending the layout |
+| inl_stretch, inl_mismatch_stretch (stretch) | at most 0.75 LSB | 0.087, 0.244 | met |
+| settling_stretch (stretch) | at most 1 us | 0.956 at ss_3v0_125c | met |
 
-Beside the estimator row the model bench prints the error of the free 4-3-3 fit (at most 0.401 LSB, which would miss the row) and the error from noise alone (at most 0.283 LSB). In the ten mismatch seeds the estimator's error stays within 0.297 LSB.
+Beside the estimator row the model bench prints the error of the free 4-3-3 fit (at most 0.401 LSB, which would miss the row) and the error from noise alone (at most 0.283 LSB). In the ten mismatch seeds the estimator's error stays within 0.296 LSB.
 
-`.ci/run` on a clean clone of commit c9107af, with an empty HOME and the pending list empty, gave SIGNOFF PASS on both configurations and exit 0 in 2035 s on 8 cores with nothing else running, with the same figures. That is longer than the 30 minutes aimed at, because the 1024-code sweeps of the mismatch seeds need many gmin fallbacks with the break-before-make drivers (up to 1000 s for one range), and the model bench repeats those sweeps with the ladder's nets saved. The design notes record what was tried, and the release runs of both configurations.
-
-The buffer, the gain network and the bias each have a configuration of their own with one row, judged on the schematics until the block is drawn, so each ends SIGNOFF OPEN with that row pending. In ``signoff run signoff/NAME.toml -j 2`` on commit 1787bd0 the buffer's offset was at most 4.90 mV over ten seeds, the phase margin of the gain network's loop around the buffer at least 73.9 deg, and the bias's start-up at most 1.12 us. The three runs take under one CPU-minute together (design notes, Block configurations).
+Each 1024-code sweep takes about 40 s of CPU time, in the mismatch seeds as at the corners, since the break-before-make driver was resized so that Newton follows the sweep from code to code (design notes, Switch drivers). The gradient rows give the drawn placement's response to a 0.1 % linear and a 0.1 % bowl gradient of unit resistance across the row, and every unit carries the same Metal3 plate, which the layout build checks (design notes, Drawn ladder). The crossings that CI leaves out, the kit's skewed corners sf and fs among them, met every row in ``make crossings`` (design notes, Crossings).
 
 ## Use
 
