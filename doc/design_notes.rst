@@ -423,7 +423,7 @@ The fallbacks come from the mismatch draw of the switch drivers. The run.sp of s
 
 The driver was then resized (Switch drivers, "Driver that stalled the mismatch sweeps"), and every sweep now prints its count of fallbacks, read from its own ngspice log by lirladder/fallbacks.py: every start of dynamic, true or spice3 gmin stepping and of source stepping counts, and a log without exactly one finished sweep of 1024 points fails the bench. Rows of the project's own hold the count at 20 or fewer in the dc and model benches at every corner and in every seed (dc_fallbacks, dc_fallbacks_mismatch, model_fallbacks, model_fallbacks_mismatch in signoff/lirladder.toml, and dc_fallbacks in signoff/ladder.toml), so that a slow sweep fails by count rather than by seconds.
 
-In the ``.ci/run`` on a clean clone of commit a7db43c, the sweeps needed 1 to 3 fallbacks in every seed and 1 to 14 at the corners (14 at ss_3v0_m40c in range 2, in both the dc and the model bench), and the whole run took 657 s on 8 cores and 61.2 CPU-minutes, as .ci/run prints them, against about four CPU-hours for the release.
+In the ``.ci/run`` on a clean clone of commit a7db43c, the sweeps needed 1 to 3 fallbacks in every seed and 2 to 14 at the corners (14 at ss_3v0_m40c in range 2, in both the dc and the model bench), and the whole run took 657 s on 8 cores and 61.2 CPU-minutes, as .ci/run prints them, against about four CPU-hours for the release.
 
 Model bench
 -----------
