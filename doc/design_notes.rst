@@ -133,6 +133,8 @@ Build
 Python packages missing on a fresh machine
    Only .ci/run installed requirements.txt, so on a fresh clone with an empty HOME ``make check`` stopped with "No module named pytest", and ``make sim BENCH=dc`` needed numpy in the system's Python for its post script. The Makefile now makes build/venv from requirements.txt before the tests and the simulations, the post scripts run build/venv/bin/python, and .ci/run calls only ``make check``. From a fresh clone of commit 13e0178 with an empty HOME, ``make sim BENCH=dc`` built the environment, the netlists and the layout and printed INL 0.058 / 0.056 LSB in 130 s, and the CI run named in the README ran ``make check`` the same way from a fresh clone of commit 4b92bd6.
 
+   With the drawn ladder's new placement and the resized driver, ``make sim BENCH=dc`` from a fresh clone of commit 781e126 with an empty HOME built everything and printed INL 0.057 / 0.055 LSB with 2 gmin fallbacks a sweep in 64 s, and the CI run named in the README ran ``make check`` through ``.ci/run`` from a clean clone of commit a7db43c.
+
 Drawn ladder
 ------------
 
