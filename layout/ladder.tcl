@@ -387,24 +387,18 @@ proc leg_lanes {branch land slot_b track} {
     lappend ::trims [list $branch $sections]
 }
 
-proc ground_side {branch slot_b} {
-    global y_bot_bar bar_h
-    switch_rows $branch gndswitch 4 3 1
-    record $branch metal2 2.2 $bar_h 0
+# a switch's own rows and bar, and its tap down to a bus through the given vias
+proc switch_side {branch slot_b cell upcols downcols y_bar vias} {
+    switch_rows $branch $cell $upcols $downcols 1
+    record $branch metal2 2.2 $::bar_h 0
     lassign [lane_r $slot_b] ra rb
-    cuts $branch via2 [expr {$ra + 0.2}] [expr {$y_bot_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bot_bar + 1.1}]
-    cuts $branch via3 [expr {$ra + 0.2}] [expr {$y_bot_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bot_bar + 1.1}]
+    foreach via $vias {
+        cuts $branch $via [expr {$ra + 0.2}] [expr {$y_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_bar + 1.1}]
+    }
 }
 
-proc reference_side {branch slot_b} {
-    global y_top_bar bar_h
-    switch_rows $branch refswitch 5 5 1
-    record $branch metal2 2.2 $bar_h 0
-    lassign [lane_r $slot_b] ra rb
-    cuts $branch via2 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]
-    cuts $branch via3 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]
-    cuts $branch via4 [expr {$ra + 0.2}] [expr {$y_top_bar - 1.1}] [expr {$rb - 0.2}] [expr {$y_top_bar + 1.1}]
-}
+proc ground_side {branch slot_b} { switch_side $branch $slot_b gndswitch 4 3 $::y_bot_bar {via2 via3} }
+proc reference_side {branch slot_b} { switch_side $branch $slot_b refswitch 5 5 $::y_top_bar {via2 via3 via4} }
 
 leg_lanes term $landing(term) $slot_of(term,b) $node_low(0)
 ground_side term $slot_of(term,b)
