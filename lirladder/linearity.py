@@ -1,8 +1,6 @@
 """Endpoint-fit INL and DNL of a DAC transfer, in LSB of the fitted line."""
 
-import argparse
 import dataclasses
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -102,58 +100,3 @@ def read_transfer(path, vector, code="v(code)"):
     if vector not in columns or vector == next(iter(columns)):
         raise SweepError(f"{path} has no column {vector}; its columns are {' '.join(columns)}")
     return columns[vector]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the peak endpoint-fit INL and DNL of a 1024-code transfer.")
-    parser.add_argument("transfer", help="wrdata file of the dc sweep")
-    parser.add_argument("--output", default="v(vout)", help="vector judged as the DAC's output")
-    parser.add_argument("--ladder", help="vector of the ladder's own output, printed beside it")
-    parser.add_argument("--code", default="v(code)", help="vector that holds the code of each point")
-    parser.add_argument("--bottom", type=int, help="also print the peak INL of the output from code 32 to this code")
-    parser.add_argument("--wires", help="wire table of the drawn ladder, whose share is added to the INL and DNL")
-    parser.add_argument("--process", help="process corner of the wire share, by default SIGNOFF_PROCESS")
-    parser.add_argument("--placement", help="placement of the drawn ladder's units, whose response to gradients is printed")
-    parser.add_argument("--log", help="ngspice log of the sweep, whose gmin fallbacks are printed")
-    args = parser.parse_args(argv)
-
-    # imported late, since these modules import this one
-    from lirladder import fallbacks, placement, wires
-
-    try:
-        judged = [("", args.output)] + [("_ladder", args.ladder)] * bool(args.ladder)
-        results = [(suffix, linearity(read_transfer(args.transfer, vector, args.code))) for suffix, vector in judged]
-        share = wires.share_at(args.wires, wires.process_of(args.process)) if args.wires else None
-        gradients = placement.figures(args.placement) if args.placement else {}
-        fallback_count = fallbacks.count(args.log) if args.log else None
-    except (SweepError, wires.WireError, placement.PlacementError, fallbacks.LogError) as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        return 1
-    if args.bottom is not None and not FIRST < args.bottom <= LAST:
-        print(f"linearity: --bottom takes a code from {FIRST + 1} to {LAST}", file=sys.stderr)
-        return 1
-    if share is not None:
-        results = [(suffix, dataclasses.replace(result, inl=result.inl + share.inl, dnl=result.dnl + share.dnl))
-                   for suffix, result in results]
-
-    for suffix, result in results:
-        (inl, inl_code), (dnl, dnl_code) = result.peak_inl, result.peak_dnl
-        print(f"inl{suffix}_lsb = {inl:.6g}")
-        print(f"inl{suffix}_code = {inl_code}")
-        print(f"dnl{suffix}_lsb = {dnl:.6g}")
-        print(f"dnl{suffix}_code = {dnl_code}")
-    if args.bottom is not None:
-        bottom = results[0][1].inl[:args.bottom - FIRST + 1]
-        print(f"inl_bottom_lsb = {float(np.max(np.abs(bottom))):.6g}")
-    if share is not None:
-        for name, value in share.peaks.items():
-            print(f"wire_{name}_lsb = {value:.6g}")
-    for name, value in gradients.items():
-        print(f"{name} = {value:.6g}")
-    if fallback_count is not None:
-        print(f"gmin_fallbacks = {fallback_count}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

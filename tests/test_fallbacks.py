@@ -1,6 +1,6 @@
 import pytest
 
-from lirladder import fallbacks, linearity
+from lirladder import fallbacks, post
 from tests.test_linearity import gray, straight, write
 
 CASE = "tests/cases/sweep_fallbacks.log"
@@ -50,12 +50,12 @@ def test_linearity_prints_the_count(tmp_path, capsys):
     volts = straight()
     rows = [(i, gray(i), volts[gray(i)], volts[gray(i)]) for i in index]
     transfer = write(tmp_path / "transfer.txt", rows)
-    assert linearity.main([str(transfer), "--log", CASE]) == 0
+    assert post.main([str(transfer), "--log", CASE]) == 0
     assert "gmin_fallbacks = 5" in capsys.readouterr().out
 
 
 def test_linearity_fails_without_its_log(tmp_path, capsys):
     rows = [(i, gray(i), straight()[gray(i)], straight()[gray(i)]) for i in range(1024)]
     transfer = write(tmp_path / "transfer.txt", rows)
-    assert linearity.main([str(transfer), "--log", str(tmp_path / "run.log")]) == 1
+    assert post.main([str(transfer), "--log", str(tmp_path / "run.log")]) == 1
     assert "gmin_fallbacks" not in capsys.readouterr().out

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lirladder import linearity
+from lirladder import linearity, post
 from lirladder.linearity import CODES, SweepError, read_transfer
 
 CODE = np.arange(CODES)
@@ -132,7 +132,7 @@ def test_columns_by_code_are_put_in_code_order(tmp_path):
 def test_missing_file_fails(tmp_path, capsys):
     with pytest.raises(SweepError, match="No such file"):
         read_transfer(tmp_path / "absent.txt", "v(vout)")
-    assert linearity.main([str(tmp_path / "absent.txt")]) == 1
+    assert post.main([str(tmp_path / "absent.txt")]) == 1
     assert "No such file" in capsys.readouterr().err
 
 
@@ -153,7 +153,7 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SweepError, match="could not convert"):
         read_transfer(path, "v(vout)")
-    assert linearity.main([str(path)]) == 1
+    assert post.main([str(path)]) == 1
 
 
 def test_empty_file_and_wrong_vector_fail(tmp_path):
@@ -194,7 +194,7 @@ def test_command_prints_figures(tmp_path, capsys):
     volts = straight(0.001, 2.0 / 1024)
     volts[512:] -= 0.4 * 2.0 / 1024
     path = write(tmp_path / "transfer.txt", np.column_stack([CODE, CODE, volts / 2, volts]))
-    assert linearity.main([str(path), "--ladder", "v(xdut.xcore.vlad)"]) == 0
+    assert post.main([str(path), "--ladder", "v(xdut.xcore.vlad)"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["dnl_code"] == "511" and printed["dnl_ladder_code"] == "511"
     assert float(printed["dnl_lsb"]) == pytest.approx(abs(0.6 * 991 / 990.6 - 1), abs=1e-5)
@@ -206,8 +206,8 @@ def test_bottom_peak_covers_only_the_low_codes(tmp_path, capsys):
     volts[100] += 0.3 * STEP
     volts[161] -= 0.6 * STEP
     path = write(tmp_path / "transfer.txt", np.column_stack([CODE, CODE, volts, volts]))
-    assert linearity.main([str(path), "--bottom", "160"]) == 0
+    assert post.main([str(path), "--bottom", "160"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["inl_bottom_lsb"]) == pytest.approx(0.3, abs=1e-6)
     assert float(printed["inl_lsb"]) == pytest.approx(0.6, abs=1e-6)
-    assert linearity.main([str(path), "--bottom", "32"]) == 1
+    assert post.main([str(path), "--bottom", "32"]) == 1

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lirladder import linearity, placement
+from lirladder import placement, post
 from lirladder.linearity import CODES, FIRST
 from lirladder.placement import PlacementError
 
@@ -112,7 +112,7 @@ def write_transfer(path):
 
 def test_dc_post_prints_the_gradient_figures(tmp_path, capsys):
     transfer = write_transfer(tmp_path / "transfer.txt")
-    assert linearity.main([str(transfer), "--output", "v(out)", "--placement", str(EXAMPLE)]) == 0
+    assert post.main([str(transfer), "--output", "v(out)", "--placement", str(EXAMPLE)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     for name, value in placement.figures(EXAMPLE).items():
         assert float(figures[name]) == pytest.approx(value, rel=1e-5)
@@ -125,6 +125,6 @@ def test_dc_post_fails_on_a_bad_placement(tmp_path, capsys, name, text):
     path = tmp_path / name
     if text is not None:
         path.write_text(text)
-    assert linearity.main([str(transfer), "--output", "v(out)", "--placement", str(path)]) == 1
+    assert post.main([str(transfer), "--output", "v(out)", "--placement", str(path)]) == 1
     captured = capsys.readouterr()
-    assert captured.out == "" and captured.err.startswith("linearity: ") and captured.err.count("\n") == 1
+    assert captured.out == "" and captured.err.startswith("dc post: ") and captured.err.count("\n") == 1

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lirladder import linearity, wires
+from lirladder import linearity, post, wires
 from lirladder.linearity import CODES, FIRST
 from lirladder.wires import BRANCHES, Resistance, WireError
 
@@ -323,7 +323,7 @@ def test_dc_post_adds_the_share_code_by_code(tmp_path, capsys, monkeypatch):
     path = write_transfer(tmp_path / "transfer.txt", volts)
     monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
 
-    assert linearity.main([str(path), "--ladder", "v(xdut.xcore.vlad)", "--wires", str(HEAVY)]) == 0
+    assert post.main([str(path), "--ladder", "v(xdut.xcore.vlad)", "--wires", str(HEAVY)]) == 0
     figures = printed(capsys)
     share = wires.share_at(HEAVY, "ss")
     judged = linearity.linearity(volts)
@@ -336,7 +336,7 @@ def test_dc_post_adds_the_share_code_by_code(tmp_path, capsys, monkeypatch):
         assert float(figures[f"wire_{name}_lsb"]) == pytest.approx(share.peaks[name], rel=1e-5)
 
     # without the share the same transfer is judged as before
-    assert linearity.main([str(path)]) == 0
+    assert post.main([str(path)]) == 0
     figures = printed(capsys)
     assert float(figures["dnl_lsb"]) == pytest.approx(1.2 * 991 / 991.2 - 1, abs=1e-5) and int(figures["dnl_code"]) == 299
     assert not [name for name in figures if name.startswith("wire_")]
@@ -344,7 +344,7 @@ def test_dc_post_adds_the_share_code_by_code(tmp_path, capsys, monkeypatch):
 
 def test_dc_post_on_a_straight_transfer_prints_the_share_alone(tmp_path, capsys):
     path = write_transfer(tmp_path / "transfer.txt", 2.0 * CODE / 1024)
-    assert linearity.main([str(path), "--wires", str(HEAVY), "--process", "tt"]) == 0
+    assert post.main([str(path), "--wires", str(HEAVY), "--process", "tt"]) == 0
     figures = printed(capsys)
     assert float(figures["dnl_lsb"]) == pytest.approx(float(figures["wire_dnl_lsb"]), abs=1e-5)
     assert float(figures["dnl_lsb"]) == pytest.approx(0.197, abs=0.005)
@@ -360,6 +360,6 @@ def test_dc_post_fails_on_a_bad_table_or_no_process(tmp_path, capsys, monkeypatc
     (tmp_path / "cut.csv").write_text(HEAVY.read_text()[:700])
     table = CASES / table if table.startswith("wires") else tmp_path / table
     path = write_transfer(tmp_path / "transfer.txt", CODE / 1024)
-    assert linearity.main([str(path), "--wires", str(table)] + ["--process", process] * bool(process)) == 1
+    assert post.main([str(path), "--wires", str(table)] + ["--process", process] * bool(process)) == 1
     captured = capsys.readouterr()
     assert message in captured.err and captured.err.count("\n") == 1 and captured.out == ""

@@ -99,7 +99,7 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with th
 | xschem/ | the leaf cells ladder, buffer, gainnet and bias, the break-before-make switch driver bbmdriver that the ladder places once a bit (.sch and .sym), and the xschemrc |
 | spice/ | lirladder.spice, the hand-written top level |
 | benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, the loop-gain measurement that both loop benches include in loopgain.spice, and each block's own bench in block/ |
-| lirladder/ | linearity.py, the endpoint-fit INL and DNL used by the dc bench; fallbacks.py, the count of gmin fallbacks in a sweep's log; wires.py, the share of the drawn ladder's wire resistance; placement.py, the response of the drawn placement to gradients across the row; estimate.py, the segment estimator with its command line; network.py, the nodal solution of the ladder; branches.py, its branch resistances by the current law; model.py, the model DAC; bench.py and probes.py, the model bench |
+| lirladder/ | linearity.py, the endpoint-fit INL and DNL; post.py, the dc bench's post script, which adds the wire share to them; fallbacks.py, the count of gmin fallbacks in a sweep's log; wires.py, the share of the drawn ladder's wire resistance; placement.py, the response of the drawn placement to gradients across the row; estimate.py, the segment estimator with its command line; network.py, the nodal solution of the ladder; branches.py, its branch resistances by the current law; model.py, the model DAC; bench.py and probes.py, the model bench |
 | layout/ | ladder.tcl, the Magic script that draws the ladder, extblock.py, which adds EXTBlock to its GDS, and cover.py, which checks that every unit has the same metal cover |
 | signoff/ | lirladder.toml, ladder.toml, buffer.toml, gainnet.toml and bias.toml, the locked limits file of each, and pending |
 | crossings/ | crossings.toml, the configuration of the crossings that CI leaves out |
