@@ -133,13 +133,14 @@ In |run|, the share was at most |wire_inl| of INL (|wire_inl_where|) and |wire_d
 Linearity test
 --------------
 
-A tester reads VOUT once at every code and passes the 1024 readings to the estimator, which returns the INL of every code from 32 to 1023. The estimator is part of the project's Python package and runs with numpy and scipy:
+A tester reads VOUT once at every code and passes the 1024 readings to the estimator, which returns the INL of every code from 32 to 1023. The estimator is part of the project's Python package, lirladder, which needs numpy and scipy. ``pip install .`` in the repository installs the package with a command of its own, and either line below then runs the estimator from any folder:
 
 .. code-block:: text
 
+   lirladder-estimate SWEEP --noise-lsb SIGMA
    python -m lirladder.estimate SWEEP --noise-lsb SIGMA
 
-SWEEP is a CSV file with the header ``code,volts`` and one line for every code from 0 to 1023, in any order. Every code must appear exactly once. The readings need no calibration, because the readings at codes 32 and 1023 set the scale. SIGMA is the rms noise of one reading in LSB, and is used only to judge the residual of the fit.
+SWEEP is a CSV file with the header ``code,volts`` and one line for every code from 0 to 1023, in any order. Every code must appear exactly once. A UTF-8 byte-order mark and Windows line ends are accepted. The readings need no calibration, because the readings at codes 32 and 1023 set the scale. SIGMA is the rms noise of one reading in LSB, and is used only to judge the residual of the fit.
 
 .. code-block:: text
 
@@ -148,7 +149,13 @@ SWEEP is a CSV file with the header ``code,volts`` and one line for every code f
    1,0.0032722
    ...
 
-On success the estimator writes a CSV to standard output with the header ``code,inl_lsb`` and one line for every code from 32 to 1023, the INL in LSB to four decimals against the line through the fit's own end points.
+On success the estimator writes a CSV to standard output with the header ``code,inl_lsb`` and one line for every code from 32 to 1023, the INL in LSB to four decimals against the line through the fit's own end points. One line goes to standard error for the tester's log. It gives the rms residual of the fit, the code with the largest residual and the 32-code block with the largest mean residual, each in LSB of the sweep with its limit beside it. For the test sweep tests/cases/sweep_bom_crlf.csv with SIGMA 0.5 LSB (commit 455b884) the line is:
+
+.. code-block:: text
+
+   estimate: residual 0.495 LSB rms (limit 1.000), worst code 564 at -1.632 LSB (limit 2.500), worst block codes 609 to 640 at +0.278 LSB mean (limit 0.442)
+
+A reader that closes standard output early (``| head -1``, for example) ends the command quietly with the sweep's own exit status.
 
 .. list-table::
    :header-rows: 1
@@ -157,13 +164,51 @@ On success the estimator writes a CSV to standard output with the header ``code,
    * - Exit status
      - Meaning
    * - 0
-     - The INL was written to standard output.
-   * - 3
-     - The sweep was flagged, because the rms residual of the fit is above twice SIGMA. A sweep taken in the wrong code order (bit-reversed, for example) or a DAC far from the ladder's structure gives this. Nothing is written to standard output, and the reason goes to standard error.
+     - The INL was written to standard output, and the residual figures to standard error.
    * - 2
-     - The input was refused. The file is missing or unreadable, its header is not ``code,volts``, a line does not parse, a code is outside 0 to 1023, repeated or missing, a reading is not finite, or SIGMA is missing or not a positive number. The message goes to standard error.
+     - The input was refused. The file is missing or unreadable, its header is not ``code,volts``, a line does not parse, a code is outside 0 to 1023, repeated or missing, a reading is not finite, a reading lies far outside the range of the sweep (a meter overload such as 9.9e37), the sweep does not rise with the code, or SIGMA is missing or not a positive number. The message goes to standard error and names the code where there is one.
+   * - 3
+     - The sweep was flagged, because the fit leaves a residual that noise of SIGMA does not explain. Nothing is written to standard output, and the reason goes to standard error, naming the code or the block.
 
-The fit follows the 4-3-3 split of the bits, INL(k) = E_M(k_M) + E_I(k_I) + E_L(k_L), but solves the segment errors under the ladder's structure rather than one by one. The readings less the ideal code are fitted by bounded least squares to an offset, an error in the weight of each of the ten bits, and a bow across the 16 MSB segments that is zero at both ends and one LSB at segments 7 and 8. Every term but the offset is bounded to 8 LSB. A bit-reversed sweep is itself a sum over the bits, and the bound keeps the fit from absorbing it, so it leaves a large residual and is flagged. The option ``--free`` fits the 29 segment errors (15, 7 and 7) without the bit structure, for diagnosis.
+A sweep is flagged when any of these holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Residual of the fit
+     - Limit
+     - Typical cause
+   * - rms over codes 32 to 1023
+     - 2 SIGMA
+     - a wrong code order (bit-reversed, for example), or a DAC far from the ladder's structure
+   * - any one code
+     - 5 SIGMA
+     - a stuck or misread code, two codes swapped
+   * - mean of any 32 consecutive codes
+     - 5 SIGMA / √32 (0.88 SIGMA)
+     - a bend near code 32, a local step
+
+An overload is judged against the 10th and 90th percentiles of all 1024 readings. A reading more than half their difference below the lower or above the upper one is refused, so one overload cannot widen the range, even at code 32 or 1023. A sweep is said to rise when the least-squares slope of its readings against the code, over codes 32 to 1023, is positive, so a single wrong end reading does not turn it round. A sweep in the wrong code order keeps its readings inside the range and still rises, and it is flagged rather than refused.
+
+The fit follows the 4-3-3 split of the bits, INL(k) = E_M(k_M) + E_I(k_I) + E_L(k_L), but solves the segment errors under the ladder's structure rather than one by one. It assumes that each segment's error is the sum of its bits' errors, plus one bow across the MSB segments. The readings less the ideal code are fitted by bounded least squares to an offset, an error in the weight of each of the ten bits, and a bow across the 16 MSB segments that is zero at both ends and one LSB at segments 7 and 8. Every term but the offset is bounded to 8 LSB. A bit-reversed sweep is itself a sum over the bits, and the bound keeps the fit from absorbing it, so it leaves a large residual and is flagged. The option ``--free`` fits the 29 segment errors (15, 7 and 7) without the bit structure, for diagnosis.
+
+An error outside that structure shows only in the residual, and the flags set how large it must be before it is seen. On the synthetic ladder of the unit tests (a few units 0.1 to 0.3 % off, 40 ohm switches, the 2 ohm source), with 0.5 LSB rms of noise a reading and SIGMA 0.5 LSB, the smallest errors flagged in every one of the 20 noise seeds were these, in the unit tests of commit 455b884 (``tests/test_estimate.py``, 0.05 LSB steps):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Error
+     - Flagged in all 20 seeds from
+   * - bend near code 32, a dip of depth D at code 32 that shrinks as the square of the distance to code 100 and is zero from there up
+     - D = -1.6 LSB
+   * - one code high, on the code whose own noise hides it best in each seed
+     - 4.3 LSB
+   * - one code low, likewise
+     - 4.6 LSB
+
+A shallower bend, or a smaller error at one code, can pass unflagged, and the INL returned then holds it only in part or not at all. A bend of -1 LSB at code 32 and a swap of two neighbouring codes leave errors above 0.4 LSB that are not flagged in every seed. The free fit absorbs much of a bend into its MSB table, and a bend of -4 LSB at code 32 passes it unflagged in some seeds, so its INL near code 32 should not be trusted. The limits scale with SIGMA, so a quieter reading sees smaller errors.
 
 On the model of each corner, with 0.5 LSB rms of noise a reading, the worst error of the structured fit over every code and the 20 fixed noise seeds was |estimator| (|estimator_where|) in |run|, against the specification's 0.4 LSB. The free fit gave |estimator_free| (|estimator_free_where|) on the same readings.
 

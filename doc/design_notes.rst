@@ -441,7 +441,7 @@ Drain current of a reversed switch
 The check itself is ``signoff sim signoff/lirladder.toml model --schematic --corner tt_3v3_27c --samples 0`` on commit 0508bef. With the schematic ladder in the netlist, lirladder/bench.py also saves each unit's dc resistance and each switch's drain current and prints the comparison. Every unit and termination unit of the current-law solution lay within 0.0025 % of its probed resistance, and every switch within 1.9 %. The ladder rebuilt from the probed resistances differs from the solved one by at most 0.0026 LSB at any code. The switches' differences come from their on-resistance, which changes with the code while the solution holds one value for each switch. In the same run the estimator's error was 0.295 and 0.292 LSB and the model agreement 0.0059 and 0.0069 LSB (range 1 and 2). The extracted ladder, which has no wire resistance, gave the same figures to five digits in ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c --samples 0`` on commit 907f82a.
 
 Gain of the structured fit
-    Every code is the sum of its bits times their binary weights, so a gain term is not independent of the ten bit errors. The structured fit therefore has offset, ten bit errors and the bow term in the MSB index, twelve independent columns, and the free fit has thirty. The gain sits in the nominal bit weights, scaled from the end-point readings. A falling sweep, such as a reversed code order, then leaves a residual and is flagged, where a free gain column would have fitted it.
+    Every code is the sum of its bits times their binary weights, so a gain term is not independent of the ten bit errors. The structured fit therefore has offset, ten bit errors and the bow term in the MSB index, twelve independent columns, and the free fit has thirty. The gain sits in the nominal bit weights, scaled from the end-point readings. A falling sweep, such as a reversed code order, then leaves a residual, where a free gain column would have fitted it. Such a sweep is now refused before the fit (Estimator).
 
 Model's fault
 ~~~~~~~~~~~~~
@@ -610,3 +610,50 @@ The block rows from ``signoff run signoff/NAME.toml -j 2`` on commit 1787bd0, ea
      - 44 s
 
 The configuration's CPU time is that of the whole ``signoff run`` (user and system, under /usr/bin/time), and the three add under one CPU-minute to CI. The whole DAC's run of commit d1985fd on 2 cores took 89 minutes and 10347 CPU-seconds, with the spec check at 4921 s and the four faults at 443 s.
+
+Estimator
+---------
+
+The first estimator flagged a sweep only when its rms residual over the 992 fitted codes exceeded twice the stated noise. A local error hardly moves that figure, so one code 26 LSB off, two codes 8 LSB apart swapped and a bend of -4 LSB at code 32 all passed (Design review, "Review of the release"). lirladder/estimate.py now also flags any code whose residual exceeds 5 times the stated noise, and any 32 consecutive codes whose mean residual exceeds 5 times the noise over the root of 32. The block slides over every position rather than over fixed blocks, because a bend or a step need not start on a block boundary, and no clean sweep of those measured below was flagged with it. On success the rms residual, the worst code and the worst block go to standard error in LSB with their limits.
+
+The flags were measured on the planted ladder of tests/conftest.py (a few units 0.1 to 0.3 % off, 40 ohm switches, the 2 ohm source) with 0.5 LSB rms of noise a reading in the 20 fixed noise seeds and in seeds 21 to 220. A bend is a dip of depth D at code 32 that shrinks as the square of the distance to code 100 and is zero from there up (D times ((100 - k) / 68) squared, in LSB, at code k), the shape of the model's own tests. The figures come from ``build/venv/bin/python -m pytest -q -s tests/test_estimate.py -k "more_seeds or smallest or listed"`` on commit 455b884, in which the tests pin each one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep (structured fit unless named)
+     - Flagged, seeds 1 to 20
+     - Flagged, seeds 21 to 220
+   * - clean
+     - 0
+     - 0
+   * - clean, free fit
+     - 0
+     - 0
+   * - codes 300 and 308 swapped
+     - 20
+     - 200
+   * - code 300 5 LSB high
+     - 20
+     - 200
+   * - code 700 5 LSB low
+     - 20
+     - 200
+   * - bend of -2, -4 and -8 LSB
+     - 20 each
+     - 200 each
+
+On a 0.05 LSB grid, the smallest bend flagged in all 20 seeds has D = -1.6 LSB (-1.55 LSB passes in one seed). The smallest single-code error flagged in all 20 seeds is 4.3 LSB high and 4.6 LSB low, each placed in every seed on the code whose own noise hides it best (the most opposed residual of the seed's clean fit). These are the datasheet's figures. A bend of -1 LSB, a swap of codes 300 and 301, and a bend of -4 LSB in the free fit stay in the tests as listed misses (pytest's xfail), because each leaves an INL error above 0.4 LSB unflagged in some seed.
+
+Every threshold is pinned from both sides on the noiseless planted ladder. A pattern of plus and minus that follows bits 0 and 1 (plus where they agree) is orthogonal to every fitted term and has no mean over any four codes, so it sets the rms residual without touching the code and block figures: 1.9 times the noise passes and 2.1 times is flagged. One code at 4.9 and 5.15 times the noise, and a 32-code step at codes 400 to 431 that leaves 0.95 and 1.05 times the block limit after the fit, do the same for the other two flags. A bow of 7.8 LSB is recovered and one of 8.2 LSB is held at the 8 LSB bound. On scratch copies of lirladder/estimate.py of commit 455b884 with the rms limit at 4 or 1 sigma, the bound at 16 or 4 LSB, either local limit one sigma higher or lower, the block 16 codes long, the overload margin doubled or halved, the range taken from the extreme readings, or a slope of -1 V a code let through, the fit and file tests of tests/test_estimate.py failed.
+
+Tester files
+   A byte-order mark is now accepted. A reading more than half the span of the 10th to 90th percentile of all 1024 readings outside that span is refused as an overload (exit 2, naming the code), so an overload at code 32 or 1023 cannot widen the range it is judged by. A sweep whose least-squares slope over codes 32 to 1023 is not positive is refused, since its two end readings alone can be wrong. A bit-reversed sweep stays inside the range and rises, and is flagged with exit 3. A closed standard output ends the command quietly, and ``pip install .`` gives the command ``lirladder-estimate``.
+
+Slope of a flat sweep
+   The slope was first taken from numpy's polyfit, which gave the flat sweep of the tests a positive slope of rounding size, so a sweep of equal readings was let through to the fit. The slope is now the centred least-squares sum, which is exactly zero there, and such a sweep is refused.
+
+Build without the network
+   The venv that ``make venv`` creates came with setuptools 65.5.0, whose build backend needs the separate wheel package, so ``pip install --no-build-isolation`` stopped with "invalid command 'bdist_wheel'". requirements.txt now pins setuptools 84.2.1, which builds wheels itself. An in-tree build also writes lirladder.egg-info into the source folder, so the packaging test in tests/test_estimate.py builds from a copy of pyproject.toml and lirladder/ into a temporary folder and runs the installed command and ``python -m lirladder.estimate`` from another temporary folder.
+
+A fresh venv outside the project (``python3 -m venv /tmp/estvenv`` and ``/tmp/estvenv/bin/pip install`` of the work tree, with the package index) installed lirladder 0.1.0 with numpy 2.4.6 and scipy 1.17.1 on commit 455b884, and ``lirladder-estimate tests/cases/sweep_bom_crlf.csv --noise-lsb 0.5``, given the file's full path, ran from /tmp with exit status 0 and the residual line of the datasheet.
