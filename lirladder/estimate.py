@@ -124,7 +124,6 @@ def fit(volts, noise_lsb, free=False):
         raise SweepError(f"the reading at code {int(np.argmin(np.isfinite(volts)))} is not finite")
     if not (math.isfinite(noise_lsb) and noise_lsb > 0):
         raise SweepError(f"the noise must be a positive number of LSB, not {noise_lsb}")
-    check_readings(volts)
 
     # the end points only set the scale, so that the bounds are in LSB
     scale = abs(volts[LAST] - volts[FIRST]) / (LAST - FIRST)
@@ -169,7 +168,10 @@ def fit(volts, noise_lsb, free=False):
 
 
 def read_sweep(path):
-    """Readings indexed by code from a CSV with the header code,volts and one row for every code, in any order."""
+    """Readings indexed by code from a CSV with the header code,volts and one row for every code, in any order.
+
+    A sweep with an overload, or one that does not rise with the code, is refused.
+    """
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8-sig")
@@ -204,6 +206,9 @@ def read_sweep(path):
 
     if not seen.all():
         raise SweepError(f"{path} lacks code {int(np.argmin(seen))} and {CODES - int(seen.sum()) - 1} more")
+
+    # a tester's file only, since the model's own transfers go straight to fit()
+    check_readings(volts)
     return volts
 
 
