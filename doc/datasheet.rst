@@ -149,7 +149,7 @@ SWEEP is a CSV file with the header ``code,volts`` and one line for every code f
    1,0.0032722
    ...
 
-On success the estimator writes a CSV to standard output with the header ``code,inl_lsb`` and one line for every code from 32 to 1023, the INL in LSB to four decimals against the line through the fit's own end points. One line goes to standard error for the tester's log. It gives the rms residual of the fit, the code with the largest residual and the 32-code block with the largest mean residual, each in LSB of the sweep with its limit beside it. For the test sweep tests/cases/sweep_bom_crlf.csv with SIGMA 0.5 LSB (commit 455b884) the line is:
+On success the estimator writes a CSV to standard output with the header ``code,inl_lsb`` and one line for every code from 32 to 1023, the INL in LSB to four decimals against the line through the fit's own end points. One line goes to standard error for the tester's log. It gives the rms residual of the fit, the code with the largest residual and the 32-code block with the largest mean residual, each in LSB of the sweep with its limit beside it. For the test sweep tests/cases/sweep_bom_crlf.csv with SIGMA 0.5 LSB (commit 4d629eb) the line is:
 
 .. code-block:: text
 
@@ -193,7 +193,7 @@ An overload is judged against the 10th and 90th percentiles of all 1024 readings
 
 The fit follows the 4-3-3 split of the bits, INL(k) = E_M(k_M) + E_I(k_I) + E_L(k_L), but solves the segment errors under the ladder's structure rather than one by one. It assumes that each segment's error is the sum of its bits' errors, plus one bow across the MSB segments. The readings less the ideal code are fitted by bounded least squares to an offset, an error in the weight of each of the ten bits, and a bow across the 16 MSB segments that is zero at both ends and one LSB at segments 7 and 8. Every term but the offset is bounded to 8 LSB. A bit-reversed sweep is itself a sum over the bits, and the bound keeps the fit from absorbing it, so it leaves a large residual and is flagged. The option ``--free`` fits the 29 segment errors (15, 7 and 7) without the bit structure, for diagnosis.
 
-An error outside that structure shows only in the residual, and the flags set how large it must be before it is seen. On the synthetic ladder of the unit tests (a few units 0.1 to 0.3 % off, 40 ohm switches, the 2 ohm source), with 0.5 LSB rms of noise a reading and SIGMA 0.5 LSB, the smallest errors flagged in every one of the 20 noise seeds were these, in the unit tests of commit 455b884 (``tests/test_estimate.py``, 0.05 LSB steps):
+An error outside that structure shows only in the residual, and the flags set how large it must be before it is seen. On the synthetic ladder of the unit tests (a few units 0.1 to 0.3 % off, 40 ohm switches, the 2 ohm source), with 0.5 LSB rms of noise a reading and SIGMA 0.5 LSB, the smallest errors flagged in every one of the 20 noise seeds were these, in the unit tests of commit 4d629eb (``tests/test_estimate.py``, 0.05 LSB steps):
 
 .. list-table::
    :header-rows: 1

@@ -616,7 +616,7 @@ Estimator
 
 The first estimator flagged a sweep only when its rms residual over the 992 fitted codes exceeded twice the stated noise. A local error hardly moves that figure, so one code 26 LSB off, two codes 8 LSB apart swapped and a bend of -4 LSB at code 32 all passed (Design review, "Review of the release"). lirladder/estimate.py now also flags any code whose residual exceeds 5 times the stated noise, and any 32 consecutive codes whose mean residual exceeds 5 times the noise over the root of 32. The block slides over every position rather than over fixed blocks, because a bend or a step need not start on a block boundary, and no clean sweep of those measured below was flagged with it. On success the rms residual, the worst code and the worst block go to standard error in LSB with their limits.
 
-The flags were measured on the planted ladder of tests/conftest.py (a few units 0.1 to 0.3 % off, 40 ohm switches, the 2 ohm source) with 0.5 LSB rms of noise a reading in the 20 fixed noise seeds and in seeds 21 to 220. A bend is a dip of depth D at code 32 that shrinks as the square of the distance to code 100 and is zero from there up (D times ((100 - k) / 68) squared, in LSB, at code k), the shape of the model's own tests. The figures come from ``build/venv/bin/python -m pytest -q -s tests/test_estimate.py -k "more_seeds or smallest or listed"`` on commit 455b884, in which the tests pin each one.
+The flags were measured on the planted ladder of tests/conftest.py (a few units 0.1 to 0.3 % off, 40 ohm switches, the 2 ohm source) with 0.5 LSB rms of noise a reading in the 20 fixed noise seeds and in seeds 21 to 220. A bend is a dip of depth D at code 32 that shrinks as the square of the distance to code 100 and is zero from there up (D times ((100 - k) / 68) squared, in LSB, at code k), the shape of the model's own tests. The figures come from ``build/venv/bin/python -m pytest -q -s tests/test_estimate.py -k "more_seeds or smallest or listed"`` on commit 4d629eb, in which the tests pin each one.
 
 .. list-table::
    :header-rows: 1
@@ -645,10 +645,10 @@ The flags were measured on the planted ladder of tests/conftest.py (a few units 
 
 On a 0.05 LSB grid, the smallest bend flagged in all 20 seeds has D = -1.6 LSB (-1.55 LSB passes in one seed). The smallest single-code error flagged in all 20 seeds is 4.3 LSB high and 4.6 LSB low, each placed in every seed on the code whose own noise hides it best (the most opposed residual of the seed's clean fit). These are the datasheet's figures. A bend of -1 LSB, a swap of codes 300 and 301, and a bend of -4 LSB in the free fit stay in the tests as listed misses (pytest's xfail), because each leaves an INL error above 0.4 LSB unflagged in some seed.
 
-Every threshold is pinned from both sides on the noiseless planted ladder. A pattern of plus and minus that follows bits 0 and 1 (plus where they agree) is orthogonal to every fitted term and has no mean over any four codes, so it sets the rms residual without touching the code and block figures: 1.9 times the noise passes and 2.1 times is flagged. One code at 4.9 and 5.15 times the noise, and a 32-code step at codes 400 to 431 that leaves 0.95 and 1.05 times the block limit after the fit, do the same for the other two flags. A bow of 7.8 LSB is recovered and one of 8.2 LSB is held at the 8 LSB bound. On scratch copies of lirladder/estimate.py of commit 455b884 with the rms limit at 4 or 1 sigma, the bound at 16 or 4 LSB, either local limit one sigma higher or lower, the block 16 codes long, the overload margin doubled or halved, the range taken from the extreme readings, or a slope of -1 V a code let through, the fit and file tests of tests/test_estimate.py failed.
+Every threshold is pinned from both sides on the noiseless planted ladder. A pattern of plus and minus that follows bits 0 and 1 (plus where they agree) is orthogonal to every fitted term and has no mean over any four codes, so it sets the rms residual without touching the code and block figures: 1.9 times the noise passes and 2.1 times is flagged. One code at 4.9 and 5.15 times the noise, and a 32-code step at codes 400 to 431 that leaves 0.95 and 1.05 times the block limit after the fit, do the same for the other two flags. A bow of 7.8 LSB is recovered and one of 8.2 LSB is held at the 8 LSB bound. On scratch copies of lirladder/estimate.py of commit 4d629eb with the rms limit at 4 or 1 sigma, the bound at 16 or 4 LSB, either local limit one sigma higher or lower, the block 16 codes long, the overload margin doubled or halved, the range taken from the extreme readings, or a slope of -1 V a code let through, tests/test_estimate.py failed without its command-line tests, and with the file checks left out of the reading it failed in its command-line tests.
 
 Tester files
-   A byte-order mark is now accepted. A reading more than half the span of the 10th to 90th percentile of all 1024 readings outside that span is refused as an overload (exit 2, naming the code), so an overload at code 32 or 1023 cannot widen the range it is judged by. A sweep whose least-squares slope over codes 32 to 1023 is not positive is refused, since its two end readings alone can be wrong. A bit-reversed sweep stays inside the range and rises, and is flagged with exit 3. A closed standard output ends the command quietly, and ``pip install .`` gives the command ``lirladder-estimate``.
+   A byte-order mark is now accepted. A reading more than half the span of the 10th to 90th percentile of all 1024 readings outside that span is refused as an overload (exit 2, naming the code), so an overload at code 32 or 1023 cannot widen the range it is judged by. A sweep whose least-squares slope over codes 32 to 1023 is not positive is refused, since its two end readings alone can be wrong. A bit-reversed sweep stays inside the range and rises, and is flagged with exit 3. Both refusals are made when the file is read, so the model's own fits, which take a transfer straight from the model, are never refused and a model fault still fails with a figure. A closed standard output ends the command quietly, and ``pip install .`` gives the command ``lirladder-estimate``.
 
 Slope of a flat sweep
    The slope was first taken from numpy's polyfit, which gave the flat sweep of the tests a positive slope of rounding size, so a sweep of equal readings was let through to the fit. The slope is now the centred least-squares sum, which is exactly zero there, and such a sweep is refused.
@@ -656,4 +656,4 @@ Slope of a flat sweep
 Build without the network
    The venv that ``make venv`` creates came with setuptools 65.5.0, whose build backend needs the separate wheel package, so ``pip install --no-build-isolation`` stopped with "invalid command 'bdist_wheel'". requirements.txt now pins setuptools 84.2.1, which builds wheels itself. An in-tree build also writes lirladder.egg-info into the source folder, so the packaging test in tests/test_estimate.py builds from a copy of pyproject.toml and lirladder/ into a temporary folder and runs the installed command and ``python -m lirladder.estimate`` from another temporary folder.
 
-A fresh venv outside the project (``python3 -m venv /tmp/estvenv`` and ``/tmp/estvenv/bin/pip install`` of the work tree, with the package index) installed lirladder 0.1.0 with numpy 2.4.6 and scipy 1.17.1 on commit 455b884, and ``lirladder-estimate tests/cases/sweep_bom_crlf.csv --noise-lsb 0.5``, given the file's full path, ran from /tmp with exit status 0 and the residual line of the datasheet.
+A fresh venv outside the project (``python3 -m venv /tmp/estvenv`` and ``/tmp/estvenv/bin/pip install`` of the work tree, with the package index) installed lirladder 0.1.0 with numpy 2.4.6 and scipy 1.17.1 on commit 4d629eb, and ``lirladder-estimate tests/cases/sweep_bom_crlf.csv --noise-lsb 0.5``, given the file's full path, ran from /tmp with exit status 0 and the residual line of the datasheet.
