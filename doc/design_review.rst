@@ -190,7 +190,7 @@ The released circuit was rerun on a clean clone, its netlists, layout and Python
      - The estimator accepts errors outside its structure (one code 26 LSB off, two swapped codes, a -4 LSB bend at code 32).
      - serious
      - Local flags on every code and every block of 32 codes.
-     - Not built yet. It stands in signoff/pending.
+     - tests/test_estimate.py: one code 5 LSB off, codes 300 and 308 swapped and bends of -2, -4 and -8 LSB at code 32 are flagged in each of the 20 noise seeds and in 200 more, clean sweeps in none; the rms, code and block thresholds and the 8 LSB bound are each pinned from just under and just over; a -1 LSB bend, a swap of neighbouring codes and a -4 LSB bend in the free fit stay as listed misses. The smallest bend and code error that are flagged are in the design notes, Estimator, and the datasheet.
    * - V3
      - The model agreement holds by construction, since the buffer's transfer is fitted to the VOUT sweep that the model is compared with.
      - serious
@@ -210,7 +210,7 @@ The released circuit was rerun on a clean clone, its netlists, layout and Python
      - Tester files that the estimator handles badly (a byte-order mark, a meter overload, a falling sweep, a closed pipe, a run outside the repository).
      - minor
      - Accept the mark, refuse overloads and falling sweeps, close quietly, and an installable package.
-     - Not built yet. It stands in signoff/pending.
+     - Command-line tests in tests/test_estimate.py: a byte-order mark with Windows line ends, overloads at codes 32, 517 and 1023 (exit 2 with the code named), a falling sweep (exit 2), a closed pipe (no traceback), and the package built offline from a copy, whose lirladder-estimate and python -m lirladder.estimate run from another folder.
    * - V7
      - The datasheet's results name an older run and an open verdict.
      - minor
@@ -273,7 +273,7 @@ Review of the changed plan after the release
      - Refusing tester files by their end readings misfires on an overload at an end code.
      - minor
      - A robust range from all readings and a falling test on the least-squares slope.
-     - Not built yet. It stands in signoff/pending.
+     - tests/test_estimate.py: the range is the 10th to 90th percentile of all readings widened by half that span, so an overload at either end code is refused and does not widen it; a fall is judged by the least-squares slope over codes 32 to 1023, so a rising sweep with its end readings exchanged is flagged and not refused; a bit-reversed sweep stays inside the range and is flagged with exit 3.
    * - P7
      - The driver's margin was guarded only outside CI, since CI runs no sf or fs corner.
      - minor

@@ -24,6 +24,12 @@ lirladder is a 10-bit R-2R voltage-output DAC on IHP SG13G2 that sets bias and s
 | RANGE | input | CMOS, 0 or the host's 3.3 V | low gives 0 to 1.0 V, high gives 0 to 2.0 V |
 | VOUT | output | 0 to 2.0 V | buffered output into 10 pF |
 
+### Estimator
+
+A tester reads VOUT once at every code and runs `lirladder-estimate SWEEP --noise-lsb SIGMA` (or `python -m lirladder.estimate`, after `pip install .`). SWEEP is a CSV with the header `code,volts`, SIGMA the rms noise of one reading in LSB. The command prints the INL of codes 32 to 1023 and exits with 0, refuses a bad file with 2, and flags a sweep that its fit does not explain with 3.
+
+The fit assumes that each segment's error of the 4-3-3 split is the sum of its bits' errors, plus one bow across the MSB segments. Anything else shows only in the residual, so a sweep is flagged when the rms residual exceeds 2 SIGMA, any code's residual 5 SIGMA, or the mean of any 32 consecutive codes 5 SIGMA over the root of 32. At 0.5 LSB rms the smallest errors flagged in every noise seed were a bend of -1.6 LSB at code 32 and one code 4.3 to 4.6 LSB off (unit tests of commit 4d629eb); smaller ones can pass. The datasheet's Linearity test section gives the file format, the flags and the refusals.
+
 The IP has no clocked logic. The code bits drive the switch drivers directly, so it has no RTL, no OpenROAD flow and no logic fault.
 
 ## Results
@@ -78,9 +84,9 @@ The second runs the tests: the unit tests and the whole sign-off, with every cor
 
     make check
 
-The unit tests cover the linearity code, the wire share, the placement's gradient response, the cover check, the gmin-fallback count, the estimator (planted segment errors in 20 noise seeds, a bit-reversed order, refused sweeps), the current-law solution of the ladder, the device-probe check and the model, and run the measurement blocks of the function, step, loop, supply, startup and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
+The unit tests cover the linearity code, the wire share, the placement's gradient response, the cover check, the gmin-fallback count, the estimator (planted segment errors in 20 noise seeds, a bit-reversed order, planted local errors, its thresholds from both sides, refused tester files and the installed command), the current-law solution of the ladder, the device-probe check and the model, and run the measurement blocks of the function, step, loop, supply, startup and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
 
-A tester runs the estimator on one reading of every code as `build/venv/bin/python -m lirladder.estimate SWEEP --noise-lsb SIGMA`, and the datasheet gives its input, output and exit status.
+In the repository the estimator also runs as `build/venv/bin/python -m lirladder.estimate SWEEP --noise-lsb SIGMA`.
 
 `make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the ladder in Magic into build/layout, with its wire table and the resistance of every branch and bus in ladder_wires.txt, the place of every unit in ladder_placement.csv and the metal cover of every unit in ladder_cover.txt, and fails when the units are not covered alike. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out.
 
