@@ -15,6 +15,8 @@ lirladder is a 10-bit R-2R voltage-output DAC on IHP SG13G2 that sets bias and s
             +----------------------+    +--------------------+
 ```
 
+The IP has no clocked logic. The code bits drive the switch drivers directly, so it has no RTL, no OpenROAD flow and no logic fault.
+
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | every block |
@@ -29,8 +31,6 @@ lirladder is a 10-bit R-2R voltage-output DAC on IHP SG13G2 that sets bias and s
 A tester reads VOUT once at every code and runs `lirladder-estimate SWEEP --noise-lsb SIGMA` (or `python -m lirladder.estimate`, after `pip install .`). SWEEP is a CSV with the header `code,volts`, SIGMA the rms noise of one reading in LSB. The command prints the INL of codes 32 to 1023 and exits with 0, refuses a bad file with 2, and flags a sweep that its fit does not explain with 3.
 
 The fit assumes that each segment's error of the 4-3-3 split is the sum of its bits' errors, plus one bow across the MSB segments. Anything else shows only in the residual, so a sweep is flagged when the rms residual exceeds 2 SIGMA, any code's residual 5 SIGMA, or the mean of any 32 consecutive codes 5 SIGMA over the root of 32. At 0.5 LSB rms the smallest errors flagged in every noise seed were a bend of -1.6 LSB at code 32 and one code 4.3 to 4.6 LSB off (unit tests of commit 4d629eb); smaller ones can pass. The datasheet's Linearity test section gives the file format, the flags and the refusals.
-
-The IP has no clocked logic. The code bits drive the switch drivers directly, so it has no RTL, no OpenROAD flow and no logic fault.
 
 ## Results
 
