@@ -1,4 +1,4 @@
-lirladder model bench, all 1024 codes in Gray order with the ladder's labelled nets
+lirladder model bench, all 1024 codes in Gray order with the ladder's labelled nets, and a replica buffer swept alone
 * lirladder.bench puts the corner's header and the cells ahead of this deck, and reads sweep.txt
 
 vdd vdd 0 {vdd}
@@ -11,6 +11,15 @@ xcode vio 0 index code d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 graysweep
 xrange vio 0 range rangeinput select={gain-1}
 xdut vdd 0 vref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 range vout lirladder
 cload vout 0 10p
+
+* replica of the buffer, gain network and bias, whose transfer the model takes. Its input steps by one LSB
+* with the index through the ladder's output resistance R. R is one kit rppd unit of the ladder's geometry
+* and not an ideal resistor, so that it follows the corner's sheet resistance and temperature as the ladder does
+breplica replica_source 0 v={vref}*v(index)/1024
+xsource replica_source replica_in 0 rppd w=5e-6 l=384.8e-6 m=1 b=0
+xreplica vdd 0 replica_in range replica_out replica_fb replica_fb lirladder_output
+creplica replica_out 0 10p
+.save v(replica_in) v(replica_out)
 
 * the ladder's nets as the layout labels them; its devices are renumbered in the extraction
 .save v(code) v(vout) i(vsource) v(vref) v(xdut.xcore.vlad)

@@ -1,4 +1,4 @@
-"""Model bench: one ngspice sweep of the whole DAC, then the model built from it."""
+"""Model bench: one ngspice sweep of the whole DAC and of a replica buffer, then the model built from it."""
 
 import os
 import subprocess
@@ -63,10 +63,13 @@ def read_sweep(path):
 
 
 def sweep_of(columns):
-    """The model's view of a sweep: labelled net voltages, the output and the reference current."""
+    """The model's view of a sweep: labelled net voltages, the output, the reference current, and the
+    replica buffer's input and output."""
     try:
         sweep = {net: columns[vector(net)] for net in NETS}
         sweep["vout"] = columns["vout"]
+        sweep["buffer_input"] = columns["replica_in"]
+        sweep["buffer_output"] = columns["replica_out"]
         # ngspice's current of the source runs into its positive terminal, so the drawn current is its negative
         sweep["iref"] = -columns["vsource#branch"]
     except KeyError as missing:
@@ -92,12 +95,12 @@ def main():
         fallback_count = fallbacks.count(folder / "run.log")
         columns = read_sweep(folder / "sweep.txt")
         sweep = sweep_of(columns)
-    except (BenchError, fallbacks.LogError) as error:
+        model = Model.from_sweep(sweep, vref=vref, source=SOURCE_OHMS, gain=gain)
+        results = figures(model, sweep)
+    except (BenchError, fallbacks.LogError, SweepError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    model = Model.from_sweep(sweep, vref=vref, source=SOURCE_OHMS, gain=gain)
-    results = figures(model, sweep)
     results["gmin_fallbacks"] = fallback_count
     if branches:
         results["probe_unit_error_pct"], results["probe_switch_error_pct"] = probes.compare(

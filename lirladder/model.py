@@ -16,7 +16,8 @@ NOISE_LSB = 0.5
 
 @dataclasses.dataclass(frozen=True, eq=False)
 class Model:
-    """Solved ladder, and the buffer as vout = offset + gain * out + bend(out), offset and bend at the output."""
+    """Solved ladder, and the buffer as vout = offset + gain * out + bend(out), offset and bend at the output,
+    taken from the replica buffer's own sweep."""
 
     ladder: Ladder
     offset: float
@@ -27,9 +28,11 @@ class Model:
 
     @classmethod
     def from_sweep(cls, sweep, vref, source, gain):
-        """Model of one dc sweep over every code (arrays indexed by code, volts and amperes)."""
-        if "vout" not in sweep:
-            raise SweepError("the sweep has no vout")
+        """Model of one dc sweep: the ladder's nets at every code (arrays indexed by code, volts and amperes),
+        and the replica buffer's input and output at every point."""
+        for name in ("vout", "buffer_input", "buffer_output"):
+            if name not in sweep:
+                raise SweepError(f"the sweep has no {name}")
         out, vout = (np.asarray(sweep[name], dtype=float) for name in ("OUT", "vout"))
         if out.shape != (CODES,) or vout.shape != (CODES,):
             raise SweepError(f"a sweep has {CODES} codes, and this one has {out.size} of OUT and {vout.size} of vout")
@@ -38,16 +41,8 @@ class Model:
         if gain <= 0:
             raise SweepError(f"the range gain must be positive, not {gain}")
         ladder = branches.solve(sweep, vref, source)
-
-        # buffer line
-        design = np.column_stack([np.ones(CODES - LINE_FIRST), out[LINE_FIRST:]])
-        (offset, slope), *_ = np.linalg.lstsq(design, vout[LINE_FIRST:], rcond=None)
-
-        # bend near code 32, as a table rising in OUT
-        low = slice(FIRST, LINE_FIRST)
-        order = np.argsort(out[low], kind="stable")
-        bend = vout[low] - offset - slope * out[low]
-        return cls(ladder, float(offset), float(slope), out[low][order], bend[order], gain)
+        offset, slope, bend_input, bend = buffer_transfer(sweep["buffer_input"], sweep["buffer_output"], out)
+        return cls(ladder, offset, slope, bend_input, bend, gain)
 
     def buffer(self, out):
         """Buffer output for a ladder output, the bend falling to zero above its table."""
@@ -61,6 +56,34 @@ class Model:
     def transfer(self):
         """DAC output at every code."""
         return self.buffer(self.ladder_transfer[0])
+
+
+def buffer_transfer(inputs, outputs, out):
+    """Offset, gain and bend table of the replica buffer's sweep, which must cover the ladder's output
+    from code 32 up. The line is fitted above the ladder's output at code LINE_FIRST."""
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    if inputs.shape != (CODES,) or outputs.shape != (CODES,):
+        raise SweepError(f"the replica buffer's sweep has {CODES} points, and this one has {inputs.size} inputs "
+                         f"and {outputs.size} outputs")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise SweepError("the replica buffer's sweep is not finite")
+    order = np.argsort(inputs, kind="stable")
+    inputs, outputs = inputs[order], outputs[order]
+    if not np.all(np.diff(inputs) > 0):
+        raise SweepError(f"the replica buffer's input repeats {inputs[np.argmin(np.diff(inputs))]:.6g} V")
+    low, high = float(np.min(out[FIRST:])), float(np.max(out[FIRST:]))
+    if inputs[0] > low or inputs[-1] < high:
+        raise SweepError(f"the replica buffer's input spans {inputs[0]:.6g} to {inputs[-1]:.6g} V, "
+                         f"short of the ladder's output from {low:.6g} to {high:.6g} V")
+
+    # buffer line
+    line = inputs >= out[LINE_FIRST]
+    design = np.column_stack([np.ones(np.count_nonzero(line)), inputs[line]])
+    (offset, slope), *_ = np.linalg.lstsq(design, outputs[line], rcond=None)
+
+    # bend below the line, as a table rising in the input
+    bend = outputs[~line] - offset - slope * inputs[~line]
+    return float(offset), float(slope), inputs[~line], bend
 
 
 def _worst(estimated, truth):
@@ -102,6 +125,7 @@ def figures(model, sweep):
         "est_free_error_lsb": errors["free"],
         "est_noise_error_lsb": errors["noise"],
         "agreement_lsb": abs(truth.peak_inl[0] - transistors.peak_inl[0]),
+        "agreement_code_lsb": float(np.max(np.abs(truth.inl - transistors.inl))),
         "model_inl_lsb": truth.peak_inl[0],
         "transistor_inl_lsb": transistors.peak_inl[0],
         "flagged_seeds": flagged["structured"],
@@ -113,7 +137,7 @@ def figures(model, sweep):
         "unit_spread_pct": float(np.std(units, ddof=1) / np.mean(units)) * 100,
         "reference_switch_ohm": float(np.mean(ladder.reference_switch)),
         "ground_switch_ohm": float(np.mean(ladder.ground_switch)),
-        # offset at the buffer's input, as the offset bench reads it
-        "offset_mv": model.offset / model.range_gain * 1e3,
-        "gain_error_pct": (model.gain / model.range_gain - 1) * 100,
+        # the replica's offset at its input, as the offset bench reads the DAC's own buffer
+        "replica_offset_mv": model.offset / model.range_gain * 1e3,
+        "replica_gain_error_pct": (model.gain / model.range_gain - 1) * 100,
     }
