@@ -9,7 +9,7 @@ from lirladder import branches, estimate
 from lirladder.linearity import FIRST, SweepError, linearity
 from lirladder.network import CODES, Ladder
 
-# the buffer is a straight line from this code up, and bends below it
+# the buffer's line is fitted from the ladder's output at this code up, clear of its bend near code 32
 LINE_FIRST = 160
 NOISE_LSB = 0.5
 
@@ -45,8 +45,8 @@ class Model:
         return cls(ladder, offset, slope, bend_input, bend, gain)
 
     def buffer(self, out):
-        """Buffer output for a ladder output, the bend falling to zero above its table."""
-        return self.offset + self.gain * out + np.interp(out, self.bend_input, self.bend, right=0.0)
+        """Buffer output for a ladder output within the replica's sweep."""
+        return self.offset + self.gain * out + np.interp(out, self.bend_input, self.bend)
 
     @functools.cached_property
     def ladder_transfer(self):
@@ -60,7 +60,7 @@ class Model:
 
 def buffer_transfer(inputs, outputs, out):
     """Offset, gain and bend table of the replica buffer's sweep, which must cover the ladder's output
-    from code 32 up. The line is fitted above the ladder's output at code LINE_FIRST."""
+    from code 32 up. The bend is what the sweep leaves off the line at every point."""
     inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
     if inputs.shape != (CODES,) or outputs.shape != (CODES,):
         raise SweepError(f"the replica buffer's sweep has {CODES} points, and this one has {inputs.size} inputs "
@@ -81,9 +81,9 @@ def buffer_transfer(inputs, outputs, out):
     design = np.column_stack([np.ones(np.count_nonzero(line)), inputs[line]])
     (offset, slope), *_ = np.linalg.lstsq(design, outputs[line], rcond=None)
 
-    # bend below the line, as a table rising in the input
-    bend = outputs[~line] - offset - slope * inputs[~line]
-    return float(offset), float(slope), inputs[~line], bend
+    # bend at every point of the sweep, since a buffer fault can bend the transfer well above code LINE_FIRST
+    bend = outputs - offset - slope * inputs
+    return float(offset), float(slope), inputs, bend
 
 
 def _worst(estimated, truth):

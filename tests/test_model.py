@@ -37,16 +37,17 @@ def nets(planted):
 
 @dataclasses.dataclass(frozen=True)
 class Buffer:
-    """An ideal buffer with an offset, a gain error, and a bend below the ladder's output at code 100 that
-    reaches bend_lsb at the ladder's output at code 32."""
+    """An ideal buffer with an offset, a gain error, and a bend below the ladder's output at the knee's code
+    that reaches bend_lsb at the ladder's output at code 32."""
 
     bend_lsb: float = 0.0
     offset: float = OFFSET
     gain_error: float = GAIN_ERROR
+    knee: int = 100
 
     def __call__(self, volts, nets, gain):
         out = nets["OUT"]
-        depth = np.clip((out[100] - volts) / (out[100] - out[FIRST]), 0.0, None)
+        depth = np.clip((out[self.knee] - volts) / (out[self.knee] - out[FIRST]), 0.0, None)
         return self.offset + gain * (1 + self.gain_error) * volts + self.bend_lsb * lsb_of(nets, gain) * depth ** 2
 
 
@@ -177,6 +178,15 @@ def test_strong_bend_in_both_buffers_fails_the_estimator_and_not_the_agreement(s
     assert strong["agreement_code_lsb"] < 1e-3
     assert strong["model_inl_lsb"] > unbent["model_inl_lsb"]
     assert strong["est_noise_error_lsb"] == pytest.approx(unbent["est_noise_error_lsb"], abs=0.05)
+
+
+def test_bend_above_the_line_codes_is_carried(nets):
+    # a buffer fault can bend the transfer up to code 300 and more, above the codes where the line is fitted
+    bent = Buffer(-1.0, knee=300)
+    model, result = model_and_figures(sweep_with(nets, 2, bent), 2)
+    out, lsb = nets["OUT"], lsb_of(nets, 2)
+    assert np.max(np.abs(model.transfer() - bent(out, nets, 2))[FIRST:]) / lsb < 1e-3
+    assert result["agreement_code_lsb"] < 1e-3
 
 
 def test_sweep_without_vout_is_refused(nets):
