@@ -430,7 +430,11 @@ In the ``.ci/run`` on a clean clone of commit a7db43c, the sweeps needed 1 to 3 
 Model bench
 -----------
 
-The model bench (lirladder/bench.py) runs one ngspice netlist for each corner, range and seed: the whole DAC swept over the 1024 codes in Gray order, saving the output, the reference current, the buffer input and every labelled net of the ladder. The model is built from that sweep alone, so its mismatch is the same draw as the transistors'.
+The model bench (lirladder/bench.py) runs one ngspice netlist for each corner, range and seed. It holds the whole DAC, swept over the 1024 codes in Gray order, and a replica of the buffer with its gain network and bias. The replica is the top level's subcircuit lirladder_output, which the DAC itself places behind its ladder, so it carries the same wire loads. It shares the DAC's RANGE net and drives 10 pF of its own. A bench source steps the replica's input in the same sweep, VREF times the sweep index over 1024 (one LSB of range 1 a step), through one rppd unit of the ladder's geometry. That unit stands for the ladder's output resistance R and follows the corner's sheet resistance and temperature as the ladder does. The bench saves the DAC's output, the reference current, the buffer input and every labelled net of the ladder, and the replica's input and output.
+
+The top level places the buffer, the gain network, the bias and their wire loads as one subcircuit so that the replica is the same circuit. The split leaves the DAC's netlist and its mismatch draws as they were: ``signoff sim signoff/lirladder.toml offset --corner tt_3v3_27c --samples 10 -j 4`` gave the same twenty offsets to eleven digits on commit 1726353 and on the split top level of commit 9515eb6.
+
+The ladder is solved from the DAC's nets. The buffer's offset, gain and bend come from the replica's sweep alone, as a line fitted above the ladder's output at code 160 and a table of what the sweep leaves off that line at every point. The DAC's own output serves only the comparison. The replica draws its own mismatch and the endpoint fit removes offset and gain, so the comparison is one of nonlinearity: the solved ladder through the replica's bend against the DAC's own output. The printed replica_offset_mv and replica_gain_error_pct therefore describe the replica and not the DAC's buffer, whose offset the offset bench gives. Beside agreement_lsb, the difference of the two peak INLs as the specification words it, the bench prints agreement_code_lsb, the largest difference of the model's and the transistors' INL at any code from 32 to 1023. The rows agreement_code and agreement_code_mismatch of the project's own hold it at 0.2 LSB at every corner and range and in the ten seeds.
 
 Branch solution weighed by current
     The first solution of the 61 branch conductances took the current balance at every net and code as one least-squares system. A leg switch carries 25 uA on about 1 mV, so a voltage error of 1 uV there weighs as much as a 0.1 % error in a unit, and on a synthetic ladder with 1 uV of voltage noise the units came out up to 0.8 % wrong. The solution now takes two more passes, in which each code's balance is mapped back to net voltages through the inverse nodal matrix of the last pass, and the common scale is taken from the reference current against the VREF pin voltage and the ladder's input conductance. The same case then gives units within 8e-6 (tests/test_branches.py).
@@ -442,6 +446,86 @@ The check itself is ``signoff sim signoff/lirladder.toml model --schematic --cor
 
 Gain of the structured fit
     Every code is the sum of its bits times their binary weights, so a gain term is not independent of the ten bit errors. The structured fit therefore has offset, ten bit errors and the bow term in the MSB index, twelve independent columns, and the free fit has thirty. The gain sits in the nominal bit weights, scaled from the end-point readings. A falling sweep, such as a reversed code order, then leaves a residual and is flagged, where a free gain column would have fitted it.
+
+Agreement by construction
+    The buffer's offset, gain and bend were first fitted to the DAC's own output, the sweep that the model was then compared with, so the agreement could hardly fail. In the review of the release (Design review, Review of the release, V3), the DAC's output bent by -1 LSB at code 32 moved the transistors' peak INL from 0.054 to 0.924 LSB and agreement_lsb only to 0.0038 LSB. The buffer now comes from the replica, and agreement_code_lsb compares the two INL curves code by code. In tests/test_model.py a straight replica beside a DAC buffer bent by -1 LSB at code 32 gives an agreement_code_lsb of 0.93 LSB, and a bump that turns the transistors' peak INL over at its own code leaves agreement_lsb below 0.001 LSB while agreement_code_lsb reads twice that peak.
+
+Bend table cut at code 160
+    The replica's bend was first kept below the ladder's output at code 160 only, with the line above it, as the bend of the DAC's own sweep had been. With the planted fault cascode_bias_wrong_net, whose bend reaches code 288 in range 2, agreement_code_lsb then read 0.214 and 0.239 LSB at tt_3v3_27c (range 1 and 2), because the model dropped the part of the bend above code 160 that the replica's sweep held. These figures come from the fault's own runs in ``signoff run signoff/lirladder.toml --only faults -j 4`` on commit 74a0e61, which was stopped before its verdict. The table now covers the whole sweep. The model rebuilt that way from the same saved sweeps gave at most 0.025 LSB at every corner with the fault, and moved the design's own figures at tt_3v3_27c and ss_3v0_m40c by less than 0.0002 LSB, since the replica leaves its line above code 160 by at most 0.0003 LSB there. tests/test_model.py holds a bend that reaches code 300.
+
+Replica runs
+~~~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c --samples 0 -j 2``, the same command with ``--corner ss_3v0_m40c``, and ``signoff sim signoff/lirladder.toml model --samples 10 --corner tt_3v3_27c -j 4``, all on commit d3d1537, with the extracted ladder and the schematics of the buffer, the gain network and the bias. Ranges are given as range 1 / range 2, and the seeds as the range over seeds 1 to 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - est_error_lsb
+     - agreement_lsb
+     - agreement_code_lsb
+     - gmin_fallbacks
+   * - tt_3v3_27c
+     - 0.2950 / 0.2916
+     - 0.0059 / 0.0070
+     - 0.0075 / 0.0075
+     - 2 / 2
+   * - ss_3v0_m40c
+     - 0.2942 / 0.2921
+     - 0.0051 / 0.0051
+     - 0.0085 / 0.0085
+     - 8 / 14
+   * - ten seeds, range 1
+     - 0.2941 to 0.2956
+     - 0.0005 to 0.0085
+     - 0.0071 to 0.0110
+     - 2
+   * - ten seeds, range 2
+     - 0.2911 to 0.2920
+     - 0.0003 to 0.0080
+     - 0.0072 to 0.0115
+     - 1 to 4
+
+``signoff run signoff/lirladder.toml --only spec,faults -j 4`` on the same commit passed all 24 items of its spec check, so every bench still finds its vectors with the split top level. Its model runs at the other two corners gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - est_error_lsb
+     - agreement_lsb
+     - agreement_code_lsb
+     - gmin_fallbacks
+   * - ss_3v0_125c
+     - 0.3027 / 0.2989
+     - 0.0034 / 0.0040
+     - 0.0178 / 0.0178
+     - 2 / 2
+   * - ff_3v6_m40c
+     - 0.2929 / 0.2900
+     - 0.0035 / 0.0035
+     - 0.0038 / 0.0038
+     - 3 / 2
+
+At the corners the replica is the same circuit as the DAC's buffer with no mismatch, and est_error_lsb and agreement_lsb lie within 0.0001 LSB of those of the same commands on commit 1726353, before the replica, with the same fallback counts. In the seeds the replica's offset lies between -2.27 and 2.53 mV, its own draw, and the worst code-by-code difference stays within 0.0115 LSB (seed 10, range 2), far inside the 0.2 LSB of the row.
+
+The replica costs CPU time in every model sweep. The run.sp that the commands above left for one range, and the one of the same command on commit 1726353 before the replica, were rerun alone with ``ngspice -b`` on one thread under /usr/bin/time, before and after side by side, twice. The run.sp at ss_3v0_m40c came from commit 74a0e61, whose bench deck is the same. Every rerun included the split top level, which leaves the DAC's netlist as it was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Before, CPU s
+     - After, CPU s
+   * - tt_3v3_27c, range 1, 2 fallbacks
+     - 34.9, 35.1
+     - 36.4, 42.7
+   * - ss_3v0_m40c, range 2, 14 fallbacks
+     - 68.1, 69.9
+     - 79.7, 86.6
+
+Other work shared the machine, which spreads the times. The least times grow by 4 % at typical and 17 % at ss_3v0_m40c, where the fallback count stays the same, so the replica adds about 1.5 to 12 s to a sweep. Over the 28 model sweeps of CI and the 8 of the model's fault that comes to roughly 2 to 7 CPU-minutes, an estimate from these two sweeps and not a measurement of CI.
 
 Model's fault
 ~~~~~~~~~~~~~
@@ -467,7 +551,7 @@ The model's planted fault (tests/faults/cascode_bias_wrong_net.patch) wires the 
      - 0.0059 / 0.0069
      - 0.0054 / 0.096
 
-The structured fit cannot express a bend confined to the lowest codes, so the estimator's error against the model's noiseless INL rises above 0.4 LSB and the fault fails the estimator row with a figure. The agreement stays met, because the model takes the bend from the same sweep. In range 2 the bend reaches code 288, above the model's bend table (codes 32 to 159), and the agreement there moves by 0.09 LSB.
+The structured fit cannot express a bend confined to the lowest codes, so the estimator's error against the model's noiseless INL rises above 0.4 LSB and the fault fails the estimator row with a figure. The agreement stayed met in those runs, because the model then took the bend from the same sweep. In range 2 the bend reaches code 288, above the model's bend table of that time (codes 32 to 159), and the agreement there moved by 0.09 LSB.
 
 In ``signoff run signoff/lirladder.toml --release`` on commit 0675637 the fault failed the estimator row in all eight runs of its corners and ranges:
 
@@ -496,6 +580,39 @@ In ``signoff run signoff/lirladder.toml --release`` on commit 0675637 the fault 
      - 6.3 / 7.4
 
 At ff_3v6_m40c the fault leaves the buffer without a working first stage over most of the range, every noise seed is flagged, and the model's bend table no longer describes the output, so the agreement fails there too. At ss_3v0_m40c in range 2 the estimator's error lies only 0.012 LSB above its limit.
+
+The patch changes the buffer cell, so it bends the replica as it bends the DAC's buffer, and the model now takes that bend from the replica over its whole sweep. In ``signoff run signoff/lirladder.toml --only spec,faults -j 4`` on commit d3d1537, which ran the four faults of the configuration, the fault failed the estimator row in all eight runs, and the code-by-code agreement stayed met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - est_error_lsb (range 1 / 2)
+     - agreement_lsb
+     - agreement_code_lsb
+     - gmin_fallbacks
+   * - tt_3v3_27c
+     - 0.769 / 0.491
+     - 0.0023 / 0.0010
+     - 0.0076 / 0.0075
+     - 2 / 3
+   * - ss_3v0_125c
+     - 1.559 / 0.832
+     - 0.0095 / 0.0118
+     - 0.0179 / 0.0178
+     - 2 / 2
+   * - ss_3v0_m40c
+     - 0.662 / 0.411
+     - 0.0046 / 0.0057
+     - 0.0085 / 0.0085
+     - 9 / 18
+   * - ff_3v6_m40c
+     - 127.6 / 129.1
+     - 0.0000 / 0.0001
+     - 0.023 / 0.025
+     - 8 / 8
+
+With the whole bend in the model, the agreement at ff_3v6_m40c, which failed before, is met as well. At tt_3v3_27c in range 2 the estimator's error falls from 0.673 to 0.491 LSB, because the model no longer steps at code 160, where the old bend table ended, and no segment can express such a step. At ss_3v0_m40c in range 2 it still lies only 0.011 LSB above its limit, while tt_3v3_27c and ss_3v0_125c fail by a wide margin. The same run caught miller_quarter (29.9 deg at ff_3v6_m40c, range 1), startup_gate_low (no settle_us) and msb_unit_short (DNL 5.12 LSB). It took 20.3 minutes on 4 cores and 65.7 CPU-minutes, nearly all of it the spec check that the faults check needs for its clean side.
 
 Release runs
 ------------
