@@ -104,7 +104,7 @@ Results
 The table gives every row of the specification with its limit and its worst figure over the corners, the ranges and the seeds of |run|. INL is the peak endpoint-fit INL against the line through codes 32 and 1023, and DNL the peak of every step between them. The Source column says what each figure comes from:
 
 model
-   The Python model of the DAC, which solves the ladder's branch resistances and the buffer's offset, gain and bend from one 1024-code sweep of the transistors at the same corner, and runs the estimator on it.
+   The Python model of the DAC, which runs the estimator on it. The model bench runs one netlist for each corner, range and seed, which holds the whole DAC and a replica of the buffer with its gain network and bias. The ladder's branch resistances are solved from the DAC's 1024-code sweep, and the buffer's offset, gain and bend from the replica's own sweep through one ladder unit. The rows model_agreement (peak INL against peak INL) and agreement_code (the largest difference at any code) compare the model with the DAC's own output in the same run. The replica draws its own mismatch, and the endpoint fit removes offset and gain, so they compare nonlinearity.
 
 schematic
    The whole DAC in ngspice, with the buffer, gain network and bias from their schematics and the drawn ladder extracted with capacitance only.

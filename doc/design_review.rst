@@ -195,7 +195,7 @@ The released circuit was rerun on a clean clone, its netlists, layout and Python
      - The model agreement holds by construction, since the buffer's transfer is fitted to the VOUT sweep that the model is compared with.
      - serious
      - The buffer's transfer from a second instance of its own in the model bench's run, and a code-by-code agreement row.
-     - Not built yet. It stands in signoff/pending.
+     - The rows agreement_code and agreement_code_mismatch of signoff/lirladder.toml (at most 0.2 LSB at every corner, range and seed), fed by the replica buffer in benches/model.sp; tests/test_model.py, in which a DAC output bent by -1 LSB at code 32 beside a straight replica gives 0.93 LSB against 0.2, and the model follows the replica's sweep and not the DAC's. The design notes, Model bench, give the runs.
    * - V4
      - Metal3 covered every arm unit and the dummies but no leg or termination unit, so a shift under the cover moved every R against every 2R (0.34 LSB of DNL per 0.1 %).
      - serious
