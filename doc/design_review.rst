@@ -215,7 +215,7 @@ The released circuit was rerun on a clean clone, its netlists, layout and Python
      - The datasheet's results name an older run and an open verdict.
      - minor
      - Regenerate them from the release run of the current code.
-     - Not built yet. It stands in signoff/pending.
+     - doc/results.rst and the datasheet's figures, written by ``make datasheet`` from the signoff folders of a whole ``.ci/run`` on a clean clone, whose commit they name in their first lines and captions; the README's results give the same run.
    * - V8
      - Four size notes that the runs contradict (the input pair's offset share, the arm switches' r/2, the driver's margin, the output source's 150 uA).
      - minor
