@@ -112,7 +112,13 @@ schematic
 extracted ladder with wire share
    The same simulation, with the computed share of the ladder's wire, contact and via resistance added to the transfer code by code (see `Wire and bus resistance`_).
 
-Rows marked ladder judge the drawn ladder alone, extracted and driven through the host drivers. Stretch rows are reported and gate nothing.
+drawn geometry, computed
+   A figure computed from the drawn ladder without a simulation: the share of its wire, contact and via resistance, or the response of its placement to a gradient across the row of units.
+
+ngspice log
+   The number of gmin and source-stepping fallbacks in a 1024-code sweep, counted in the sweep's own log.
+
+Rows marked ladder judge the drawn ladder alone, extracted and driven through the host drivers. Rows marked buffer, gainnet and bias judge those blocks on their own testbenches. Those three blocks are not drawn yet, so their rows are judged on the schematics and stay pending until the layouts exist. Stretch rows are reported and gate nothing.
 
 .. include:: results.rst
 

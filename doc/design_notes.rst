@@ -635,7 +635,9 @@ With every row of the specification built, ``signoff run --release`` was run onc
      - SIGNOFF PASS (lock, spec 17 of 17, faults 4 of 4)
      - 30.8 min
 
-In the lirladder run the spec check took 1502 s and the four faults 346 s. Its worst figures equal those of the ``make signoff`` run of commit 8ec4204 that the README and the datasheet name.
+In the lirladder run the spec check took 1502 s and the four faults 346 s. Its worst figures equal those of the ``make signoff`` run of commit 8ec4204, which the datasheet named until the CI run below.
+
+The CI run of commit afcf7d8 (``.ci/run`` on a clean clone, empty HOME, 8 cores with nothing else running), the first with the model bench's replica, took 706 s of wall time and 65.1 CPU-minutes, against 657 s and 61.2 CPU-minutes for commit a7db43c. The 3.9 CPU-minutes more are about 6 s on each of the 36 model sweeps (28 in the spec check and 8 in the run of cascode_bias_wrong_net), within the 4 to 17 % that a single sweep grew by with the replica (Model bench). The other benches did not change. Every sweep of that run fell back at most 14 times in the judged runs and 18 times in a fault run. The README, doc/results.rst and the datasheet's figures come from that run.
 
 Block configurations
 --------------------

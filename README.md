@@ -34,9 +34,9 @@ The fit assumes that each segment's error of the 4-3-3 split is the sum of its b
 
 ## Results
 
-The figures come from build/signoff/*/spec/table.md of `.ci/run` on a clean clone of commit a7db43c, with an empty HOME and a read-only shared/ beside it, on 8 cores with nothing else running. It ran `signoff run` whole on all five configurations and exited 0 in 657 s of wall time and 61.2 CPU-minutes, the user and system time of `make check` and its children that `.ci/run` prints. On a 2-core machine that is at least 31 minutes, against an aim of 150 CPU-minutes (75 minutes on 2 cores). signoff/ladder.toml and signoff/lirladder.toml gave SIGNOFF PASS. The configurations of the buffer, the gain network and the bias gave SIGNOFF OPEN, with only their own rows pending, because those blocks are not drawn yet and their rows are judged on the schematics.
+The figures come from build/signoff/*/spec/table.md of `.ci/run` on a clean clone of commit afcf7d8, with an empty HOME and a read-only shared/ beside it, on 8 cores with nothing else running. It ran `signoff run` whole on all five configurations and exited 0 in 706 s of wall time and 65.1 CPU-minutes, the user and system time of `make check` and its children that `.ci/run` prints. On a 2-core machine that is at least 33 minutes, against an aim of 150 CPU-minutes (75 minutes on 2 cores). signoff/ladder.toml and signoff/lirladder.toml gave SIGNOFF PASS. The configurations of the buffer, the gain network and the bias gave SIGNOFF OPEN, with only their own rows pending, because those blocks are not drawn yet and their rows are judged on the schematics. doc/datasheet.rst gives the same run's figures (doc/results.rst, written by `make datasheet`).
 
-Every bench of signoff/lirladder.toml simulates the drawn ladder extracted with capacitance only, with the buffer, gain network and bias from their schematics. INL and DNL are those of the extracted ladder with the computed wire share added code by code. Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, which builds the Python model from one sweep of the transistors in the same run. The planted faults miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB), cascode_bias_wrong_net (estimator error 0.41 to 122 LSB) and ladder_leg_on_dummy (lvs) were caught in that run. doc/datasheet.rst still gives the figures of an older run (signoff/pending).
+Every bench of signoff/lirladder.toml simulates the drawn ladder extracted with capacitance only, with the buffer, gain network and bias from their schematics. INL and DNL are those of the extracted ladder with the computed wire share added code by code. Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, whose one netlist holds the whole DAC and a replica of the buffer with its gain network and bias. The model takes the ladder from the DAC's sweep and the buffer from the replica's own sweep, and is compared with the DAC's output, peak against peak and code by code. The planted faults miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB), cascode_bias_wrong_net (estimator error 0.41 to 129 LSB) and ladder_leg_on_dummy (lvs) were caught in that run.
 
 | Row | Limit | Worst, and where | Status |
 |---|---|---|---|
@@ -53,13 +53,14 @@ Every bench of signoff/lirladder.toml simulates the drawn ladder extracted with 
 | reference_current (reported) | no limit | 61.1 uA at typical | measured |
 | startup | at most 20 us | 1.12 at ss_3v0_125c, 1 us ramp | met |
 | estimator (model) | at most 0.4 LSB | 0.303 at ss_3v0_125c, range 1 | met |
-| model_agreement | at most 0.2 LSB | 0.0069 at typical, range 2 | met |
-| model_agreement_mismatch | at most 0.2 LSB | 0.0063, seed 6, range 1 | met |
+| model_agreement | at most 0.2 LSB | 0.0070 at typical, range 2 | met |
+| model_agreement_mismatch | at most 0.2 LSB | 0.0085, seed 6, range 1 | met |
+| agreement_code, agreement_code_mismatch (own rows) | at most 0.2 LSB | 0.0178 at ss_3v0_125c, range 1; 0.0115, seed 10, range 2 | met |
 | vref_peak_current (own row) | at most 5 mA | 3.15 at ff_3v6_m40c | met |
 | bbm_margin (own row) | at least 0.1 ns | 0.335 at ff_3v6_m40c | met |
 | wire_share_inl, wire_share_dnl (own rows) | at most 0.05 LSB | 0.0013 at ss_3v0_125c, 0.0004 at ff_3v6_m40c | met |
 | dc_fallbacks, model_fallbacks (own rows) | at most 20 | 14 at ss_3v0_m40c, range 2 | met |
-| dc_fallbacks_mismatch, model_fallbacks_mismatch (own rows) | at most 20 | 3, seed 1, range 2 | met |
+| dc_fallbacks_mismatch, model_fallbacks_mismatch (own rows) | at most 20 | 3, seed 1, range 2; 4, seed 2, range 2 | met |
 | ladder inl (signoff/ladder.toml) | at most 1.5 LSB | 0.076 at ss_3v0_125c | met |
 | ladder dc_fallbacks (own row) | at most 20 | 1 at ss_3v0_m40c | met |
 | gradient_linear_inl, gradient_linear_dnl (own rows) | at most 0.05 LSB | 0.0089, 0.0096 | met |
