@@ -766,6 +766,8 @@ On a 0.05 LSB grid, the smallest bend flagged in all 20 seeds has D = -1.6 LSB (
 
 Every threshold is pinned from both sides on the noiseless planted ladder. A pattern of plus and minus that follows bits 0 and 1 (plus where they agree) is orthogonal to every fitted term and has no mean over any four codes, so it sets the rms residual without touching the code and block figures: 1.9 times the noise passes and 2.1 times is flagged. One code at 4.9 and 5.15 times the noise, and a 32-code step at codes 400 to 431 that leaves 0.95 and 1.05 times the block limit after the fit, do the same for the other two flags. A bow of 7.8 LSB is recovered and one of 8.2 LSB is held at the 8 LSB bound. On scratch copies of lirladder/estimate.py of commit 4d629eb with the rms limit at 4 or 1 sigma, the bound at 16 or 4 LSB, either local limit one sigma higher or lower, the block 16 codes long, the overload margin doubled or halved, the range taken from the extreme readings, or a slope of -1 V a code let through, tests/test_estimate.py failed without its command-line tests, and with the file checks left out of the reading it failed in its command-line tests.
 
+On the model, none of the 560 noisy sweeps of the CI run of commit afcf7d8 (20 noise seeds on each of the 28 model runs of the spec check, corners and mismatch seeds) was flagged, by the structured fit or by the free one (flagged_seeds and flagged_free_seeds in each run's command.log).
+
 Tester files
    A byte-order mark is now accepted. A reading more than half the span of the 10th to 90th percentile of all 1024 readings outside that span is refused as an overload (exit 2, naming the code), so an overload at code 32 or 1023 cannot widen the range it is judged by. A sweep whose least-squares slope over codes 32 to 1023 is not positive is refused, since its two end readings alone can be wrong. A bit-reversed sweep stays inside the range and rises, and is flagged with exit 3. Both refusals are made when the file is read, so the model's own fits, which take a transfer straight from the model, are never refused and a model fault still fails with a figure. A closed standard output ends the command quietly, and ``pip install .`` gives the command ``lirladder-estimate``.
 
