@@ -637,6 +637,9 @@ With every row of the specification built, ``signoff run --release`` was run onc
 
 In the lirladder run the spec check took 1502 s and the four faults 346 s. Its worst figures equal those of the ``make signoff`` run of commit 8ec4204, which the datasheet named until the CI run below.
 
+Source of computed rows
+   doc/results.py first took a row's source from its bench alone, so the datasheet gave the gradient rows and the wire share as "extracted ladder with wire share" and the fallback rows as "model" or "schematic", and printed a count of 14 as 14.0. Those rows are computed from the drawn geometry or counted in an ngspice log, and the table now says so, with counts as whole numbers. The same generator also left the buffer, gain network and bias configurations out of the table; their rows now appear with the status pending and the reason from the run's report.
+
 The CI run of commit afcf7d8 (``.ci/run`` on a clean clone, empty HOME, 8 cores with nothing else running), the first with the model bench's replica, took 706 s of wall time and 65.1 CPU-minutes, against 657 s and 61.2 CPU-minutes for commit a7db43c. The 3.9 CPU-minutes more are about 6 s on each of the 36 model sweeps (28 in the spec check and 8 in the run of cascode_bias_wrong_net), within the 4 to 17 % that a single sweep grew by with the replica (Model bench). The other benches did not change. Every sweep of that run fell back at most 14 times in the judged runs and 18 times in a fault run. The README, doc/results.rst and the datasheet's figures come from that run.
 
 Block configurations
