@@ -1,4 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+set layout_top ladder
+source [file join $root layout shapes.tcl]
 set outdir [file join $root build layout]
 file mkdir $outdir
 
@@ -58,73 +60,6 @@ proc lane_r {slot} { set x [x_of $slot]; return [list [expr {$x + 0.2}] [expr {$
 proc centre {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
 proc track_y {track} { return [expr {$::track_y0 - $track * $::track_pitch}] }
 
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [snap [expr {min($x1, $x2)}]]
-    set xb [snap [expr {max($x1, $x2)}]]
-    set ya [snap [expr {min($y1, $y2)}]]
-    set yb [snap [expr {max($y1, $y2)}]]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc unpaint {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    erase $layer
-}
-
-# wire table
-set rows {}
-proc record {branch layer length width cuts} {
-    if {$branch eq ""} return
-    lappend ::rows [list $branch $layer [format %.3f $length] [format %.3f $width] $cuts]
-}
-
-# straight piece from (x1,y1) to (x2,y2), width w across the current
-proc wire {branch layer x1 y1 x2 y2 w} {
-    set h [expr {$w / 2.0}]
-    if {$x1 == $x2} {
-        rect $layer [expr {$x1 - $h}] $y1 [expr {$x2 + $h}] $y2
-        record $branch $layer [expr {abs($y2 - $y1)}] $w 0
-    } else {
-        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y2 + $h}]
-        record $branch $layer [expr {abs($x2 - $x1)}] $w 0
-    }
-}
-
-# cut count of Magic's squares-grid output for one side of an array
-proc cuts_along {span size space large} {
-    if {$large} { set space [expr {$space + 0.07}] }
-    return [expr {int(floor(($span - 0.01 + $space) / ($size + $space) + 1e-6))}]
-}
-
-array set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
-
-# cut array over a region, with both metals grown around it
-proc cuts {branch via x1 y1 x2 y2} {
-    lassign $::via_metals($via) lower upper
-    rect $lower [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    rect $upper [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    rect $via $x1 $y1 $x2 $y2
-    set dx [expr {abs($x2 - $x1)}]
-    set dy [expr {abs($y2 - $y1)}]
-    set large [expr {$dx >= 1.42 && $dy >= 1.42}]
-    set n [expr {[cuts_along $dx 0.19 0.22 $large] * [cuts_along $dy 0.19 0.22 $large]}]
-    record $branch $via 0 0 $n
-    return $n
-}
-
-proc label_net {name layer x1 y1 x2 y2 {port 0}} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    label $name c $layer
-    if {$port} {
-        select area label
-        port make
-        select clear
-    }
-}
-
 # squares of metal2 to metal5 in a branch so far, which share one sheet resistance in every style
 proc squares {branch} {
     set total 0.0
@@ -135,21 +70,6 @@ proc squares {branch} {
         }
     }
     return $total
-}
-
-# device cells from the kit's generators
-proc device_cell {name draw params} {
-    load $name
-    box values 0 0 0 0
-    set defaults [[string map {_draw _defaults} $draw]]
-    $draw [dict merge $defaults $params]
-    load ladder
-}
-
-proc place {cell x y} {
-    load ladder
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
 }
 
 # rppd units: every unit shares one geometry; 'bar 0' keeps single contacts (CntB.h1)
@@ -779,14 +699,7 @@ foreach k {0 1 2 3 4 5 6 7 8} { lappend order arm$k }
 foreach k {9 8 7 6 5 4 3 2 1 0} { lappend order vref$k }
 foreach k {9 8 7 6 5 4 3 2 1 0} { lappend order vss$k }
 lappend order vss_term
-set csv [open [file join $outdir ladder_wires.csv] w]
-puts $csv "branch,layer,length_um,width_um,cuts"
-foreach branch $order {
-    foreach row $rows {
-        if {[lindex $row 0] eq $branch} { puts $csv [join $row ,] }
-    }
-}
-close $csv
+write_wires [file join $outdir ladder_wires.csv] $order
 
 # placement of every unit: a leg's unit 1 carries its node, unit 2 meets its switch pair
 set csv [open [file join $outdir ladder_placement.csv] w]
