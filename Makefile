@@ -16,10 +16,13 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SYSTEM_PYTHON ?= python3
 
+# KLayout's Python, for the layout pictures
+PYTHON_EXE ?= python3
+
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
 
-.PHONY: all venv netlist layout sim block crossings test signoff check clean datasheet
+.PHONY: all venv netlist layout layout-figures sim block crossings test signoff check clean datasheet
 
 all: netlist
 
@@ -116,6 +119,11 @@ signoff: netlist layout venv
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
+
+# a small picture of every drawn cell for the datasheet, with KLayout's Python
+layout-figures: layout
+	for cell in ladder $(DRAWN); do \
+	  $(PYTHON_EXE) doc/plot_layout.py build/layout/$$cell.gds --output doc/$${cell}_layout.png || exit 1; done
 
 # the datasheet's table and figures from the signoff folders of one run, RUN=build/signoff/lirladder unless given
 datasheet: venv

@@ -1,4 +1,4 @@
-"""Draw build/layout/ladder.gds as a small PNG, with the kit's layer colours."""
+"""Draw one built cell, build/layout/ladder.gds unless another is named, as a small PNG with the kit's layer colours."""
 
 import argparse
 import os

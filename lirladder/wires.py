@@ -164,19 +164,19 @@ def read_rules(path, style):
 
 # wire table
 
-def read_table(path):
+def read_table(path, branches=BRANCHES):
     path = Path(path)
-    pieces = [piece(path, number, *row) for number, row in tables.rows(path, HEADER, WireError)]
+    pieces = [piece(path, number, *row, branches=branches) for number, row in tables.rows(path, HEADER, WireError)]
 
-    missing = [branch for branch in BRANCHES if branch not in {item.branch for item in pieces}]
+    missing = [branch for branch in branches if branch not in {item.branch for item in pieces}]
     if missing:
         raise WireError(f"{path} has no row for {' '.join(missing)}")
     return pieces
 
 
-def piece(path, number, branch, layer, length, width, cuts):
+def piece(path, number, branch, layer, length, width, cuts, branches=BRANCHES):
     where = f"{path}, line {number}"
-    if branch not in BRANCHES:
+    if branch not in branches:
         raise WireError(f"{where}: unknown branch {branch}")
     if layer not in METALS + CUTS:
         raise WireError(f"{where}: unknown layer {layer}")
@@ -193,16 +193,16 @@ def piece(path, number, branch, layer, length, width, cuts):
     return Piece(branch, layer, length, width, int(count))
 
 
-def resistances(pieces, rules):
+def resistances(pieces, rules, branches=BRANCHES):
     """Metal and cut resistance of every branch, in ohm."""
-    metal = dict.fromkeys(BRANCHES, 0.0)
-    cuts = dict.fromkeys(BRANCHES, 0.0)
+    metal = dict.fromkeys(branches, 0.0)
+    cuts = dict.fromkeys(branches, 0.0)
     for item in pieces:
         if item.layer in METALS:
             metal[item.branch] += rules.sheet[item.layer] * item.length / item.width
         else:
             cuts[item.branch] += rules.cut[item.layer] / item.cuts
-    return {branch: Resistance(metal[branch], cuts[branch]) for branch in BRANCHES}
+    return {branch: Resistance(metal[branch], cuts[branch]) for branch in branches}
 
 
 def buses(resistance):
