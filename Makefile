@@ -49,7 +49,7 @@ build/spice/ladder.spice: xschem/bbmdriver.sch xschem/bbmdriver.sym
 # drawn blocks besides the ladder, each by layout/BLOCK.tcl
 DRAWN :=
 
-layout: build/layout/ladder.gds build/layout/ladder_wires.txt $(DRAWN:%=build/layout/%.gds)
+layout: build/layout/ladder.gds build/layout/ladder_wires.txt $(DRAWN:%=build/layout/%.gds) build/layout/block_wires.txt
 
 # magic writes the cell, its wire table and its placement; its rppd units lack EXTBlock, which is added after.
 # magic exits 0 after a script error, so the log and every output are checked. The cell is kept only when
@@ -119,6 +119,12 @@ signoff: netlist layout venv
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
+
+# resistance of the drawn blocks' judged connections and their shares, from the wire tables of the layout build
+build/layout/block_wires.txt: $(DRAWN:%=build/layout/%.gds) lirladder/blockwires.py lirladder/wires.py venv
+	$(PYTHON) -m lirladder.blockwires build/layout/buffer_wires.csv build/layout/gainnet_wires.csv \
+	  build/layout/bias_wires.csv > $@.part
+	@mv $@.part $@
 
 # a small picture of every drawn cell for the datasheet, with KLayout's Python
 layout-figures: layout

@@ -106,10 +106,10 @@ The table gives every row of the specification with its limit and its worst figu
 model
    The Python model of the DAC, which runs the estimator on it. The model bench runs one netlist for each corner, range and seed, which holds the whole DAC and a replica of the buffer with its gain network and bias. The ladder's branch resistances are solved from the DAC's 1024-code sweep, and the buffer's offset, gain and bend from the replica's own sweep through one ladder unit. The rows model_agreement (peak INL against peak INL) and agreement_code (the largest difference at any code) compare the model with the DAC's own output in the same run. The replica draws its own mismatch, and the endpoint fit removes offset and gain, so they compare nonlinearity.
 
-schematic
-   The whole DAC in ngspice, with the buffer, gain network and bias from their schematics and the drawn ladder extracted with capacitance only.
+extracted
+   The whole DAC in ngspice, with all four cells (ladder, buffer, gain network and bias) extracted from their layouts with capacitance only. The block rows simulate their own testbenches in the same way, with every block of the testbench extracted.
 
-extracted ladder with wire share
+extracted, with wire share
    The same simulation, with the computed share of the ladder's wire, contact and via resistance added to the transfer code by code (see `Wire and bus resistance`_).
 
 drawn geometry, computed
@@ -118,7 +118,7 @@ drawn geometry, computed
 ngspice log
    The number of gmin and source-stepping fallbacks in a 1024-code sweep, counted in the sweep's own log.
 
-Rows marked ladder judge the drawn ladder alone, extracted and driven through the host drivers. Rows marked buffer, gainnet and bias judge those blocks on their own testbenches. Those three blocks are not drawn yet, so their rows are judged on the schematics and stay pending until the layouts exist. Stretch rows are reported and gate nothing.
+Rows marked ladder judge the drawn ladder alone, extracted and driven through the host drivers. Rows marked buffer, gainnet and bias judge those blocks on their own testbenches, with the blocks that bias and load them. Stretch rows are reported and gate nothing. The wiring between the four cells is not drawn yet, so every testbench that joins them keeps the estimated loads of those wires (10 to 30 fF a net). The table after the rows gives each drawn cell's area and the capacitance that its extraction adds.
 
 .. include:: results.rst
 
@@ -135,6 +135,28 @@ Wire and bus resistance
 The drawn ladder is extracted with capacitance only, so no wire resistance reaches a simulation by itself. The resistance of every leg, arm and termination connection and of the VREF and VSS buses is computed from the drawn geometry with the kit's sheet resistance and resistance per cut (the high style at ss). Its share of the INL and DNL is added to the simulated transfer code by code, with its sign, before the peaks are taken. The share depends on the process corner alone and is the same in both ranges.
 
 In |run|, the share was at most |wire_inl| of INL (|wire_inl_where|) and |wire_dnl| of DNL (|wire_dnl_where|), and at least |wire_inl_least| and |wire_dnl_least| (|wire_inl_least_where|). The specification allows 0.05 LSB for each.
+
+The buffer, gain network and bias are extracted with capacitance only as well. Where their wire resistance could move a figure, it is computed from the drawn geometry in the same way (lirladder/blockwires.py, from the layout build), and each share below is the largest of the three process corners in the layout build of |run|. Each was found negligible, so none is added to a simulated figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Connection
+     - Share
+     - Effect
+   * - Input pair sources, from the tail to each side
+     - |wire_offset|
+     - Offset, the difference of the two paths times 15 uA, against the specification's 8 mV
+   * - Feedback pair, every connection of each resistor
+     - |wire_gain| (|wire_gain_lsb| at full scale)
+     - Gain error in range 2, from the difference of the two paths against one unit
+   * - Output path, from the output devices to VOUT
+     - |wire_output|, |wire_output_drop| at 50 uA
+     - Inside the loop, because the gain network senses VOUT, so the drop is divided by the loop gain
+   * - Bias resistor connections
+     - |wire_bias|
+     - Bias current, in series with R1
 
 Linearity test
 --------------

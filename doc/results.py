@@ -17,10 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RUN = "build/signoff/lirladder"
 TYPICAL = "tt_3v3_27c"
 BLOCKS = ("buffer", "gainnet", "bias")
+CELLS = ("ladder",) + BLOCKS
 
 SOURCES = {
     "model": "model",
-    "dc": "extracted ladder with wire share",
+    "dc": "extracted, with wire share",
 }
 
 
@@ -168,7 +169,7 @@ def source_of(spec):
         return "ngspice log"
     if figure.startswith(("gradient_", "wire_")):
         return "drawn geometry, computed"
-    return SOURCES.get(bench, "schematic")
+    return SOURCES.get(bench, "extracted")
 
 
 def shown(value, unit):
@@ -211,6 +212,21 @@ def list_table(title, header, rows, widths):
     return lines
 
 
+def areas(runs):
+    """Area and wiring capacitance of every drawn cell, from the lvs and pex figures of the configurations."""
+    rows = []
+    for cell in CELLS:
+        for each in runs:
+            figures = each.report["figures"]
+            if f"{cell}.area_um2" in figures and f"{cell}.wiring_fF" in figures:
+                area, wiring = float(figures[f"{cell}.area_um2"]), float(figures[f"{cell}.wiring_fF"])
+                rows.append([cell, f"{significant(area)} um2", f"{significant(wiring)} fF", each.config])
+                break
+        else:
+            raise RunError(f"no configuration of the run gave the area and wiring of {cell}")
+    return rows
+
+
 def reference_current(run):
     """Peak reference current in the model bench's sweep at typical, range 1, and the codes that draw it."""
     sweep = sweep_of(read_sweep(run.bench_folder("model", TYPICAL, 1) / "sweep.txt"))
@@ -246,6 +262,8 @@ def substitutions(run, name):
             f".. |{key}_least_where| replace:: {describe_where(low[0])}",
         ]
 
+    lines += block_wires(run)
+
     estimator = run.figure("estimator")
     free, free_where = free_fit(run)
     lines += [
@@ -254,6 +272,32 @@ def substitutions(run, name):
         f".. |estimator_free| replace:: {significant(free)} LSB",
         f".. |estimator_free_where| replace:: {describe_where(free_where)}",
     ]
+    return lines
+
+
+def block_wires(run):
+    """The drawn blocks' wire shares that the layout build of the run's clone computed, at their worst process."""
+    path = run.folder.parent.parent / "layout" / "block_wires.txt"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"{path}: {error.strerror}") from None
+    printed = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise RunError(f"{path}: unreadable line {line!r}")
+        printed[name] = float(value)
+
+    lines = []
+    for field, unit, key in (("offset_uv", "uV", "wire_offset"), ("gain_share_pct", "%", "wire_gain"),
+                             ("gain_share_lsb", "LSB", "wire_gain_lsb"), ("output_ohm", "ohm", "wire_output"),
+                             ("output_drop_uv", "uV", "wire_output_drop"), ("bias_share_pct", "%", "wire_bias")):
+        values = {process: printed.get(f"{process}_{field}") for process in ("tt", "ss", "ff")}
+        if None in values.values():
+            raise RunError(f"{path} has no {field} for every process")
+        process = max(values, key=lambda each: abs(values[each]))
+        lines += [f".. |{key}| replace:: {significant(values[process], 2)} {unit} ({process})"]
     return lines
 
 
@@ -282,6 +326,9 @@ def render(run, blocks, name):
         "",
     ]
     lines += list_table(f"Rows of the specification, {quoted(name)}", header, rows, [12, 30, 10, 9, 14, 12, 8])
+    lines += [""]
+    lines += list_table(f"Drawn cells, {quoted(name)}", ["Cell", "Area", "Wiring capacitance", "From"],
+                        areas(blocks), [10, 10, 12, 20])
     verdicts = [f"SIGNOFF {each.report['verdict']} on {each.config}" for each in blocks + [run]]
     lines += [
         "",
