@@ -85,17 +85,17 @@ The second runs the tests: the unit tests and the whole sign-off, with every cor
 
     make check
 
-The unit tests cover the linearity code, the wire share, the placement's gradient response, the cover check, the gmin-fallback count, the estimator (planted segment errors in 20 noise seeds, a bit-reversed order, planted local errors, its thresholds from both sides, refused tester files and the installed command), the current-law solution of the ladder, the device-probe check and the model, and run the measurement blocks of the function, step, loop, supply, startup and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
+The unit tests cover the linearity code, the wire shares of the ladder and the other drawn blocks, the placement's gradient response, the cover check, the gmin-fallback count, the estimator (planted segment errors in 20 noise seeds, a bit-reversed order, planted local errors, its thresholds from both sides, refused tester files and the installed command), the current-law solution of the ladder, the device-probe check and the model, and run the measurement blocks of the function, step, loop, supply, startup and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
 
 In the repository the estimator also runs as `build/venv/bin/python -m lirladder.estimate SWEEP --noise-lsb SIGMA`.
 
-`make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the ladder in Magic into build/layout, with its wire table and the resistance of every branch and bus in ladder_wires.txt, the place of every unit in ladder_placement.csv and the metal cover of every unit in ladder_cover.txt, and fails when the units are not covered alike. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out.
+`make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the four cells in Magic into build/layout. For the ladder it also writes its wire table and the resistance of every branch and bus in ladder_wires.txt, the place of every unit in ladder_placement.csv and the metal cover of every unit in ladder_cover.txt, and fails when the units are not covered alike. For the buffer, the gain network and the bias it writes the wire tables of the connections whose resistance could move a figure, and block_wires.txt gives their resistance and shares. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out.
 
-The Makefile makes the project's own Python environment in build/venv from requirements.txt, and the tests and the post scripts of the benches run in it. doc/plot_layout.py draws doc/ladder_layout.png from the built layout and needs Python with KLayout's module (`$PYTHON_EXE doc/plot_layout.py`).
+The Makefile makes the project's own Python environment in build/venv from requirements.txt, and the tests and the post scripts of the benches run in it. `make layout-figures` draws the picture of every built cell under doc/ with doc/plot_layout.py, which needs Python with KLayout's module ($PYTHON_EXE).
 
 ## Tools
 
-The sign-off is made by `signoff`, a command installed on the build machine, which the project needs and does not contain. It runs the benches at every corner of the locked limits, holds each figure to the specification's limits, checks the drawn ladder's DRC and LVS, extracts it and plants the faults. `make check` runs it on five configurations, each run whole even when an earlier one fails: signoff/ladder.toml (the drawn ladder alone), signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml (one row each on the buffer, the gain network and the bias, judged on their schematics until they are drawn), and signoff/lirladder.toml (the whole DAC). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+The sign-off is made by `signoff`, a command installed on the build machine, which the project needs and does not contain. It runs the benches at every corner of the locked limits, holds each figure to the specification's limits, checks the DRC and LVS of the four drawn cells, extracts them and plants the faults. `make check` runs it on five configurations, each run whole even when an earlier one fails: signoff/ladder.toml (the drawn ladder alone), signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml (one row each on the drawn buffer, gain network and bias, each testbench with the blocks that bias and load it, all extracted), and signoff/lirladder.toml (the whole DAC). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
 The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with the kit's device generators for the layout, KLayout to add the layer that Magic leaves out of the rppd units and to measure the units' metal cover, GNU make, and Python 3 with numpy, scipy, matplotlib, pytest and KLayout's module (requirements.txt). `.ci/run` installs the Debian packages that it needs and runs `make check`, which makes the Python environment first.
 
@@ -106,9 +106,9 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with th
 | xschem/ | the leaf cells ladder, buffer, gainnet and bias, the break-before-make switch driver bbmdriver that the ladder places once a bit (.sch and .sym), and the xschemrc |
 | spice/ | lirladder.spice, the hand-written top level |
 | benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, the loop-gain measurement that both loop benches include in loopgain.spice, and each block's own bench in block/ |
-| lirladder/ | linearity.py, the endpoint-fit INL and DNL; post.py, the dc bench's post script, which adds the wire share to them; fallbacks.py, the count of gmin fallbacks in a sweep's log; wires.py, the share of the drawn ladder's wire resistance; placement.py, the response of the drawn placement to gradients across the row; estimate.py, the segment estimator with its command line; network.py, the nodal solution of the ladder; branches.py, its branch resistances by the current law; model.py, the model DAC; bench.py and probes.py, the model bench |
-| layout/ | ladder.tcl, the Magic script that draws the ladder, extblock.py, which adds EXTBlock to its GDS, and cover.py, which checks that every unit has the same metal cover |
+| lirladder/ | linearity.py, the endpoint-fit INL and DNL; post.py, the dc bench's post script, which adds the wire share to them; fallbacks.py, the count of gmin fallbacks in a sweep's log; wires.py, the share of the drawn ladder's wire resistance; blockwires.py, that of the drawn buffer, gain network and bias; placement.py, the response of the drawn placement to gradients across the row; estimate.py, the segment estimator with its command line; network.py, the nodal solution of the ladder; branches.py, its branch resistances by the current law; model.py, the model DAC; bench.py and probes.py, the model bench |
+| layout/ | ladder.tcl, buffer.tcl, gainnet.tcl and bias.tcl, the Magic scripts that draw the four cells, shapes.tcl, the drawing procedures that they share, extblock.py, which adds EXTBlock to the rppd bodies of a GDS, and cover.py, which checks that every ladder unit has the same metal cover |
 | signoff/ | lirladder.toml, ladder.toml, buffer.toml, gainnet.toml and bias.toml, the locked limits file of each, and pending |
 | crossings/ | crossings.toml, the configuration of the crossings that CI leaves out |
 | tests/ | pytest tests, their cases, and the planted faults in faults/ |
-| doc/ | datasheet.rst with its generated results.rst and its figures (results.py and plots.py draw them from a signoff run with `make datasheet RUN=...`), design_review.rst, design_notes.rst, and the picture of the drawn ladder with its script |
+| doc/ | datasheet.rst with its generated results.rst and its figures (results.py and plots.py draw them from a signoff run with `make datasheet RUN=...`), design_review.rst, design_notes.rst, and the pictures of the drawn cells with their script |
