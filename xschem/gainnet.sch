@@ -53,12 +53,3 @@ C {lab_pin.sym} 680 250 0 0 {name=l24 lab=range_n}
 C {lab_pin.sym} 720 280 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 720 250 0 1 {name=l26 lab=VSS}
 T {switch off in 3 ns at ss} 660 300 0 0 0.2 0.2 {}
-T {wire load} 1100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 70 0 1 {name=l27 lab=FB}
-C {lab_pin.sym} 1100 130 0 1 {name=l28 lab=VSS}
-T {route to the buffer input} 1060 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 70 0 1 {name=l29 lab=switch_gate}
-C {lab_pin.sym} 1400 130 0 1 {name=l30 lab=VSS}
-T {local} 1360 150 0 0 0.2 0.2 {}
