@@ -4,16 +4,14 @@ source [file join $root layout shapes.tcl]
 set outdir [file join $root build layout]
 file mkdir $outdir
 
-# feedback row: each resistor is four 96.2 um units in series, interleaved about the centre of the row
-# (D dummy, U upper, L lower), so both share one centroid at x = 45 um
+# feedback row (D dummy, U upper, L lower), each resistor four units in series with one shared centroid
 set pitch 10.0
 set unit_l 96.2
 set unit_w 5.0
 set half [expr {$unit_l / 2.0}]
 set order {D U L L U U L L U D}
 
-# series order of each resistor's units: the first unit's bottom head is its outer end (OUT, or the switch
-# drain), the last one's bottom head is its FB end, and the heads between are joined top, bottom, top
+# series order of each resistor's units, from its outer end to its FB end
 set chain(upper) {1 4 5 8}
 set chain(lower) {7 6 3 2}
 
@@ -21,7 +19,7 @@ proc x_of {slot} { return [expr {$slot * $::pitch}] }
 proc lane {slot} { set x [x_of $slot]; return [list [expr {$x - 4.6}] [expr {$x - 0.4}]] }
 proc centre {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
 
-# vertical plan; every head sits the same distance from its own body end
+# vertical plan
 set pad_top [expr {$half + 3.1}]
 set lane_top [expr {-$half - 3.2}]
 set head_bottom [expr {-$half - 7.6}]
@@ -36,7 +34,7 @@ set track_y(upper) [expr {-$half - 12.6}]
 set track_y(lower) [expr {$track_y(upper) - 6.0}]
 set track_y(fb) [expr {$track_y(lower) - 6.0}]
 
-# switch, driver and bus rows below the tracks
+# switch, driver and bus rows
 set switch_x 70.0
 set switch_y -88.0
 set drain_bar_y -79.5
@@ -92,7 +90,7 @@ device_cell secondn sg13g2::sg13_hv_nmos_draw [concat {w 1} $driver_nmos]
 
 load gainnet
 
-# one unit with its head pads and its plate; every unit, dummies too, has the same contacts, cuts and plate
+# one unit with its head pads and plate, alike on every unit
 proc unit_at {slot top_branch bottom_branch} {
     global half pad_top lane_top head_bottom plate_w
     set x [x_of $slot]
@@ -143,8 +141,7 @@ for {set slot 0} {$slot < [llength $order]} {incr slot} {
     }
 }
 
-# top straps
-# each resistor's first and second, and third and fourth, units joined above the row, the lower pair inside
+# top straps, the lower resistor's inside
 foreach side {upper lower} {
     set ys $strap_y($side)
     foreach {a b} [list [lindex $chain($side) 0] [lindex $chain($side) 1] [lindex $chain($side) 2] [lindex $chain($side) 3]] {
@@ -200,8 +197,7 @@ foreach side {upper lower} {
     }
 }
 
-# FB track
-# both FB ends come down to one track, labelled halfway between them, so fb_upper and fb_lower are alike
+# FB track, labelled halfway between the two FB ends
 set fb_upper_slot [lindex $chain(upper) 3]
 set fb_lower_slot [lindex $chain(lower) 3]
 set y $track_y(fb)
@@ -215,9 +211,7 @@ record fb_upper metal4 [expr {abs($xu - $fb_x)}] $track_w 0
 record fb_lower metal4 [expr {abs($xl - $fb_x)}] $track_w 0
 label_net FB metal4 [expr {$fb_x - 1}] [expr {$y - 1}] [expr {$fb_x + 1}] [expr {$y + 1}] 1
 
-# outer ends
-# the OUT lane and the switch drain lane run down to the same height, so out_upper and lower_switch match
-# as far as the switch's own bar
+# outer ends, both lanes down to the same height
 set out_slot [lindex $chain(upper) 0]
 set drain_slot [lindex $chain(lower) 0]
 lassign [lane $out_slot] la lb
@@ -230,8 +224,7 @@ rect metal3 $la [expr {$drain_bar_y - 1.3}] $lb $head_bottom
 record lower_switch metal3 [expr {$head_bottom - $drain_bar_y}] [expr {$lb - $la}] 0
 cuts lower_switch via2 [expr {$la + 0.2}] [expr {$drain_bar_y - 1.1}] [expr {$lb - 0.2}] [expr {$drain_bar_y + 1.1}]
 
-# range switch
-# 20 fingers of 7.5 um; drains (odd columns) combed up to the drain bar, sources down to the source bar
+# range switch, drains combed up and sources down
 set finger_pitch 0.83
 set columns 21
 place rangeswitch $switch_x $switch_y
@@ -264,8 +257,7 @@ tie hvpsd hvpsc [expr {$switch_x - 8.4}] [expr {$tap_y - 0.3}] [expr {$switch_x 
 rect metal2 $bar_left [expr {$tap_y - 0.4}] $bar_right $source_bar_y
 cuts "" via1 [expr {$switch_x - 8.2}] [expr {$tap_y - 0.2}] [expr {$switch_x + 8.2}] [expr {$tap_y + 0.2}]
 
-# switch driver
-# two inverters, PMOS over NMOS, gates joined in metal1 between them; drains on the left, toward the switch
+# switch driver, PMOS over NMOS, drains toward the switch
 proc inverter {x pcell ncell pgate ngate} {
     global y_p y_n
     place $pcell $x $y_p
@@ -289,20 +281,20 @@ inverter $x2 secondp secondn -1.1 0.6
 rect metal1 [expr {$x1 - 0.15}] [expr {$gate_y - 0.2}] [expr {$x1 + 1.6}] [expr {$gate_y + 0.2}]
 label_net RANGE metal1 [expr {$x1 + 1.1}] [expr {$gate_y - 0.1}] [expr {$x1 + 1.5}] [expr {$gate_y + 0.1}] 1
 
-# range_n from the first inverter's drains to the second inverter's gates. A via region under 0.2 um
-# gets no cut from Magic's squares-grid output, so every single via is drawn 0.2 um square
+# range_n. A via region under 0.2 um gets no cut from Magic's squares-grid output, so every single via
+# is drawn 0.2 um square
 rect metal1 [expr {$x2 - 0.15}] [expr {$gate_y - 0.2}] [expr {$x2 + 0.55}] [expr {$gate_y + 0.2}]
 cuts "" via1 [expr {$x2 + 0.25}] [expr {$gate_y - 0.1}] [expr {$x2 + 0.45}] [expr {$gate_y + 0.1}]
 rect metal2 [expr {$x2 + 0.15}] [expr {$gate_y - 0.2}] [expr {$x1 - 0.315}] [expr {$gate_y + 0.2}]
 label_net range_n metal2 [expr {$x1 - 1.5}] [expr {$gate_y - 0.1}] [expr {$x1 - 1.1}] [expr {$gate_y + 0.1}]
 
-# switch_gate: the switch's gate strap carried right in metal1 to the second inverter's drains
+# switch_gate
 rect metal1 [expr {$switch_x + 8.0}] [expr {$gate_y - 0.08}] [expr {$x2 - 1.0}] [expr {$gate_y + 0.08}]
 cuts "" via1 [expr {$x2 - 1.2}] [expr {$gate_y - 0.1}] [expr {$x2 - 1.0}] [expr {$gate_y + 0.1}]
 rect metal2 [expr {$x2 - 1.3}] [expr {$gate_y - 0.15}] [expr {$x2 - 0.315}] [expr {$gate_y + 0.15}]
 label_net switch_gate metal2 [expr {$x2 - 0.9}] [expr {$gate_y - 0.1}] [expr {$x2 - 0.6}] [expr {$gate_y + 0.1}]
 
-# driver supplies: VDD on a metal2 rail over the n-tap, VSS from the p-tap down to the bus
+# driver supplies
 set driver_left [expr {$x2 - 1.0}]
 set driver_right [expr {$x1 + 1.0}]
 tie hvnsd hvnsc $driver_left [expr {$y_p + 2.7}] $driver_right [expr {$y_p + 3.3}]
@@ -318,8 +310,7 @@ rect metal2 [expr {$drop - 1.0}] [expr {[lindex $vss_bus 1] - 2.0}] [expr {$drop
 cuts "" via2 [expr {$drop - 0.8}] [expr {[lindex $vss_bus 1] - 1.8}] [expr {$drop + 0.8}] [expr {[lindex $vss_bus 1] - 0.3}]
 cuts "" via3 [expr {$drop - 0.8}] [expr {[lindex $vss_bus 1] - 1.8}] [expr {$drop + 0.8}] [expr {[lindex $vss_bus 1] - 0.3}]
 
-# lead capacitor
-# top plate to OUT through TopMetal1 and a via stack on the OUT lane, bottom plate up to the FB track
+# lead capacitor, top plate to the OUT lane
 place lead $cap_x $cap_y
 lassign [lane $out_slot] la lb
 set stack_low [expr {$cap_y - 1.6}]
@@ -344,9 +335,7 @@ lassign [lane 0] la lb
 rect metal3 $la [expr {$bus_high - 3.0}] $lb $head_bottom
 cuts "" via3 [expr {$la + 0.2}] [expr {$bus_high - 2.8}] [expr {$lb - 0.2}] [expr {$bus_high - 0.2}]
 
-# substrate ties
-# a strip between every pair of units and at both ends, joined by metal1 rails above and below the row
-# that meet the heads of the dummies
+# substrate ties, joined by rails that meet the dummies' heads
 set tie_half [expr {$half - 0.4}]
 for {set slot -1} {$slot < [llength $order]} {incr slot} {
     set x [expr {[x_of $slot] + $pitch / 2.0}]
