@@ -781,3 +781,130 @@ Build without the network
    The venv that ``make venv`` creates came with setuptools 65.5.0, whose build backend needs the separate wheel package, so ``pip install --no-build-isolation`` stopped with "invalid command 'bdist_wheel'". requirements.txt now pins setuptools 84.2.1, which builds wheels itself. An in-tree build also writes lirladder.egg-info into the source folder, so the packaging test in tests/test_estimate.py builds from a copy of pyproject.toml and lirladder/ into a temporary folder and runs the installed command and ``python -m lirladder.estimate`` from another temporary folder.
 
 A fresh venv outside the project (``python3 -m venv /tmp/estvenv`` and ``/tmp/estvenv/bin/pip install`` of the work tree, with the package index) installed lirladder 0.1.0 with numpy 2.4.6 and scipy 1.17.1 on commit 4d629eb, and ``lirladder-estimate tests/cases/sweep_bom_crlf.csv --noise-lsb 0.5``, given the file's full path, ran from /tmp with exit status 0 and the residual line of the datasheet.
+
+Drawn gain network
+------------------
+
+The gain network is drawn by layout/gainnet.tcl in Magic and checked by ``signoff run signoff/gainnet.toml``. Each feedback resistor is drawn as four rppd units of 96.2 um by 5 um in series, which LVS merges back into the schematic's 384.8 um resistor. The ten units stand in one row at a 10 um pitch, in this order from the left (D dummy, U upper resistor, L lower resistor)::
+
+    D U L L U U L L U D
+
+Both resistors have their centroid at the middle of the row, so a linear gradient along the row leaves their ratio, and with it the gain in range 2, unchanged. The upper resistor runs from OUT at slot 1 through slots 4 and 5 to FB at slot 8, and the lower one from the switch drain at slot 7 through slots 6 and 3 to FB at slot 2. The units of each resistor are joined top, bottom, top. The top straps are Metal3 above the row, the lower resistor's inside the upper one's, and the bottom links are Metal4 tracks below it.
+
+Every unit, dummies included, has the ladder's head pads, contacts and cut arrays and lies under the same Metal3 plate, 9.2 um wide and tied to its top head. In ``make layout`` on commit a9b543a, ``klayout -zz -r layout/cover.py`` on the cell found all ten bodies 100 % under Metal3 and 0 % under every other metal. The heads of both dummies go to Metal1 tie rails above and below the row. pSD tie strips with contacts along their whole length run between every pair of units and beyond both ends, eleven in all, and join both rails. The first dummy's lane takes the rails down to the VSS bus, a Metal4 strip 11 um wide along the bottom of the cell.
+
+The upper and lower paths are drawn alike. Both FB ends come down lanes of the same length to one Metal4 track, labelled FB halfway between them. The OUT lane and the switch drain's lane run down the same length. The lower resistor's bottom link is the longer one (30 um against 10 um), and its Metal4 strap is narrowed to 2.14 um so that both resistors' links hold the same 29.56 squares of Metal3 and Metal4 with the same contacts and cuts. From build/layout/gainnet_wires.csv of that build and the kit's sheet and cut resistances (lirladder.wires.read_rules), the branches come to the following, in ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Nominal style
+     - High style
+   * - out_upper
+     - 2.11
+     - 2.96
+   * - upper_links
+     - 12.38
+     - 17.83
+   * - fb_upper
+     - 2.61
+     - 3.66
+   * - fb_lower
+     - 2.61
+     - 3.66
+   * - lower_links
+     - 12.38
+     - 17.83
+   * - lower_switch, to the switch's contacts
+     - 2.72
+     - 3.97
+
+The upper path and the lower path up to the switch's channel differ by 0.61 ohm (1.01 ohm in the high style), 0.003 % of a 20 kohm resistor, which the capacitance-only extraction does not simulate.
+
+The range switch is one 20-finger device of 7.5 um fingers below slot 7. Its drain columns are combed up in Metal2 to a drain bar, where the lower resistor's lane lands with a via2 array, and its source columns down to a source bar, which is stacked to the VSS bus and has a p-tap below it. The driver's two inverters stand to the right of the switch, each PMOS over its NMOS with the gates joined in Metal1 between them, in one NWell with an n-tap under the VDD rail. The second inverter's drains drive the switch's gate strap, carried out to them in Metal1. The lead capacitor stands below slots 2 and 3, between the OUT lane and the FB track. Its bottom plate (Metal5) reaches up to the FB track with a via4 array, and its top plate (TopMetal1) goes left to a via stack on the OUT lane. The cell is 100.66 um wide and 166.3 um tall (16740 um²).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port or net
+     - Layer
+     - Place
+   * - VDD
+     - Metal2
+     - rail over the driver's n-tap
+   * - VSS
+     - Metal4
+     - bus along the bottom of the cell
+   * - OUT
+     - Metal3
+     - lane from the first upper unit, level with the switch's drain bar
+   * - FB
+     - Metal4
+     - FB track, halfway between the two FB ends
+   * - RANGE
+     - Metal1
+     - first inverter's gates
+   * - switch_drain, switch_gate, range_n
+     - Metal2
+     - drain bar, gate route, route between the inverters (labelled, not ports)
+
+``signoff run signoff/gainnet.toml -j 2`` on commit a9b543a gave zero DRC errors, an LVS match and the phase margins below, SIGNOFF OPEN. The row stays pending because the buffer and the bias of the loop bench are still schematics, and signoff reports the judged runs as met on the schematic for that reason. The drawn column is the extracted gain network with the buffer and the bias on their schematics, and the schematic column the gain network's schematic with its former estimated wire loads, from ``signoff sim signoff/gainnet.toml loop -j 2`` with the schematic and the configuration of commit 62442fe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, range 1 / 2 (deg)
+     - Drawn, range 1 / 2 (deg)
+   * - tt_3v3_27c
+     - 77.2 / 91.4
+     - 72.5 / 90.2
+   * - ss_3v0_125c
+     - 79.6 / 92.4
+     - 75.1 / 91.3
+   * - ss_3v0_m40c
+     - 80.3 / 92.7
+     - 75.7 / 91.6
+   * - ff_3v6_m40c
+     - 73.9 / 90.0
+     - 69.0 / 88.6
+
+The whole DAC with the drawn gain network and the drawn ladder, the buffer and the bias on their schematics, was run with ``signoff sim signoff/lirladder.toml BENCH --corner tt_3v3_27c --samples 0 -j 2`` on commit 3be7f06, whose cell is the same as that of commit a9b543a, one bench at a time. Every row that these runs judged was met. The offset row, which takes ten mismatch seeds, was not judged, and no other corner and no mismatch seed of signoff/lirladder.toml was run with this layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt_3v3_27c, range 1 / range 2
+   * - loop
+     - phase margin 73.1 / 90.4 deg (77.9 / 91.6 deg with the gain network's schematic and the configuration of commit 62442fe, same command)
+   * - step
+     - settling 0.511 / 0.654 us, reference peak 1.77 mA, break-before-make margin 0.885 ns
+   * - function
+     - worst error 0.0366 % of full scale over both ranges, settled levels 0.0312 to 1.9973 V
+   * - dc
+     - INL 0.057 / 0.055 LSB, DNL 0.048 / 0.048 LSB, wire share 0.0008 LSB of INL, 2 gmin fallbacks a sweep
+   * - model
+     - estimator error 0.295 / 0.292 LSB, agreement 0.0059 / 0.0070 LSB, code-by-code agreement 0.0075 LSB, replica gain error 0.0003 / -0.023 %, 2 gmin fallbacks a sweep
+   * - supply
+     - 247.4 uA from VDD, 61.1 uA from VREF
+   * - offset
+     - 0.098 mV (nominal, no mismatch)
+
+The layout fault fb_end_on_dummy (tests/faults/fb_end_on_dummy.patch) takes the upper resistor's FB lane from the dummy at slot 9 in place of its neighbour at slot 8. FB is then shorted to VSS through the dummy's tie rails, and in the run above the faults check caught it by LVS ("the ports VSS and FB are shorted"). On a copy of commit a9b543a with the patch applied and ``make layout`` rerun, ``signoff run signoff/gainnet.toml --only drc,lvs -j 2`` gave zero DRC errors and the same LVS failure.
+
+Metal2 area of the narrow NMOS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first inverter's 0.5 um NMOS left its source column with 0.088 um² of Metal2, below the 0.144 um² of M2.d. The column is extended 0.3 um downward.
+
+Single vias without a cut
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The single via1 of the range_n and switch_gate routes was first drawn 0.19 um square. Magic's squares-grid output keeps a 5 nm border inside a via region, so it wrote no cut, and LVS found the second inverter's gates and the switch's gate each on a net of its own. Every single via is now drawn 0.2 um square.
+
+Plates load the feedback chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn gain network lost 4.5 to 4.9 deg of phase margin in range 1 against its schematic. The extraction puts 23 to 32 fF to VSS on every node between the units, nearly all of it the Metal3 plates and the straps, so each resistor becomes an RC line that delays the feedback. In scratch copies of the ff_3v6_m40c, range 1 deck of the run above, rerun with ngspice, the phase margin was 69.0 deg as extracted, 74.2 deg with every extracted capacitance removed, 73.6 deg with only FB's kept and 72.9 deg with every capacitance to VSS removed except those of the resistor bodies' floating nodes. The margin stays 14 deg above the specification's 55 deg, so the plates were kept alike on every unit as the ladder has them.
