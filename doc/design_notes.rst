@@ -870,7 +870,7 @@ The range switch is one 20-finger device of 7.5 um fingers below slot 7. Its dra
      - 73.9 / 90.0
      - 69.0 / 88.6
 
-The whole DAC with the drawn gain network and the drawn ladder, the buffer and the bias on their schematics, was run with ``signoff sim signoff/lirladder.toml BENCH --corner tt_3v3_27c --samples 0 -j 2`` on commit 3be7f06, whose cell is the same as that of commit a9b543a, one bench at a time. Every row that these runs judged was met. The offset row, which takes ten mismatch seeds, was not judged, and no other corner and no mismatch seed of signoff/lirladder.toml was run with this layout.
+The whole DAC with the drawn gain network and the drawn ladder, the buffer and the bias on their schematics, was run with ``signoff sim signoff/lirladder.toml BENCH --corner tt_3v3_27c --samples 0 -j 2`` on commit 3be7f06, whose cell is the same as that of commit a9b543a, one bench at a time. Every row that these runs judged was met. The offset row, which takes ten mismatch seeds, was judged by the same command with ``--samples 10`` on commit 4113229. No other corner of signoff/lirladder.toml was run with this layout.
 
 .. list-table::
    :header-rows: 1
@@ -890,7 +890,7 @@ The whole DAC with the drawn gain network and the drawn ladder, the buffer and t
    * - supply
      - 247.4 uA from VDD, 61.1 uA from VREF
    * - offset
-     - 0.098 mV (nominal, no mismatch)
+     - 0.098 mV without mismatch, at most 2.94 mV in the ten seeds (seed 2, range 2)
 
 The layout fault fb_end_on_dummy (tests/faults/fb_end_on_dummy.patch) takes the upper resistor's FB lane from the dummy at slot 9 in place of its neighbour at slot 8. FB is then shorted to VSS through the dummy's tie rails, and in the run above the faults check caught it by LVS ("the ports VSS and FB are shorted"). On a copy of commit a9b543a with the patch applied and ``make layout`` rerun, ``signoff run signoff/gainnet.toml --only drc,lvs -j 2`` gave zero DRC errors and the same LVS failure.
 
