@@ -318,7 +318,7 @@ set stack_high [expr {$cap_y + 1.6}]
 cuts "" via3 [expr {$la + 0.2}] $stack_low [expr {$lb - 0.2}] $stack_high
 cuts "" via4 [expr {$la + 0.2}] $stack_low [expr {$lb - 0.2}] $stack_high
 top_cuts "" [expr {$la + 0.5}] [expr {$stack_low + 0.3}] [expr {$lb - 0.5}] [expr {$stack_high - 0.3}]
-rect metal6 [expr {$la + 0.0}] [expr {$cap_y - 2.0}] [expr {$cap_x - 5.0}] [expr {$cap_y + 2.0}]
+rect metal6 $la [expr {$cap_y - 2.0}] [expr {$cap_x - 5.0}] [expr {$cap_y + 2.0}]
 
 set tab_left [expr {$cap_x - 2.5}]
 set tab_right [expr {$cap_x + 2.5}]
