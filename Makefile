@@ -49,7 +49,7 @@ build/spice/ladder.spice: xschem/bbmdriver.sch xschem/bbmdriver.sym
 # drawn blocks besides the ladder, each by layout/BLOCK.tcl
 DRAWN := gainnet
 
-layout: build/layout/ladder.gds build/layout/ladder_wires.txt $(DRAWN:%=build/layout/%.gds) build/layout/block_wires.txt
+layout: build/layout/ladder.gds build/layout/ladder_wires.txt $(DRAWN:%=build/layout/%.gds) build/layout/gainnet_cover.txt build/layout/block_wires.txt
 
 # magic writes the cell, its wire table and its placement; its rppd units lack EXTBlock, which is added after.
 # magic exits 0 after a script error, so the log and every output are checked. The cell is kept only when
@@ -119,6 +119,11 @@ signoff: netlist layout venv
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
+
+# the feedback pair's units must be covered alike, as the ladder's are
+build/layout/gainnet_cover.txt: build/layout/gainnet.gds layout/cover.py
+	klayout -zz -r layout/cover.py -rd gds=$< -rd report=$@.part
+	@mv $@.part $@
 
 # resistance of the drawn blocks' judged connections and their shares, from the wire tables of the layout build
 build/layout/block_wires.txt: $(DRAWN:%=build/layout/%.gds) lirladder/blockwires.py lirladder/wires.py venv

@@ -1,4 +1,4 @@
-"""Metal cover of every rppd unit in the drawn ladder, which must be the same on every unit."""
+"""Metal cover of every rppd unit in a drawn cell of matched units (the ladder, the gain network), which must be the same on every unit."""
 
 import sys
 from pathlib import Path
