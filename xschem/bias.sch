@@ -100,16 +100,3 @@ C {lab_pin.sym} 1470 100 0 1 {name=l58 lab=VSS}
 T {weak, m4 overrides it once mstart acts} 1410 150 0 0 0.2 0.2 {}
 T {mkeep holds ngate at vss while the loop is off, because} 1410 200 0 0 0.2 0.2 {}
 T {leakage alone starts the loop otherwise (tt, ss 125 C, ff).} 1410 220 0 0 0.2 0.2 {}
-T {wire load} 750 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 350 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 750 320 0 1 {name=l59 lab=ngate}
-C {lab_pin.sym} 750 380 0 1 {name=l60 lab=VSS}
-T {gate bus of seven devices} 710 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 350 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1050 320 0 1 {name=l61 lab=pgate}
-C {lab_pin.sym} 1050 380 0 1 {name=l62 lab=VSS}
-T {local} 1010 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1250 350 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1250 320 0 1 {name=l63 lab=IBIAS}
-C {lab_pin.sym} 1250 380 0 1 {name=l64 lab=VSS}
-T {route to the buffer} 1210 400 0 0 0.2 0.2 {}
