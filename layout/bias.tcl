@@ -95,8 +95,6 @@ set pitch 6.0
 set row {dummy M2A M2B M1 MOUT M2C M2D dummy}
 set sense_x 51.0
 proc slot_x {slot} { return [expr {$slot * $::pitch}] }
-set core_left [expr {[slot_x 0] - 2.34}]
-set core_right [expr {[slot_x 7] + 2.34}]
 
 # metal3 bands across the row
 set band(pgate) {12.0 15.0}
@@ -109,7 +107,6 @@ proc band_via {branch name x} {
     return [column_via $branch $x [expr {$low + 0.5}] [expr {$high - 0.5}]]
 }
 
-set half [column_half nunit]
 foreach name $row slot {0 1 2 3 4 5 6 7} {
     set x [slot_x $slot]
     place_mos nunit $x 0
@@ -314,6 +311,7 @@ label_net VSS metal3 -5.0 -12.5 -4.0 -11.5 1
 label_net IBIAS metal3 [expr {$ibias_x + 0.3}] 7.0 [expr {$ibias_x + 1.3}] 8.0 1
 label_net rtop metal3 -10.5 -0.5 -9.5 0.5
 label_net pgate metal3 30.0 13.0 31.0 14.0
+label_net ngate metal2 10.0 20.9 11.0 21.3
 label_net startup metal3 60.0 7.0 61.0 8.0
 
 # wire table of R1's own connections, which add to R1: through M2D, the farthest unit, to R1 and from R1
