@@ -781,3 +781,114 @@ Build without the network
    The venv that ``make venv`` creates came with setuptools 65.5.0, whose build backend needs the separate wheel package, so ``pip install --no-build-isolation`` stopped with "invalid command 'bdist_wheel'". requirements.txt now pins setuptools 84.2.1, which builds wheels itself. An in-tree build also writes lirladder.egg-info into the source folder, so the packaging test in tests/test_estimate.py builds from a copy of pyproject.toml and lirladder/ into a temporary folder and runs the installed command and ``python -m lirladder.estimate`` from another temporary folder.
 
 A fresh venv outside the project (``python3 -m venv /tmp/estvenv`` and ``/tmp/estvenv/bin/pip install`` of the work tree, with the package index) installed lirladder 0.1.0 with numpy 2.4.6 and scipy 1.17.1 on commit 4d629eb, and ``lirladder-estimate tests/cases/sweep_bom_crlf.csv --noise-lsb 0.5``, given the file's full path, ran from /tmp with exit status 0 and the residual line of the datasheet.
+
+Drawn bias
+----------
+
+The bias is drawn by layout/bias.tcl in Magic and checked by ``signoff run signoff/bias.toml``. The cell is 98 by 65.5 um (6417 um²). Every MOS is a single finger from the kit's generator with its gate contact on top only, so that its source and drain columns (Metal2 over Via1 along the whole width) are free below the channel.
+
+The NMOS of the beta multiplier and the output stand in one row of 40/4 um devices at a 6 um pitch, in this order from the left (D dummy)::
+
+    D M2A M2B M1 MOUT M2C M2D D
+
+The four M2 units are centred on the middle of the row, and so are M1 and MOUT as a pair, each of them half a pitch from it. The units left of the centre have their sources on the left and those right of it on the right. MSENSE, the same device, stands 9 um beyond the right dummy. MSTART is placed beyond it above the bands and MKEEP below the row's VSS band. M3 and M4 stand side by side between two dummies in the n-well above the row, and the pull-up chain MPULL1 to MPULL3 is stacked beside them in the same well, its links drawn outside the columns at alternate ends. R1 is one rppd unit of 1 by 50 um between two dummies of the same geometry at a 3 um pitch, left of the NMOS row. Every terminal of a dummy lies on its rail (VSS for the NMOS and the resistors, VDD for the PMOS), so LVS drops them. The resistor dummies carry Metal1 over their bodies from head to head.
+
+Metal3 bands cross the NMOS row, each reached from its columns by a Via2 array: pgate, IBIAS at MOUT's drain, the startup node at MSENSE's drain, rtop and VSS. The NMOS gates join on a Metal2 strap above the row, which runs on to MKEEP's drain line, and the PMOS gates on a Metal2 strap above their row. Metal4 lines carry pgate and ngate between the two rows, the startup node from MPULL3 to MSENSE, MSTART and MKEEP, and VSS to the pull-up gates and MSTART's source. R1's head meets the rtop band through a Metal3 riser over its body, and its foot meets the VSS band through a Metal1 strap, joined with the feet of its dummies, and a Metal3 riser. A p-tap ring encloses every NMOS and is tied to the VSS riser on its left side. An n-tap ring encloses the PMOS inside the n-well, 0.62 um from its edge, and is tied to the VDD band. R1 and its dummies lie outside the p-tap ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Label
+     - Layer and place
+   * - VDD
+     - port
+     - Metal3, the VDD band over the PMOS row
+   * - VSS
+     - port
+     - Metal3, the VSS band of the NMOS row
+   * - IBIAS
+     - port
+     - Metal3, beside MOUT's drain
+   * - rtop, pgate, startup
+     - inner
+     - Metal3, their bands
+   * - ngate
+     - inner
+     - Metal2, the NMOS gate strap
+
+The wire table build/layout/bias_wires.csv holds the branch resistor, from the source column of M2D (the unit farthest from R1) along the rtop band to R1's head, and from R1's foot along the VSS band to M1's source column. Each device column is counted whole from its far end and the four M2 units as one, so the sum is an upper bound. Computed from the table with the kit's sheet and cut resistances, it is 40.2 ohm in the nominal style and 53.5 ohm in the high style, 0.31 % and 0.41 % of R1. Of the nominal figure, 20.7 ohm is the two device columns (0.2 um of Metal2) and 11.3 ohm the three contacts at each of R1's ends, which the unit's geometry sets.
+
+``signoff run signoff/bias.toml -j 2`` on commit cc1dcdf gave zero DRC errors, an LVS match and SIGNOFF OPEN in 36 s of wall time and 70.6 CPU-seconds. The startup row was met at every corner with the extracted bias, but signoff reports it as met on the schematic and keeps it open, because the buffer that loads the bias in benches/startup.sp has no layout yet, and with the pending row removed the run gave SIGNOFF FAIL. The pending row therefore stays and names the buffer. The final currents equal those of the schematic to five digits. Start-up is slower by 4 to 10 %, because the extracted ngate net carries about 170 fF against the 10 fF that the schematic estimated. The schematic figures are those of the run of commit d1985fd (Block configurations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 1 us ramp
+     - bias_ua
+     - settle_us, schematic
+     - settle_us, drawn
+   * - tt_3v3_27c
+     - 5.1013
+     - 0.600
+     - 0.623
+   * - ss_3v0_125c
+     - 5.5210
+     - 1.124
+     - 1.232
+   * - ss_3v0_m40c
+     - 3.8348
+     - 0.730
+     - 0.778
+   * - ff_3v6_m40c
+     - 5.1607
+     - 0.445
+     - 0.484
+
+After a 1 ms ramp the start-up time is 0 at every corner. The whole DAC with the drawn bias, the extracted ladder and the schematics of the buffer and the gain network met every row that ``signoff sim signoff/lirladder.toml BENCH --corner tt_3v3_27c --samples 0 -j 2`` printed on commit cc1dcdf, and the offset bench was run with ``--samples 10`` as well. Ranges are given as range 1 / range 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at typical
+   * - startup
+     - settle_us 0.623 (1 us ramp) and 0 (1 ms ramp), bias_ua 5.1013
+   * - supply
+     - idd_ua 247.41, iref_ua 61.138
+   * - dc
+     - INL 0.0572 / 0.0548 LSB, DNL 0.0478 / 0.0478 LSB, 2 gmin fallbacks a sweep
+   * - offset
+     - 0.098 mV without mismatch; 2.956 mV at most in ten seeds (seed 2, range 2)
+   * - function
+     - error_pct 0.0367
+   * - step
+     - settle_us 0.550 / 0.660, iref_peak_ma 1.772, bbm_margin_ns 0.885
+   * - loop
+     - pm_deg 77.9 / 91.6
+   * - model
+     - est_error_lsb 0.295 / 0.292, agreement_lsb 0.0059 / 0.0070, agreement_code_lsb 0.0075, 2 gmin fallbacks a sweep
+
+No other corner and no other mismatch run of signoff/lirladder.toml was made with the drawn bias.
+
+The planted fault startup_gate_low is now a patch of layout/bias.tcl that draws MSTART's gate onto the VSS line in place of the startup node. On a copy of commit cc1dcdf with the patch applied and ``make layout`` rerun, ``signoff sim signoff/lirladder.toml startup -j 2`` and ``signoff sim signoff/bias.toml startup -j 2`` printed a bias current of 2.8 to 86 pA and no settle_us at every corner and ramp, so the row is not measured and fails. The fault was not run through ``signoff run``, whose faults check needs the whole spec check of signoff/lirladder.toml for its clean side.
+
+Channel below the cell's origin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With its gate contact on top only, the kit's generator centres the device together with that contact, so the channel lies 0.095 um below the cell's origin. The straps and bands drawn from the nominal geometry then sat 0.095 um off the gate pads (22 M2.b and 9 M2.e errors), and LVS found the gate straps apart from the gates. The script places every MOS 0.095 um higher.
+
+Cuts under 0.2 um
+~~~~~~~~~~~~~~~~~
+
+Magic writes a Via2 cut only into a region at least 0.2 um wide, one 0.19 um cut with a 5 nm border. Gate vias drawn 0.19 um tall wrote no cut, and LVS found the pull-up gates off VSS and MSTART and MKEEP off the startup node. Every cut region is now at least 0.2 um on each side.
+
+Column vias beside a gate pad
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the 0.5 um devices a Via2 in the middle of a column grew its Metal2 to 0.16 um from the corner of the gate pad (M2.b). Those vias sit in the lower part of the column, 0.245 um below the pad.
+
+Pull-up links beside the gate pads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first links of the pull-up chain ran straight down beside the columns, 0.2 um from the next device's gate pad (M2.b). Each link now leaves its column sideways and runs down at least 0.9 um from the gate pads.
