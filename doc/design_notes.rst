@@ -871,7 +871,7 @@ After a 1 ms ramp the start-up time is 0 at every corner. The whole DAC with the
 
 No other corner and no other mismatch run of signoff/lirladder.toml was made with the drawn bias.
 
-The planted fault startup_gate_low is now a patch of layout/bias.tcl that draws MSTART's gate onto the VSS line in place of the startup node. On a copy of commit cc1dcdf with the patch applied and ``make layout`` rerun, ``signoff sim signoff/lirladder.toml startup -j 2`` and ``signoff sim signoff/bias.toml startup -j 2`` printed a bias current of 2.8 to 86 pA and no settle_us at every corner and ramp, so the row is not measured and fails. The fault was not run through ``signoff run``, whose faults check needs the whole spec check of signoff/lirladder.toml for its clean side.
+The planted fault startup_gate_low is now a patch of layout/bias.tcl that draws MSTART's gate onto the VSS line in place of the startup node. On a copy of commit cc1dcdf with the patch applied and ``make layout`` rerun, ``signoff sim signoff/lirladder.toml startup -j 2`` and ``signoff sim signoff/bias.toml startup -j 2`` printed a bias current of 2.8 to 86 pA and no settle_us at every corner and ramp, so the row is not measured and fails. signoff's own faults check was run on a second copy of the same commit, whose signoff/bias.toml listed the fault with the same entry: ``signoff run signoff/bias.toml --only spec,faults -j 2`` reported it caught by spec:startup (8 of 8 runs gave no value).
 
 Channel below the cell's origin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
