@@ -869,7 +869,7 @@ After a 1 ms ramp the start-up time is 0 at every corner. The whole DAC with the
    * - model
      - est_error_lsb 0.295 / 0.292, agreement_lsb 0.0059 / 0.0070, agreement_code_lsb 0.0075, 2 gmin fallbacks a sweep
 
-No other corner and no other mismatch run of signoff/lirladder.toml was made with the drawn bias.
+``signoff run signoff/lirladder.toml -j 2`` on commit dd0dd37, whose layout and configurations are those of commit cc1dcdf, then gave SIGNOFF PASS in 2114 s of wall time and 4106 CPU-seconds, with every row met at every corner and in every seed. The startup row's worst figure is 1.232 us at ss_3v0_125c after a 1 us ramp, against 1.12 us with the bias's schematic. The extraction renumbers the bias's devices, and mismatch draws follow the netlist's order, so each seed draws another sample for the bias than before. In the seeds the model agreement moved to 0.0104 LSB at most (seed 6, range 1, against 0.0085) and the code-by-code agreement to 0.0125 LSB (seed 6, range 1, against 0.0115), while the worst INL, DNL and offset did not move (0.244 LSB, 0.360 LSB and 2.956 mV). The same run caught all four faults: miller_quarter (29.9 deg at ff_3v6_m40c, range 1), startup_gate_low (no settle_us in 8 of 8 runs), msb_unit_short (DNL 5.12 LSB) and cascode_bias_wrong_net (estimator error 0.41 to 129 LSB).
 
 The planted fault startup_gate_low is now a patch of layout/bias.tcl that draws MSTART's gate onto the VSS line in place of the startup node. On a copy of commit cc1dcdf with the patch applied and ``make layout`` rerun, ``signoff sim signoff/lirladder.toml startup -j 2`` and ``signoff sim signoff/bias.toml startup -j 2`` printed a bias current of 2.8 to 86 pA and no settle_us at every corner and ramp, so the row is not measured and fails. signoff's own faults check was run on a second copy of the same commit, whose signoff/bias.toml listed the fault with the same entry: ``signoff run signoff/bias.toml --only spec,faults -j 2`` reported it caught by spec:startup (8 of 8 runs gave no value).
 
