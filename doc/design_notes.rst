@@ -871,6 +871,44 @@ After a 1 ms ramp the start-up time is 0 at every corner. The whole DAC with the
 
 ``signoff run signoff/lirladder.toml -j 2`` on commit dd0dd37, whose layout and configurations are those of commit cc1dcdf, then gave SIGNOFF PASS in 2114 s of wall time and 4106 CPU-seconds, with every row met at every corner and in every seed. The startup row's worst figure is 1.232 us at ss_3v0_125c after a 1 us ramp, against 1.12 us with the bias's schematic. The extraction renumbers the bias's devices, and mismatch draws follow the netlist's order, so each seed draws another sample for the bias than before. In the seeds the model agreement moved to 0.0104 LSB at most (seed 6, range 1, against 0.0085) and the code-by-code agreement to 0.0125 LSB (seed 6, range 1, against 0.0115), while the worst INL, DNL and offset did not move (0.244 LSB, 0.360 LSB and 2.956 mV). The same run caught all four faults: miller_quarter (29.9 deg at ff_3v6_m40c, range 1), startup_gate_low (no settle_us in 8 of 8 runs), msb_unit_short (DNL 5.12 LSB) and cascode_bias_wrong_net (estimator error 0.41 to 129 LSB).
 
+The start-up bench was also run at the crossings with the drawn bias, by ``signoff sim crossings/crossings.toml startup --corner ff_3v0_125c,ss_3v0_125c_bcs,ff_3v6_m40c_wcs,sf_3v0_125c,fs_3v0_125c,sf_3v6_m40c,fs_3v6_m40c --samples 0 -j 2`` on commit 86bfa4b. The bias currents equal those of the schematic's run of commit c3d212b (Crossings) to the printed digits, and the start-up time after a 1 ms ramp is 0 at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, 1 us ramp
+     - bias_ua
+     - settle_us, schematic
+     - settle_us, drawn
+   * - ff_3v0_125c
+     - 7.0976
+     - 1.33
+     - 1.359
+   * - ss_3v0_125c_bcs
+     - 7.2383
+     - 1.12
+     - 1.233
+   * - ff_3v6_m40c_wcs
+     - 3.9213
+     - 0.51
+     - 0.551
+   * - sf_3v0_125c
+     - 6.2613
+     - 1.08
+     - 1.171
+   * - fs_3v0_125c
+     - 6.1748
+     - 1.21
+     - 1.291
+   * - sf_3v6_m40c
+     - 4.5300
+     - 0.52
+     - 0.556
+   * - fs_3v6_m40c
+     - 4.4607
+     - 0.53
+     - 0.565
+
 The planted fault startup_gate_low is now a patch of layout/bias.tcl that draws MSTART's gate onto the VSS line in place of the startup node. On a copy of commit cc1dcdf with the patch applied and ``make layout`` rerun, ``signoff sim signoff/lirladder.toml startup -j 2`` and ``signoff sim signoff/bias.toml startup -j 2`` printed a bias current of 2.8 to 86 pA and no settle_us at every corner and ramp, so the row is not measured and fails. signoff's own faults check was run on a second copy of the same commit, whose signoff/bias.toml listed the fault with the same entry: ``signoff run signoff/bias.toml --only spec,faults -j 2`` reported it caught by spec:startup (8 of 8 runs gave no value).
 
 Channel below the cell's origin
