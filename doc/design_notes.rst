@@ -817,9 +817,9 @@ Metal3 bands cross the NMOS row, each reached from its columns by a Via2 array: 
      - inner
      - Metal2, the NMOS gate strap
 
-The wire table build/layout/bias_wires.csv holds the branch resistor, from the source column of M2D (the unit farthest from R1) along the rtop band to R1's head, and from R1's foot along the VSS band to M1's source column. Each device column is counted whole from its far end and the four M2 units as one, so the sum is an upper bound. Computed from the table with the kit's sheet and cut resistances, it is 40.2 ohm in the nominal style and 53.5 ohm in the high style, 0.31 % and 0.41 % of R1. Of the nominal figure, 20.7 ohm is the two device columns (0.2 um of Metal2) and 11.3 ohm the three contacts at each of R1's ends, which the unit's geometry sets.
+The wire table build/layout/bias_wires.csv holds the branch resistor, from the source column of M2D (the unit farthest from R1) along the rtop band to R1's head, and from R1's foot along the VSS band to M1's source column. Each device column is counted whole from its far end, and the path through one M2 unit stands for the four in parallel, so the sum is an upper bound. Computed from the table with the kit's sheet and cut resistances, it is 40.2 ohm in the nominal style and 53.5 ohm in the high style, 0.31 % and 0.41 % of R1. Of the nominal figure, 20.7 ohm is the two device columns (0.2 um of Metal2) and 11.3 ohm the three contacts at each of R1's ends, which the unit's geometry sets.
 
-``signoff run signoff/bias.toml -j 2`` on commit cc1dcdf gave zero DRC errors, an LVS match and SIGNOFF OPEN in 36 s of wall time and 70.6 CPU-seconds. The startup row was met at every corner with the extracted bias, but signoff reports it as met on the schematic and keeps it open, because the buffer that loads the bias in benches/startup.sp has no layout yet, and with the pending row removed the run gave SIGNOFF FAIL. The pending row therefore stays and names the buffer. The final currents equal those of the schematic to five digits. Start-up is slower by 4 to 10 %, because the extracted ngate net carries about 170 fF against the 10 fF that the schematic estimated. The schematic figures are those of the run of commit d1985fd (Block configurations).
+``signoff run signoff/bias.toml -j 2`` on commit cc1dcdf gave zero DRC errors, an LVS match and SIGNOFF OPEN in 36 s of wall time and 70.6 CPU-seconds. The startup row was met at every corner with the extracted bias, but signoff reports it as met on the schematic and keeps it open, because the buffer that loads the bias in benches/startup.sp has no layout yet. A run of the spec check alone with the pending row removed gave SIGNOFF FAIL. The pending row therefore stays and names the buffer. The final currents equal those of the schematic to five digits. Start-up is slower by 4 to 10 %, because the extracted ngate net carries about 170 fF against the 10 fF that the schematic estimated. The schematic figures are those of the run of commit d1985fd (Block configurations).
 
 .. list-table::
    :header-rows: 1
