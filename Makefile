@@ -44,7 +44,7 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc
 build/spice/ladder.spice: xschem/bbmdriver.sch xschem/bbmdriver.sym
 
 # drawn blocks besides the ladder, each by layout/BLOCK.tcl
-DRAWN :=
+DRAWN := buffer
 
 layout: build/layout/ladder.gds build/layout/ladder_wires.txt $(DRAWN:%=build/layout/%.gds)
 

@@ -144,35 +144,3 @@ C {sg13g2_pr/cap_cmim.sym} 1280 780 0 0 {name=CC model=cap_cmim w=55u l=55u m=1 
 C {lab_pin.sym} 1280 750 0 1 {name=l87 lab=cz}
 C {lab_pin.sym} 1280 810 0 1 {name=l88 lab=OUT}
 T {4.5 pF, sets ugf and slew} 1240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 780 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 750 0 1 {name=l89 lab=out1}
-C {lab_pin.sym} 1600 810 0 1 {name=l90 lab=VSS}
-T {wire estimate} 1560 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 1 {name=l91 lab=f1}
-C {lab_pin.sym} 0 1070 0 1 {name=l92 lab=VSS}
-T {wire estimate} -40 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1040 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 1010 0 1 {name=l93 lab=f2}
-C {lab_pin.sym} 320 1070 0 1 {name=l94 lab=VSS}
-T {wire estimate} 280 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1040 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 1 {name=l95 lab=tail}
-C {lab_pin.sym} 640 1070 0 1 {name=l96 lab=VSS}
-T {wire estimate} 600 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 1040 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 1010 0 1 {name=l97 lab=d2}
-C {lab_pin.sym} 960 1070 0 1 {name=l98 lab=VSS}
-T {wire estimate} 920 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1040 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 1010 0 1 {name=l99 lab=INN}
-C {lab_pin.sym} 1280 1070 0 1 {name=l100 lab=VSS}
-T {wire estimate} 1240 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1040 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 1010 0 1 {name=l101 lab=INP}
-C {lab_pin.sym} 1600 1070 0 1 {name=l102 lab=VSS}
-T {wire estimate} 1560 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CW8 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l103 lab=OUT}
-C {lab_pin.sym} 0 1330 0 1 {name=l104 lab=VSS}
-T {wire estimate} -40 1360 0 0 0.2 0.2 {}
