@@ -30,7 +30,8 @@ mos_cell triode nmos 1 2.5 1
 
 device_cell zero sg13g2::rppd_draw {w 1 l 12 guard 0 bar 0 vias 1 doports 0}
 set kind(zero) rppd
-device_cell miller sg13g2::cap_cmim_draw {w 55 l 55 guard 0 doports 0}
+set cap_side 55.0
+device_cell miller sg13g2::cap_cmim_draw [list w $cap_side l $cap_side guard 0 doports 0]
 
 # generator geometry, relative to a device's origin
 # fingers at l + 0.38 um, drain and source columns in metal2 over the whole width, the gate strap in
@@ -125,7 +126,7 @@ set strip 0.6
 set track_pitch 1.2
 set track_w 0.6
 set column_w 0.2
-set unit_space 1.1
+set unit_space 1.105
 
 # unit extents and column positions, units left to right from x = 0
 proc unit_extent {cell} {
@@ -168,7 +169,7 @@ proc unit_x {name unit_name} {
 set placed [dict get $row(input) placed]
 set pair_centre [expr {([lindex $placed 0 0] + [lindex $placed end 0]) / 2.0}]
 set tail_x [unit_x mirrors MPT]
-set shift [expr {round(($tail_x - $pair_centre) * 100.0) / 100.0}]
+set shift [expr {round(($tail_x - $pair_centre) * 200.0) / 200.0}]
 foreach name $row_order {
     set offset($name) 0.0
 }
@@ -240,7 +241,7 @@ foreach net [array names uses] {
 
 # wire table pieces recorded by hand
 proc via_count {cell} {
-    # via1 and contact rows of one 12 um column of the generator
+    # via1 and contact rows of one column of the generator
     return [list [expr {int(floor(($::w($cell) - 0.14 + 0.22) / 0.41))}] [expr {int(floor(($::w($cell) - 0.14 + 0.18) / 0.34))}]]
 }
 
@@ -415,24 +416,26 @@ foreach entry $tail_columns {
 label_net tail metal4 [expr {$riser_x - 0.3}] [expr {$tail_low + 0.5}] [expr {$riser_x + 0.3}] [expr {$tail_low + 1.1}]
 
 # Miller capacitor beside the spines, bottom plate (OUT) on metal5, top plate (cz) on TopMetal1
-set cap_half 28.1
-set cap_x [expr {$spines_right + 3.0 + $cap_half}]
+# the generator's bottom plate reaches 0.6 um past the MIM, its top plate stops 0.2 um inside it
+set bottom_half [expr {$cap_side / 2.0 + 0.6}]
+set top_half [expr {$cap_side / 2.0 - 0.2}]
+set cap_x [expr {$spines_right + 3.0 + $bottom_half}]
 set cap_y [expr {($row_y(output) + $row_y(loads)) / 2.0}]
 place miller $cap_x $cap_y
 
-set out_y [expr {$cap_y - 12.0}]
-set out_h 1.5
-rect metal5 [expr {$spine_x(OUT) - 0.5}] [expr {$out_y - $out_h}] [expr {$cap_x - $cap_half + 1.0}] [expr {$out_y + $out_h}]
+set out_y [expr {$cap_y - $cap_side / 4.0}]
+rect metal5 [expr {$spine_x(OUT) - 0.5}] [expr {$out_y - 1.5}] [expr {$cap_x - $bottom_half + 1.0}] [expr {$out_y + 1.5}]
 cuts "" via4 [expr {$spine_x(OUT) - 0.35}] [expr {$out_y - 1.3}] [expr {$spine_x(OUT) + 0.35}] [expr {$out_y + 1.3}]
 spine_reach OUT $out_y
 
-set cz_y [expr {$cap_y + 12.0}]
+# TopVia1 needs 0.42 um of TopMetal1 around its cuts
+set cz_y [expr {$cap_y + $cap_side / 4.0}]
 set island_left [expr {$spine_x(cz) - 0.6}]
 set island_right [expr {$spine_x(cz) + 2.6}]
 rect metal5 $island_left [expr {$cz_y - 1.6}] $island_right [expr {$cz_y + 1.6}]
 cuts "" via4 [expr {$spine_x(cz) - 0.35}] [expr {$cz_y - 1.3}] [expr {$spine_x(cz) + 0.35}] [expr {$cz_y + 1.3}]
 set via5_left [expr {$island_right - 2.4}]
-rect metal6 [expr {$via5_left - 0.5}] [expr {$cz_y - 1.5}] [expr {$cap_x - 27.3 + 2.0}] [expr {$cz_y + 1.5}]
+rect metal6 [expr {$via5_left - 0.5}] [expr {$cz_y - 1.5}] [expr {$cap_x - $top_half + 2.0}] [expr {$cz_y + 1.5}]
 rect via5 $via5_left [expr {$cz_y - 1.0}] [expr {$island_right - 0.1}] [expr {$cz_y + 1.0}]
 spine_reach cz $cz_y
 
