@@ -46,6 +46,7 @@ set zero_head 6.24
 # rows
 # a unit is {cell name gate even_net even_side odd_net odd_side branch_of_net}; even columns are the
 # first, third, ... The gate 'tie' shorts a dummy's gate to its first column
+
 # sinks MN1 and MN2, six fingers each, common centroid
 set units {}
 lappend units {sink DN1 tie VSS down VSS down {}}
@@ -126,6 +127,9 @@ set strip 0.6
 set track_pitch 1.2
 set track_w 0.6
 set column_w 0.2
+
+# units 1.105 um apart keep every single-finger pitch on the 10 nm grid, so mirrored units stand
+# exactly alike about the tail feed
 set unit_space 1.105
 
 # unit extents and column positions, units left to right from x = 0
@@ -239,7 +243,7 @@ foreach net [array names uses] {
     }
 }
 
-# wire table pieces recorded by hand
+# wire table rows of the generator's own columns
 proc via_count {cell} {
     # via1 and contact rows of one column of the generator
     return [list [expr {int(floor(($::w($cell) - 0.14 + 0.22) / 0.41))}] [expr {int(floor(($::w($cell) - 0.14 + 0.18) / 0.34))}]]
