@@ -781,3 +781,72 @@ Build without the network
    The venv that ``make venv`` creates came with setuptools 65.5.0, whose build backend needs the separate wheel package, so ``pip install --no-build-isolation`` stopped with "invalid command 'bdist_wheel'". requirements.txt now pins setuptools 84.2.1, which builds wheels itself. An in-tree build also writes lirladder.egg-info into the source folder, so the packaging test in tests/test_estimate.py builds from a copy of pyproject.toml and lirladder/ into a temporary folder and runs the installed command and ``python -m lirladder.estimate`` from another temporary folder.
 
 A fresh venv outside the project (``python3 -m venv /tmp/estvenv`` and ``/tmp/estvenv/bin/pip install`` of the work tree, with the package index) installed lirladder 0.1.0 with numpy 2.4.6 and scipy 1.17.1 on commit 4d629eb, and ``lirladder-estimate tests/cases/sweep_bom_crlf.csv --noise-lsb 0.5``, given the file's full path, ran from /tmp with exit status 0 and the residual line of the datasheet.
+
+Drawn buffer
+------------
+
+The buffer is drawn by layout/buffer.tcl in Magic from the kit's generators and checked by ``signoff run signoff/buffer.toml``. Every transistor is drawn as single-finger units or as one multi-finger device, which LVS merges back into the schematic's devices. Six rows are stacked from the bottom, the NMOS rows below and the PMOS rows above, with the Miller capacitor to the right of the routing. The cell measures 167.1 by 128.6 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices and order (D dummy)
+     - Unit
+   * - sinks
+     - D, MN1 and MN2 in ABBA ABBA ABBA, D
+     - 6/3 um, one finger
+   * - cascodes
+     - D, MN3 and MN4 in ABBA ABBA, D
+     - 12/2 um, one finger
+   * - output
+     - MNB4, MNB2, MNB1, MNB3, MNO, RZ
+     - MNO 8 fingers of 10/0.5 um
+   * - loads
+     - D, MPL1, MPL2, D, D, MPC1, MPC2, D
+     - 6/2 and 6/0.5 um, one finger
+   * - input
+     - D, MP1 and MP2 in ABBA ABBA, D
+     - 12/0.75 um, one finger
+   * - mirrors
+     - MPB0, MPB1, MPB2, MPB3, MPT, MPO
+     - MPT 6 fingers and MPO 30 fingers of 2/1 um
+
+Every unit has the same orientation, with its gate strap on top carried left to a metal2 lane. A dummy has its gate strapped to its first column and every terminal on VDD or VSS, so LVS drops it. It is still a device of the extracted netlist, ten in all. Each row sits in its own tap ring 1 um from the devices, n-taps for the PMOS rows inside one NWell that covers all three, p-taps for the NMOS rows, and each ring is joined at two corners to the row's supply track.
+
+The routing keeps one direction on each layer. Drain and source columns are the generator's metal2, carried straight up or down to metal3 tracks that run along the row, one track for each net and side. A net that meets several rows or sides, or is a port, has a metal4 spine to the right of the rows, and its tracks run out to it. The six ports are labelled on their spines. Metal5 carries the capacitor's bottom plate (OUT) to its spine, and its top plate (cz) goes from TopMetal1 through a TopVia1 array to a metal5 pad over the cz spine. Every layer change is a cut array, single cuts at the columns and two or more at the spines.
+
+The input pair is centred on the tail device MPT. A metal4 riser at the pair's centre joins the tail device's drain track to the pair's source track, and every source column of the pair lands on that track. With the ABBA ABBA order each side's four fingers lie at the same total distance from the riser, so the wire table lists the same pieces for source_p1 and source_p2: four generator columns (35 contacts and 29 via1 each), four 3.245 um metal2 extensions with one via2 cut each, 26.64 um of metal3 runs, and the 9.6 um riser with two via3 cuts at each end. The output branch lists both output devices' drain columns and tracks up to the OUT label on its spine.
+
+The figures below come from commit 39bf0b1. ``signoff run signoff/buffer.toml -j 2`` gave zero DRC errors, an LVS match, 21483 um2 of cell area and 579 fF of extracted wiring, and ended SIGNOFF OPEN. The offset row was met with the extracted buffer at 5.01 mV (typical, seed 8, ten seeds from 0.42 mV) and stays pending because the bias and the gain network of its bench are still on their schematics, which signoff reports as met on the schematic. ``signoff sim signoff/buffer.toml offset --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c --samples 10 -j 2`` gave at most 5.07 mV (ss_3v0_125c, seed 8) over the 40 runs, with a sigma of 1.32 to 1.36 mV, and the same command with ``--schematic`` gave 4.95 mV and 1.29 to 1.30 mV. The extracted devices are numbered differently from the schematic's, so each seed draws other mismatch values, and the two sets differ by sampling alone.
+
+With the drawn buffer in signoff/lirladder.toml, ``signoff sim signoff/lirladder.toml BENCH --corner tt_3v3_27c --samples 0 -j 2`` on commit 73d7f7a (the same layout) met every row of each bench. The offset bench gave 0.099 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Range 1
+     - Range 2
+   * - loop, phase margin and unity-gain frequency
+     - 76.1 deg, 6.10 MHz
+     - 90.6 deg, 3.26 MHz
+   * - step, settling
+     - 0.552 us
+     - 0.662 us
+   * - dc, INL and DNL
+     - 0.057 and 0.048 LSB
+     - 0.055 and 0.048 LSB
+   * - model, estimator error and agreement
+     - 0.295 and 0.0059 LSB
+     - 0.292 and 0.0069 LSB
+
+The dc and model sweeps fell back to gmin stepping twice each. The loop bench at all four corners (``signoff sim signoff/lirladder.toml loop -j 2`` on commit 39bf0b1) gave at least 72.9 deg (ff_3v6_m40c, range 1). With every cell on its schematic (``--schematic``, same commit) the typical loop gave 78.1 and 91.7 deg and the step settled in 0.534 and 0.659 us.
+
+Both buffer faults patch layout/buffer.tcl and are built with ``make layout``. They were run on copies of commit 73d7f7a with the patches of commit 39bf0b1 applied. With miller_quarter, ``signoff sim signoff/lirladder.toml loop -j 2`` missed the phase margin in five of its eight runs, down to 24.6 deg at ff_3v6_m40c in range 1 (29.3 deg at typical). With cascode_bias_wrong_net, ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c,ss_3v0_125c --samples 0 -j 2`` gave an estimator error of 0.744 and 0.536 LSB at typical and 1.565 and 0.832 LSB at ss_3v0_125c, with at most three gmin fallbacks a sweep. Its fold nodes stood at 0.74 and 1.27 V against 0.35 and 0.36 V in the buffer's offset bench at typical (seed 1, the run's deck rerun with the nodes printed), and the typical dc bench put the worst INL at code 63 in range 1 (0.476 LSB) and at code 256 in range 2 (0.753 LSB). Both faults also fail LVS against the schematic.
+
+Units off the 5 nm grid
+   The single-finger pair units first stood 3.325 um apart, so every second unit's centre fell halfway between two points of the 5 nm grid. The device and the gate strap drawn beside it were rounded differently, which left a metal1 notch (M1.b) and one finger of MP2 with its gate open, and LVS found 13 PMOS against 12. Unit positions are now rounded to 10 nm.
+
+Source paths 10 nm apart
+   With positions rounded to 10 nm the pair's pitch alternated between 3.32 and 3.33 um, and the metal3 runs of the two source paths came out at 26.63 and 26.64 um. The units are now 1.105 um apart, which puts every single-finger pitch on the 10 nm grid, and both paths measure 26.64 um.
