@@ -271,6 +271,20 @@ proc column_to_track {name side net x y_from branch width} {
     return $yt
 }
 
+# the columns of a judged branch in one row are alike and in parallel, so the wire table takes one column
+# as wide as all of them together
+set judged {}
+proc judged_column {branch name pieces} {
+    set key [list $branch $name]
+    if {[dict exists $::judged $key]} {
+        lassign [dict get $::judged $key] count first
+        if {$first ne $pieces} { error "columns of $branch in row $name differ: $first and $pieces" }
+        dict set ::judged $key [list [incr count] $first]
+    } else {
+        dict set ::judged $key [list 1 $pieces]
+    }
+}
+
 set tail_columns {}
 foreach name $row_order {
     set y0 $row_y($name)
@@ -295,11 +309,10 @@ foreach name $row_order {
             if {$side eq "up"} { set from [expr {$top - 0.03}] } else { set from [expr {$bottom + 0.03}] }
             if {$branch ne ""} {
                 lassign [via_count $cell] vias contacts
-                record $branch cont 0 0 $contacts
-                record $branch via1 0 0 $vias
-                record $branch metal2 [expr {$top - $bottom - 0.06}] $column_w 0
+                set drop [expr {abs([track_y $name $side $net] - $from)}]
+                judged_column $branch $name [list $contacts $vias [expr {$top - $bottom - 0.06}] $drop]
             }
-            column_to_track $name $side $net $xc $from $branch $column_w
+            column_to_track $name $side $net $xc $from "" $column_w
             if {$branch in {source_p1 source_p2}} { lappend tail_columns [list $branch $xc] }
         }
 
@@ -399,6 +412,18 @@ foreach key [dict keys $span_min] {
     rect metal3 $xa [expr {$yt - $track_w / 2.0}] $xb [expr {$yt + $track_w / 2.0}]
 }
 
+# judged columns, each row's alike columns as one
+dict for {key entry} $judged {
+    lassign $key branch
+    lassign $entry count pieces
+    lassign $pieces contacts vias column drop
+    record $branch cont 0 0 [expr {$count * $contacts}]
+    record $branch via1 0 0 [expr {$count * $vias}]
+    record $branch metal2 $column [expr {$count * $column_w}] 0
+    record $branch metal2 $drop [expr {$count * $column_w}] 0
+    record $branch via2 0 0 $count
+}
+
 # tail feed: a metal4 riser at the centre of the pair from the tail device's drain strap down to the
 # pair's source strap, shared by both source paths
 set tail_high [track_y mirrors down tail]
@@ -413,9 +438,14 @@ foreach branch {source_p1 source_p2} {
     record $branch metal4 [expr {$tail_high - $tail_low}] 1.0 0
     record $branch via3 0 0 $via3_cuts
 }
-foreach entry $tail_columns {
-    lassign $entry branch xc
-    record $branch metal3 [expr {abs($xc - $riser_x)}] $track_w 0
+# every finger is fed along one metal3 track, so each side is taken at its farthest finger
+foreach branch {source_p1 source_p2} {
+    set farthest 0.0
+    foreach entry $tail_columns {
+        lassign $entry column_branch xc
+        if {$column_branch eq $branch} { set farthest [expr {max($farthest, abs($xc - $riser_x))}] }
+    }
+    record $branch metal3 $farthest $track_w 0
 }
 label_net tail metal4 [expr {$riser_x - 0.3}] [expr {$tail_low + 0.5}] [expr {$riser_x + 0.3}] [expr {$tail_low + 1.1}]
 
