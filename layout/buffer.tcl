@@ -243,9 +243,8 @@ foreach net [array names uses] {
     }
 }
 
-# wire table rows of the generator's own columns
+# via1 and contact rows of one generator column, for the wire table
 proc via_count {cell} {
-    # via1 and contact rows of one column of the generator
     return [list [expr {int(floor(($::w($cell) - 0.14 + 0.22) / 0.41))}] [expr {int(floor(($::w($cell) - 0.14 + 0.18) / 0.34))}]]
 }
 
@@ -267,7 +266,6 @@ proc column_to_track {name side net x y_from branch width} {
     set h 0.1
     cuts $branch via2 [expr {$x - $h}] [expr {$yt - $h}] [expr {$x + $h}] [expr {$yt + $h}]
     extend_span [list $name $side $net] $x
-    lappend ::drops([list $name $side $net]) $x
     return $yt
 }
 
