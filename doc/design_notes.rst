@@ -845,7 +845,7 @@ The dc and model sweeps fell back to gmin stepping twice each. The loop bench at
 
 Both buffer faults patch layout/buffer.tcl and are built with ``make layout``. They were run on copies of commit 73d7f7a with the patches of commit 39bf0b1 applied. With miller_quarter, ``signoff sim signoff/lirladder.toml loop -j 2`` missed the phase margin in five of its eight runs, down to 24.6 deg at ff_3v6_m40c in range 1 (29.3 deg at typical). With cascode_bias_wrong_net, ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c,ss_3v0_125c --samples 0 -j 2`` gave an estimator error of 0.744 and 0.536 LSB at typical and 1.565 and 0.832 LSB at ss_3v0_125c, with at most three gmin fallbacks a sweep. Its fold nodes stood at 0.74 and 1.27 V against 0.35 and 0.36 V in the buffer's offset bench at typical (seed 1, the run's deck rerun with the nodes printed), and the typical dc bench put the worst INL at code 63 in range 1 (0.476 LSB) and at code 256 in range 2 (0.753 LSB). Both faults also fail LVS against the schematic.
 
-``signoff run signoff/lirladder.toml --only faults -j 2`` on commit 216199b ran each fault's own row on one core. miller_quarter failed phase_margin at 24.6 deg (ff_3v6_m40c, range 1, five of eight runs), startup_gate_low gave no settle_us in any of its eight runs, msb_unit_short failed dnl at 5.12 LSB (ss_3v0_125c, range 1, all eight runs) and cascode_bias_wrong_net failed the estimator in all eight runs, from 0.412 LSB up to 132 LSB (ff_3v6_m40c, range 2). The check still ended in an error for all four faults, because its clean run of every row on the other core had not finished after signoff's 60 minutes. The 134 runs that clean run completed (every bench but 7 of the 28 model sweeps and all but the typical supply run) all lay within their rows. The worst were an offset of 3.11 mV (typical, seed 4), an INL of 0.247 LSB and a DNL of 0.360 LSB (typical, seed 8), a settling time of 0.964 us (ss_3v0_125c, range 1), a phase margin of 72.9 deg (ff_3v6_m40c, range 1), an estimator error of 0.303 LSB (ss_3v0_125c, range 1) and 14 gmin fallbacks in one sweep (ss_3v0_m40c, range 2).
+``signoff run signoff/lirladder.toml --only faults -j 2`` on commit 216199b ran each fault's own row on one core. miller_quarter failed phase_margin at 24.6 deg (ff_3v6_m40c, range 1, five of eight runs), startup_gate_low gave no settle_us in any of its eight runs, msb_unit_short failed dnl at 5.12 LSB (ss_3v0_125c, range 1, all eight runs) and cascode_bias_wrong_net failed the estimator in all eight runs, from 0.412 LSB up to 132 LSB (ff_3v6_m40c, range 2). The check still ended in an error for all four faults, because its clean run of every row on the other core had not finished after signoff's 60 minutes. That clean run had completed 4 function, 28 dc, 20 offset, 8 step, 8 loop, 8 startup and 1 supply run and 21 of the 28 model sweeps, and their worst figures lay within the limits. They were an offset of 3.11 mV (typical, seed 4), an INL of 0.247 LSB and a DNL of 0.360 LSB (typical, seed 8), a settling time of 0.964 us (ss_3v0_125c, range 1), a phase margin of 72.9 deg (ff_3v6_m40c, range 1), a supply current of 247 uA (typical), an estimator error of 0.303 LSB (ss_3v0_125c, range 1) and 14 gmin fallbacks in one sweep (ss_3v0_m40c, range 2).
 
 Units off the 5 nm grid
    The single-finger pair units first stood 3.325 um apart, so every second unit's centre fell halfway between two points of the 5 nm grid. The device and the gate strap drawn beside it were rounded differently, which left a metal1 notch (M1.b) and one finger of MP2 with its gate open, and LVS found 13 PMOS against 12. Unit positions are now rounded to 10 nm.
