@@ -152,7 +152,7 @@ The buffer, gain network and bias are extracted with capacitance only as well. W
      - |wire_gain| (|wire_gain_lsb| at full scale)
      - Gain error in range 2, from the difference of the two paths against one unit
    * - Output path, from the output devices to VOUT
-     - |wire_output|, |wire_output_drop| at 50 uA
+     - |wire_output|, a drop of |wire_output_drop| at 50 uA
      - Inside the loop, because the gain network senses VOUT, so the drop is divided by the loop gain
    * - Bias resistor connections
      - |wire_bias|
@@ -265,3 +265,21 @@ Every figure but the last is drawn by ``make datasheet`` from the signoff folder
    :width: 50%
 
    The drawn ladder cell. The units stand in one row under equal Metal3 plates, with two dummies at each end, the leg pairs centred on its middle and the MSB legs beside it. The switch pairs and the break-before-make drivers lie below, and the VREF and VSS buses are fed beside the MSB switch pair. The picture is drawn by doc/plot_layout.py, which needs KLayout, and not by ``make datasheet``, from the layout build of the ``.ci/run`` on a clean clone of commit a7db43c.
+
+
+.. figure:: buffer_layout.png
+   :width: 50%
+
+   The drawn buffer. Its rows from the bottom: the fold sinks, the folded cascodes, the output sink with the NMOS bias and the nulling resistor, the PMOS loads and cascodes, the input pair and the PMOS mirrors with the tail and the output source. The input pair, the fold sinks and the cascodes are split into unit fingers in the order ABBAABBA between dummies. The Metal4 spines to the right join the rows, and the Miller capacitor stands beside them.
+
+.. figure:: gainnet_layout.png
+   :width: 40%
+
+   The drawn gain network. The feedback pair is eight rppd units of one geometry in the order U L L U U L L U between two dummies, every unit under the same Metal3 plate. The range switch and its driver lie below, with the lead capacitor between the OUT and FB lanes.
+
+.. figure:: bias_layout.png
+   :width: 50%
+
+   The drawn bias. M2A to M2D, M1 and MOUT stand in one common-centroid row between dummies (D M2A M2B M1 MOUT M2C M2D D) with the sense device beside it, the PMOS mirror and the start-up pull-up chain above in one n-well, and R1 between two dummies at the left.
+
+The pictures of the buffer, the gain network and the bias are drawn by ``make layout-figures`` from the layout build of |run|, and their areas are in the table of drawn cells under `Results`_.

@@ -645,7 +645,7 @@ The CI run of commit afcf7d8 (``.ci/run`` on a clean clone, empty HOME, 8 cores 
 Block configurations
 --------------------
 
-signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml each include their block's locked limits file and hold its one row. Each bench instantiates its block with the blocks that bias and load it, and the configuration lists all of them on their schematics, with the estimated wire loads inside the cells and ``layout = ""``, because none of them is drawn yet. signoff judges the row on the schematics as the item ROW/schematic and fails the row itself while a layout is missing, so signoff/pending holds the row open. The pending row names the whole bench's missing layouts, since signoff reports them as one item (for the buffer: "bias, buffer, gainnet has no layout yet; met on the schematic"). A pending row for ROW/schematic is refused while that item passes ("nothing fails under the pending row").
+signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml each include their block's locked limits file and hold its one row. Each bench instantiates its block with the blocks that bias and load it, and the configuration lists all of them. Until the blocks were drawn, the cells were listed on their schematics, with the estimated wire loads inside the cells and ``layout = ""``, and this section gives the figures of that time. The configurations now list every cell with its layout (see Blocks put back). signoff judges a row on the schematics as the item ROW/schematic and fails the row itself while a layout is missing, so signoff/pending held the row open. The pending row names the whole bench's missing layouts, since signoff reports them as one item (for the buffer: "bias, buffer, gainnet has no layout yet; met on the schematic"). A pending row for ROW/schematic is refused while that item passes ("nothing fails under the pending row").
 
 .. list-table::
    :header-rows: 1
@@ -1128,3 +1128,61 @@ Units off the 5 nm grid
 
 Source paths 10 nm apart
    With positions rounded to 10 nm the pair's pitch alternated between 3.32 and 3.33 um, and the metal3 runs of the two source paths came out at 26.63 and 26.64 um. The units are now 1.105 um apart, which puts every single-finger pitch on the 10 nm grid, and both paths measure 26.64 um.
+
+Blocks put back
+---------------
+
+Once all three blocks were drawn, every configuration lists all of its cells with their layouts and capacitance-only parasitics, and the schematics of the buffer, the gain network and the bias no longer carry estimated wire loads. The loads of the wires between the cells stay in spice/lirladder.spice and in the block benches (10 to 30 fF a net), because that wiring is not drawn yet. Every bench of signoff/lirladder.toml and of the three block configurations now simulates the four cells extracted. The faults miller_quarter and cascode_bias_wrong_net patch layout/buffer.tcl, startup_gate_low patches layout/bias.tcl, and each is built with ``make layout``.
+
+The figures below come from ``.ci/run`` on a clean clone of commit 4ff60c8, which gave SIGNOFF PASS on all five configurations. The run before the blocks were drawn is that of commit afcf7d8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic blocks (afcf7d8)
+     - Extracted blocks (4ff60c8)
+   * - offset, signoff/buffer.toml
+     - 4.90 mV, seed 4
+     - 3.76 mV, seed 3
+   * - phase_margin, signoff/gainnet.toml
+     - 73.9 deg, ff_3v6_m40c, range 1
+     - 67.2 deg, ff_3v6_m40c, range 1
+   * - startup, signoff/bias.toml
+     - 1.12 us, ss_3v0_125c, 1 us ramp
+     - 1.23 us, ss_3v0_125c, 1 us ramp
+   * - offset, whole DAC
+     - 2.95 mV, seed 2, range 2
+     - 3.10 mV, seed 4, range 1
+   * - settling
+     - 0.956 us, ss_3v0_125c, range 1
+     - 0.928 us, ss_3v0_125c, range 1
+   * - phase_margin, whole DAC
+     - 74.8 deg, ff_3v6_m40c, range 1
+     - 68.0 deg, ff_3v6_m40c, range 1
+   * - startup, whole DAC
+     - 1.12 us
+     - 1.23 us
+   * - estimator
+     - 0.303 LSB
+     - 0.303 LSB
+   * - inl_mismatch, dnl_mismatch
+     - 0.244, 0.360 LSB
+     - 0.247, 0.360 LSB
+   * - model_agreement_mismatch, agreement_code_mismatch
+     - 0.0085, 0.0115 LSB
+     - 0.0093, 0.0103 LSB
+   * - gmin fallbacks, worst sweep
+     - 14
+     - 14
+
+The phase margin falls by about 7 degrees in range 1, mostly from the Metal3 plates of the feedback pair (Drawn gain network), and the bias starts about 10 % later because its extracted ngate net carries about 170 fF (Drawn bias). An extracted cell's devices are numbered otherwise than the schematic's, so every mismatch seed draws another sample for them, and the seed figures move by that sampling alone. In the same run the faults were caught: miller_quarter at 22.4 deg (ff_3v6_m40c, range 1), startup_gate_low with no settle_us in 8 of 8 runs, cascode_bias_wrong_net at 0.412 to 132 LSB on the estimator row, msb_unit_short at a DNL of 5.12 LSB, and fb_end_on_dummy and ladder_leg_on_dummy by lvs.
+
+Wire resistance of the blocks
+   The extraction has no resistance, so the connections whose resistance could move a figure are recorded in a wire table by each block's script, as the ladder's are, and lirladder/blockwires.py turns them into resistance with the kit's sheet and cut values and into a share at each process corner (build/layout/block_wires.txt). Pieces are added in series, and the alike columns of one row in the buffer are taken as one column as wide as all of them, so each figure is an upper bound. From the layout build of that run: the two source paths of the input pair come to 15.8 and 15.3 ohm (30.4 and 29.8 ohm in the high style), because the farthest MP1 finger lies 3.3 um farther along the feed track than the farthest MP2 finger, which is 7.3 uV of offset at 15 uA a side (8.6 uV at ss). The feedback pair's paths differ by 0.61 ohm (1.01 ohm in the high style), -0.0023 % of gain in range 2 (-0.024 LSB at full scale). The output path from the output devices to the OUT label is at most 64 ohm, a 3.2 mV drop at the 50 uA of the feedback pair, which lies inside the loop and reaches VOUT divided by the loop gain (at least 97 dB at code 512 in that run). The wire in series with R1 lowers the bias current by at most 0.37 %. Each was found negligible, so none is added to a simulated figure.
+
+Wire table summed parallel fingers
+   The buffer's first wire table recorded every finger's column of a judged branch in series, which gave 80 ohm for each source path and 375 ohm for the output path. The columns of one row are alike and in parallel, so the script now records them once, as wide as all of them and with all their cuts, and each source path is taken at its farthest finger along the shared feed track.
+
+Cost of the extracted blocks
+   Magic extracts every finger as a device of its own, so the extracted buffer holds 94 transistors against the schematic's 21, the gain network 24 against 5 and the bias 18 against 14, dummies included. One 1024-code dc sweep at typical, range 1, rerun alone on one thread with ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 1 --at gain=1``, took 65.6 CPU-seconds on commit 4ff60c8 against 48.7 on commit b92fe0e. The model bench carries a replica of the buffer, gain network and bias, so it pays the extra devices twice.

@@ -248,7 +248,7 @@ Review of the changed plan after the release
      - The three circuit faults patch the buffer and bias schematics, so they stop reaching a run once those blocks are drawn.
      - serious
      - The faults become patches of the layout scripts when the blocks are drawn.
-     - Not built yet: the buffer, gain network and bias are not drawn, so the faults still patch their schematics and still fail their rows.
+     - The faults check of signoff/lirladder.toml, with all four cells extracted: miller_quarter and cascode_bias_wrong_net patch layout/buffer.tcl (a 27.5 um square Miller capacitor, the gates of MN3 and MN4 drawn onto IBIAS) and startup_gate_low patches layout/bias.tcl (MSTART's gate drawn onto the VSS line), each built with ``make layout``. They failed phase_margin, estimator and startup in the run named in the README.
    * - P2
      - The start-up bench read device probes, which an extracted bias renumbers.
      - serious
@@ -263,7 +263,7 @@ Review of the changed plan after the release
      - A drawn block's bench around a schematic stripped of its wire loads overstates its figures.
      - serious
      - Each block configuration lists every block that its bench instantiates, each with its layout once drawn.
-     - The cells of signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml list every block of their benches, on the schematics with their wire loads. The part with the drawn blocks is not built yet.
+     - signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml list every block that their benches place, each with its layout and capacitance-only parasitics, and the three schematics no longer carry estimated wire loads. Their rows offset, phase_margin and startup were met in the run named in the README, with zero DRC errors and an LVS match on each cell.
    * - P5
      - The three new limits files, copied without configurations, would leave their rows neither judged nor pending.
      - serious
@@ -284,3 +284,43 @@ Review of the changed plan after the release
      - minor
      - Rows stay met with the blocks drawn, and a block that loses one is mended.
      - CI, which fails on any row of signoff/lirladder.toml that is missed.
+
+Drawn blocks
+------------
+
+Drawing the buffer, the gain network and the bias moves figures that the schematics could only estimate. Each case below is held by a row or a computed figure of the drawn and extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The untrimmed offset depends on how well the input pair, the fold sinks and the loads are matched, and on the resistance of the input pair's source connections, which a schematic cannot show.
+     - serious
+     - The input pair, the fold sinks and the cascodes drawn as unit fingers in ABBA order between dummies, the loads and PMOS cascodes in matched pairs, and both source paths drawn alike from one tail riser.
+     - The offset row of signoff/buffer.toml (ten seeds at four corners, drawn buffer, bias and gain network extracted) and the offset row of signoff/lirladder.toml. The source paths' share (design notes, Blocks put back) is computed from the wire table of the layout build.
+   * - D2
+     - The phase margin depends on the capacitance at the feedback node of a pair of large rppd resistors, which the schematic put at 20 fF.
+     - serious
+     - The feedback pair drawn as eight units of one geometry with dummies, every unit under the same Metal3 plate, and the lead capacitor between the OUT and FB lanes.
+     - The phase_margin rows of signoff/gainnet.toml and signoff/lirladder.toml, both ranges at every corner, on the extraction. The plates cost about 5 degrees in range 1 (design notes, Drawn gain network).
+   * - D3
+     - The start-up time depends on the capacitance of the bias's nodes, which the schematic estimated at 5 to 20 fF.
+     - minor
+     - None needed. The extracted ngate net carries about 170 fF, and start-up is 4 to 10 % slower than on the schematic.
+     - The startup rows of signoff/bias.toml and signoff/lirladder.toml, 1 us and 1 ms ramps at every corner.
+   * - D4
+     - The feedback pair's connections carry wire, contact and via resistance in series with each resistor, which the capacitance-only extraction does not simulate and which moves the gain in range 2.
+     - minor
+     - Both resistors' paths drawn alike, the lower link strap narrowed to the upper link's squares.
+     - lirladder/blockwires.py, run by ``make layout`` on the wire tables of the drawn blocks, with known-answer tests in tests/test_blockwires.py. The shares of the run named in the README are in the datasheet (Wire and bus resistance).
+   * - D5
+     - A connection that lands on the wrong net in a drawn block would reach every extracted run.
+     - serious
+     - LVS of every drawn cell in its block configuration.
+     - The fault fb_end_on_dummy of signoff/gainnet.toml (the upper resistor's FB end taken from the dummy beside it), caught by lvs.

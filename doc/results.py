@@ -216,11 +216,12 @@ def areas(runs):
     """Area and wiring capacitance of every drawn cell, from the lvs and pex figures of the configurations."""
     rows = []
     for cell in CELLS:
-        for each in runs:
+        # a cell's own configuration first
+        for each in sorted(runs, key=lambda run: run.report["name"] != cell):
             figures = each.report["figures"]
             if f"{cell}.area_um2" in figures and f"{cell}.wiring_fF" in figures:
                 area, wiring = float(figures[f"{cell}.area_um2"]), float(figures[f"{cell}.wiring_fF"])
-                rows.append([cell, f"{significant(area)} um2", f"{significant(wiring)} fF", each.config])
+                rows.append([cell, f"{area:.0f} um2", f"{wiring:.0f} fF", each.config])
                 break
         else:
             raise RunError(f"no configuration of the run gave the area and wiring of {cell}")
@@ -292,7 +293,7 @@ def block_wires(run):
     lines = []
     for field, unit, key in (("offset_uv", "uV", "wire_offset"), ("gain_share_pct", "%", "wire_gain"),
                              ("gain_share_lsb", "LSB", "wire_gain_lsb"), ("output_ohm", "ohm", "wire_output"),
-                             ("output_drop_uv", "uV", "wire_output_drop"), ("bias_share_pct", "%", "wire_bias")):
+                             ("output_drop_mv", "mV", "wire_output_drop"), ("bias_share_pct", "%", "wire_bias")):
         values = {process: printed.get(f"{process}_{field}") for process in ("tt", "ss", "ff")}
         if None in values.values():
             raise RunError(f"{path} has no {field} for every process")

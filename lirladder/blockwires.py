@@ -29,7 +29,7 @@ R1_SQUARES = 50.0
 class Figures:
     offset_uv: float
     output_ohm: float
-    output_drop_uv: float
+    output_drop_mv: float
     gain_share_pct: float
     gain_share_lsb: float
     bias_share_pct: float
@@ -51,7 +51,7 @@ def figures(buffer, gainnet, bias, sheet):
 
     r1 = R1_SQUARES * sheet
     bias_share = r1 / (r1 + bias["resistor"].total) - 1
-    return Figures(1e6 * offset, output, 1e6 * OUTPUT_AMPS * output, 100 * gain, 2 ** wires.BITS * gain,
+    return Figures(1e6 * offset, output, 1e3 * OUTPUT_AMPS * output, 100 * gain, 2 ** wires.BITS * gain,
                    100 * bias_share)
 
 

@@ -26,7 +26,7 @@ def test_offset_follows_the_source_imbalance_with_its_sign():
 def test_output_drop_at_the_feedback_current():
     figures = shares(buffer={"output": 2.0})
     assert figures.output_ohm == 2.0
-    assert figures.output_drop_uv == pytest.approx(100.0)
+    assert figures.output_drop_mv == pytest.approx(0.1)
 
 
 def test_gain_share_of_an_upper_path_20_ohm_heavier():
