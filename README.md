@@ -85,11 +85,11 @@ The second runs the tests: the unit tests and the whole sign-off, with every cor
 
     make check
 
-The unit tests cover the linearity code, the wire shares of the ladder and the other drawn blocks, the placement's gradient response, the cover check, the gmin-fallback count, the estimator (planted segment errors in 20 noise seeds, a bit-reversed order, planted local errors, its thresholds from both sides, refused tester files and the installed command), the current-law solution of the ladder, the device-probe check and the model, and run the measurement blocks of the function, step, loop, supply, startup and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
+The unit tests cover the linearity code, the wire shares of the ladder and the other drawn blocks, the cut check of the layout build, the placement's gradient response, the cover check, the gmin-fallback count, the estimator (planted segment errors in 20 noise seeds, a bit-reversed order, planted local errors, its thresholds from both sides, refused tester files and the installed command), the current-law solution of the ladder, the device-probe check and the model, and run the measurement blocks of the function, step, loop, supply, startup and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
 
 In the repository the estimator also runs as `build/venv/bin/python -m lirladder.estimate SWEEP --noise-lsb SIGMA`.
 
-`make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the four cells in Magic into build/layout. For the ladder it also writes its wire table and the resistance of every branch and bus in ladder_wires.txt, the place of every unit in ladder_placement.csv and the metal cover of every unit in ladder_cover.txt, and fails when the units are not covered alike. For the buffer, the gain network and the bias it writes the wire tables of the connections whose resistance could move a figure, and block_wires.txt gives their resistance and shares. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out.
+`make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the four cells in Magic into build/layout. For the ladder it also writes its wire table and the resistance of every branch and bus in ladder_wires.txt, the place of every unit in ladder_placement.csv and the metal cover of every unit in ladder_cover.txt, and fails when the units are not covered alike. For the buffer, the gain network and the bias it writes the wire tables of the connections whose resistance could move a figure, and block_wires.txt gives their resistance and shares. A cell is deleted when a layer change that its script draws is a single cut. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out.
 
 The Makefile makes the project's own Python environment in build/venv from requirements.txt, and the tests and the post scripts of the benches run in it. `make layout-figures` draws the picture of every built cell under doc/ with doc/plot_layout.py, which needs Python with KLayout's module ($PYTHON_EXE).
 
@@ -107,7 +107,7 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with th
 | spice/ | lirladder.spice, the hand-written top level |
 | benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, the loop-gain measurement that both loop benches include in loopgain.spice, and each block's own bench in block/ |
 | lirladder/ | linearity.py, the endpoint-fit INL and DNL; post.py, the dc bench's post script, which adds the wire share to them; fallbacks.py, the count of gmin fallbacks in a sweep's log; wires.py, the share of the drawn ladder's wire resistance; blockwires.py, that of the drawn buffer, gain network and bias; placement.py, the response of the drawn placement to gradients across the row; estimate.py, the segment estimator with its command line; network.py, the nodal solution of the ladder; branches.py, its branch resistances by the current law; model.py, the model DAC; bench.py and probes.py, the model bench |
-| layout/ | ladder.tcl, buffer.tcl, gainnet.tcl and bias.tcl, the Magic scripts that draw the four cells, shapes.tcl, the drawing procedures that they share, extblock.py, which adds EXTBlock to the rppd bodies of a GDS, and cover.py, which checks that every ladder unit has the same metal cover |
+| layout/ | ladder.tcl, buffer.tcl, gainnet.tcl and bias.tcl, the Magic scripts that draw the four cells, shapes.tcl, the drawing procedures that they share, extblock.py, which adds EXTBlock to the rppd bodies of a GDS, cover.py, which checks that every unit of the ladder and of the feedback pair has the same metal cover, and cuts.py, which checks that every layer change drawn by a script is an array of cuts |
 | signoff/ | lirladder.toml, ladder.toml, buffer.toml, gainnet.toml and bias.toml, the locked limits file of each, and pending |
 | crossings/ | crossings.toml, the configuration of the crossings that CI leaves out |
 | tests/ | pytest tests, their cases, and the planted faults in faults/ |
