@@ -260,11 +260,16 @@ proc extend_span {key x} {
     if {![dict exists $::span_max $key] || $x > [dict get $::span_max $key]} { dict set ::span_max $key $x }
 }
 
+# two via2 cuts in line with the column; their metal3 stands 0.1 um proud of the track on each side,
+# which the 1.2 um track pitch leaves room for
+set drop_cut_span 0.61
+set drop_cuts [cuts_along $drop_cut_span 0.19 0.22 0]
+
 proc column_to_track {name side net x y_from branch width} {
     set yt [track_y $name $side $net]
     wire $branch metal2 $x $y_from $x $yt $width
-    set h 0.1
-    cuts $branch via2 [expr {$x - $h}] [expr {$yt - $h}] [expr {$x + $h}] [expr {$yt + $h}]
+    set h [expr {$::drop_cut_span / 2.0}]
+    cuts $branch via2 [expr {$x - 0.1}] [expr {$yt - $h}] [expr {$x + 0.1}] [expr {$yt + $h}]
     extend_span [list $name $side $net] $x
     return $yt
 }
@@ -325,16 +330,18 @@ foreach name $row_order {
         set lane [expr {$x0 - $lane_offset}]
         set ys [expr {($strap_low + $strap_high) / 2.0}]
         rect metal1 [expr {$lane - 0.195}] $strap_low $x0 $strap_high
-        cuts "" via1 [expr {$lane - 0.1}] [expr {$ys - 0.1}] [expr {$lane + 0.1}] [expr {$ys + 0.1}]
+
+        # the via1 pair stands up the lane, since beside it the first column's metal2 is too close
+        cuts "" via1 [expr {$lane - 0.1}] [expr {$ys - 0.1}] [expr {$lane + 0.1}] [expr {$ys + 0.51}]
         column_to_track $name up $gate $lane $ys "" $column_w
     }
 }
 
 # guard rings: n-taps in the well around each PMOS row, p-taps around each NMOS row, each joined to
 # its supply track at both upper or both lower corners
-proc tie {diffusion contact x1 y1 x2 y2} {
+proc tie {diffusion contact x1 y1 x2 y2 {end_gap 0}} {
     rect $diffusion [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    rect $contact $x1 $y1 $x2 $y2
+    rect $contact $x1 [expr {$y1 + $end_gap}] $x2 [expr {$y2 - $end_gap}]
     rect metal1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
 }
 
@@ -362,11 +369,24 @@ foreach name $row_order {
     set s [expr {$strip - 0.1}]
     tie $diffusion $contact [expr {$left - $s}] [expr {$low - $s}] [expr {$right + $s}] [expr {$low - $in}]
     tie $diffusion $contact [expr {$left - $s}] [expr {$high + $in}] [expr {$right + $s}] [expr {$high + $s}]
-    tie $diffusion $contact [expr {$left - $s}] [expr {$low - $in}] [expr {$left - $in}] [expr {$high + $in}]
-    tie $diffusion $contact [expr {$right + $in}] [expr {$low - $in}] [expr {$right + $s}] [expr {$high + $in}]
-    if {$side eq "up"} { set yc [expr {$high + $strip / 2.0}] } else { set yc [expr {$low - $strip / 2.0}] }
+
+    # the side contacts stop short of the corners, because Magic cuts a corner of a contact ring as a
+    # square of its own and can leave a lone cut there
+    tie $diffusion $contact [expr {$left - $s}] [expr {$low - $in}] [expr {$left - $in}] [expr {$high + $in}] 0.3
+    tie $diffusion $contact [expr {$right + $in}] [expr {$low - $in}] [expr {$right + $s}] [expr {$high + $in}] 0.3
+
+    # two via1 cuts at each joined corner, the second one along the side strip
+    if {$side eq "up"} {
+        set yc [expr {$high + $strip / 2.0}]
+        set cut_low [expr {$yc - 0.41}]
+        set cut_high [expr {$yc + 0.2}]
+    } else {
+        set yc [expr {$low - $strip / 2.0}]
+        set cut_low [expr {$yc - 0.2}]
+        set cut_high [expr {$yc + 0.41}]
+    }
     foreach xc [list [expr {$left - $strip / 2.0}] [expr {$right + $strip / 2.0}]] {
-        cuts "" via1 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
+        cuts "" via1 [expr {$xc - 0.2}] $cut_low [expr {$xc + 0.2}] $cut_high
         column_to_track $name $side $net $xc $yc "" 0.6
     }
     if {$diffusion eq "hvnsd"} {
@@ -419,7 +439,7 @@ dict for {key entry} $judged {
     record $branch via1 0 0 [expr {$count * $vias}]
     record $branch metal2 $column [expr {$count * $column_w}] 0
     record $branch metal2 $drop [expr {$count * $column_w}] 0
-    record $branch via2 0 0 $count
+    record $branch via2 0 0 [expr {$count * $drop_cuts}]
 }
 
 # tail feed: a metal4 riser at the centre of the pair from the tail device's drain strap down to the
