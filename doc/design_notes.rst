@@ -1186,3 +1186,10 @@ Wire table summed parallel fingers
 
 Cost of the extracted blocks
    Magic extracts every finger as a device of its own, so the extracted buffer holds 94 transistors against the schematic's 21, the gain network 24 against 5 and the bias 18 against 14, dummies included. One 1024-code dc sweep at typical, range 1, rerun alone on one thread with ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 1 --at gain=1``, took 65.6 CPU-seconds on commit 4ff60c8 against 48.7 on commit b92fe0e. The model bench carries a replica of the buffer, gain network and bias, so it pays the extra devices twice.
+
+Single cuts in the buffer
+   The layout build deletes a cell whose script draws a layer change with a single cut (layout/cuts.py), and on commit 1fb4ca8 it found 8 single contacts, 55 single via1 cuts and 204 single via2 cuts in the buffer. Every metal2 column and gate lane met its metal3 track through one via2 cut, and every gate strap met its lane and every tap ring met its supply column through one via1 cut. In two PMOS rings Magic also cut each corner of the contact ring as a square of its own, which left the corner's contact 0.415 um from the next. Each of these layer changes now has two cuts. A column's via2 pair lies along the column, so its metal3 stands 0.1 um out of each side of the track, a gate's via1 pair stands up its lane, and a ring's via1 pair runs along the side strip. The side contacts of every ring stop 0.3 um short of the corners, so that every side is cut as a plain bar.
+
+   ``make build/layout/buffer.gds`` on commit 5a4bc1f lists no single cut, and neither do the buffer builds of the two buffer faults. The wire table now counts two via2 cuts for every judged column, which lowers the source paths from 15.8 and 15.3 to 14.6 and 14.1 ohm and the output path from 43.7 to 42.3 ohm. ``signoff run signoff/buffer.toml -j 2`` on the same commit gave SIGNOFF PASS, with zero DRC errors, an LVS match, 21518 um2 of buffer area (21483 before), 585 fF of extracted wiring (579 before) and an offset of at most 3.76 mV (typical, seed 3). ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 2`` and the same command for the loop bench gave the same INL, DNL and fallback count as with the buffer of commit 1fb4ca8 (0.057 and 0.055 LSB, 0.048 LSB, two a sweep) and a phase margin of 71.4 and 89.4 deg, 0.03 deg below that buffer's. The ladder, the gain network and the bias in these runs were built by their scripts of the same commit with the cut check left out, because it still finds single cuts in them.
+
+   Both buffer faults apply to the new script unchanged and still fail their rows. On copies of commit 5a4bc1f with each patch applied, miller_quarter gave a phase margin of 22.3 deg (ff_3v6_m40c, range 1) in ``signoff sim signoff/lirladder.toml loop --corner tt_3v3_27c,ff_3v6_m40c --samples 0 -j 2``, and cascode_bias_wrong_net gave an estimator error of 0.744 and 0.536 LSB in ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c --samples 0 -j 2``.
