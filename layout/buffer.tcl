@@ -260,8 +260,8 @@ proc extend_span {key x} {
     if {![dict exists $::span_max $key] || $x > [dict get $::span_max $key]} { dict set ::span_max $key $x }
 }
 
-# two via2 cuts in line with the column; their metal3 stands 0.1 um proud of the track on each side,
-# which the 1.2 um track pitch leaves room for
+# two via2 cuts in line with the column, so their metal3 stands 0.1 um out of each side of the track.
+# The 1.2 um track pitch leaves room for it
 set drop_cut_span 0.61
 set drop_cuts [cuts_along $drop_cut_span 0.19 0.22 0]
 
