@@ -1090,9 +1090,9 @@ The buffer is drawn by layout/buffer.tcl in Magic from the kit's generators and 
 
 Every unit has the same orientation, with its gate strap on top carried left to a metal2 lane. A dummy has its gate strapped to its first column and every terminal on VDD or VSS, so LVS drops it. It is still a device of the extracted netlist, ten in all. Each row sits in its own tap ring 1 um from the devices, n-taps for the PMOS rows inside one NWell that covers all three, p-taps for the NMOS rows, and each ring is joined at two corners to the row's supply track.
 
-The routing keeps one direction on each layer. Drain and source columns are the generator's metal2, carried straight up or down to metal3 tracks that run along the row, one track for each net and side. A net that meets several rows or sides, or is a port, has a metal4 spine to the right of the rows, and its tracks run out to it. The six ports are labelled on their spines. Metal5 carries the capacitor's bottom plate (OUT) to its spine, and its top plate (cz) goes from TopMetal1 through a TopVia1 array to a metal5 pad over the cz spine. Every layer change is a cut array, single cuts at the columns and two or more at the spines.
+The routing keeps one direction on each layer. Drain and source columns are the generator's metal2, carried straight up or down to metal3 tracks that run along the row, one track for each net and side. A net that meets several rows or sides, or is a port, has a metal4 spine to the right of the rows, and its tracks run out to it. The six ports are labelled on their spines. Metal5 carries the capacitor's bottom plate (OUT) to its spine, and its top plate (cz) goes from TopMetal1 through a TopVia1 array to a metal5 pad over the cz spine. Every layer change is a cut array of two or more cuts (see Single cuts in the buffer, under Blocks put back).
 
-The input pair is centred on the tail device MPT. A metal4 riser at the pair's centre joins the tail device's drain track to the pair's source track, and every source column of the pair lands on that track. With the ABBA ABBA order each side's four fingers lie at the same total distance from the riser, so the wire table lists the same pieces for source_p1 and source_p2: four generator columns (35 contacts and 29 via1 each), four 3.245 um metal2 extensions with one via2 cut each, 26.64 um of metal3 runs, and the 9.6 um riser with two via3 cuts at each end. The output branch lists both output devices' drain columns and tracks up to the OUT label on its spine.
+The input pair is centred on the tail device MPT. A metal4 riser at the pair's centre joins the tail device's drain track to the pair's source track, and every source column of the pair lands on that track. With the ABBA ABBA order each side's four fingers lie at the same total distance from the riser (26.64 um of metal3 for each side). The wire table takes the four generator columns of a side as one column four times as wide, with all their contacts, via1 and via2 cuts, then the metal3 track up to the side's farthest finger (12.22 um for MP1 and 8.89 um for MP2, since the order's outer fingers are MP1's), and the 9.6 um riser with two via3 cuts at each end (see Wire table summed parallel fingers). The output branch lists both output devices' drain columns and tracks up to the OUT label on its spine.
 
 The figures below come from commit 39bf0b1. ``signoff run signoff/buffer.toml -j 2`` gave zero DRC errors, an LVS match, 21483 um2 of cell area and 579 fF of extracted wiring, and ended SIGNOFF OPEN. The offset row was met with the extracted buffer at 5.01 mV (typical, seed 8, ten seeds from 0.42 mV) and stays pending because the bias and the gain network of its bench are still on their schematics, which signoff reports as met on the schematic. ``signoff sim signoff/buffer.toml offset --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c --samples 10 -j 2`` gave at most 5.07 mV (ss_3v0_125c, seed 8) over the 40 runs, with a sigma of 1.32 to 1.36 mV, and the same command with ``--schematic`` gave 4.95 mV and 1.29 to 1.30 mV. The extracted devices are numbered differently from the schematic's, so each seed draws other mismatch values, and the two sets differ by sampling alone.
 

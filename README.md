@@ -36,7 +36,7 @@ The fit assumes that each segment's error of the 4-3-3 split is the sum of its b
 
 The figures come from build/signoff/*/spec/table.md of `.ci/run` on a clean clone of commit afcf7d8, with an empty HOME and a read-only shared/ beside it, on 8 cores with nothing else running. It ran `signoff run` whole on all five configurations and exited 0 in 706 s of wall time and 65.1 CPU-minutes, the user and system time of `make check` and its children that `.ci/run` prints. On a 2-core machine that is at least 33 minutes, against an aim of 150 CPU-minutes (75 minutes on 2 cores). signoff/ladder.toml and signoff/lirladder.toml gave SIGNOFF PASS. The configurations of the buffer, the gain network and the bias gave SIGNOFF OPEN, with only their own rows pending, because those blocks are not drawn yet and their rows are judged on the schematics. doc/datasheet.rst gives the same run's figures (doc/results.rst, written by `make datasheet`).
 
-Every bench of signoff/lirladder.toml simulates the drawn ladder extracted with capacitance only, with the buffer, gain network and bias from their schematics. INL and DNL are those of the extracted ladder with the computed wire share added code by code. Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, whose one netlist holds the whole DAC and a replica of the buffer with its gain network and bias. The model takes the ladder from the DAC's sweep and the buffer from the replica's own sweep, and is compared with the DAC's output, peak against peak and code by code. The planted faults miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB), cascode_bias_wrong_net (estimator error 0.41 to 129 LSB) and ladder_leg_on_dummy (lvs) were caught in that run.
+Every bench of signoff/lirladder.toml and of the three block configurations simulates the four drawn cells (ladder, buffer, gain network and bias) extracted with capacitance only, so every figure below but the model's and the computed ones comes from the extracted blocks. INL and DNL are those of the extracted DAC with the ladder's computed wire share added code by code. The wire resistance of the other blocks' judged connections was computed from their drawn geometry and found negligible (datasheet, Wire and bus resistance). Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, whose one netlist holds the whole DAC and a replica of the buffer with its gain network and bias. The model takes the ladder from the DAC's sweep and the buffer from the replica's own sweep, and is compared with the DAC's output, peak against peak and code by code. The planted faults miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB), cascode_bias_wrong_net (estimator error 0.41 to 129 LSB) and ladder_leg_on_dummy (lvs) were caught in that run.
 
 | Row | Limit | Worst, and where | Status |
 |---|---|---|---|
