@@ -613,7 +613,7 @@ proc gate_lane {x side y_strap y_end} {
 proc gate_to_vdd {x side y_strap} {
     lassign $::vdd_rail ya yb
     set xc [gate_lane $x $side $y_strap [expr {$ya - 0.1}]]
-    cuts "" via1 [expr {$xc - 0.2}] [expr {$ya + 0.2}] [expr {$xc + 0.2}] [expr {$yb - 0.2}]
+    cuts "" via1 [expr {$xc - 0.2}] [expr {$ya + 0.095}] [expr {$xc + 0.2}] [expr {$yb - 0.095}]
 }
 for {set k 0} {$k <= 8} {incr k} {
     set x [x_of $slot_of(arm$k,a)]
@@ -627,7 +627,7 @@ foreach slot $dummy_columns {
     set x [x_of $slot]
     foreach side {left right} y_strap [list [expr {$y_upper + 5.205}] [expr {$y_lower + 5.205}]] {
         set xc [gate_lane $x $side $y_strap [expr {$y_bot_bar - 0.5}]]
-        cuts "" via1 [expr {$xc - 0.2}] [expr {$y_bot_bar - 0.4}] [expr {$xc + 0.2}] $y_bot_bar
+        cuts "" via1 [expr {$xc - 0.2}] [expr {$y_bot_bar - 0.4}] [expr {$xc + 0.2}] [expr {$y_bot_bar + 0.21}]
     }
 }
 
@@ -654,7 +654,7 @@ proc driver {k x} {
     # inverted: input drains down the left columns, then across to the reference gates
     rect metal2 [expr {$xi - 0.515}] [expr {$y_n + 0.3}] [expr {$xi - 0.29}] [expr {$y_p - 0.8}]
     rect metal2 $xr [expr {$y_p - 3.0}] [expr {$xi - 0.29}] [expr {$y_p - 2.6}]
-    cuts "" via1 [expr {$xr - 0.2}] [expr {$y_p - 3.0}] [expr {$xr + 0.2}] [expr {$y_p - 2.6}]
+    cuts "" via1 [expr {$xr - 0.2}] [expr {$y_p - 3.0}] [expr {$xr + 0.41}] [expr {$y_p - 2.6}]
 
     # REF_GATE: reference drains joined in metal2, the left lane lands on the PMOS drain
     rect metal2 [expr {$xr - 1.09}] [expr {$y_n + 0.3}] [expr {$xr - 0.84}] [expr {$y_p + 0.24}]
