@@ -281,16 +281,16 @@ inverter $x2 secondp secondn -1.1 0.6
 rect metal1 [expr {$x1 - 0.15}] [expr {$gate_y - 0.2}] [expr {$x1 + 1.6}] [expr {$gate_y + 0.2}]
 label_net RANGE metal1 [expr {$x1 + 1.1}] [expr {$gate_y - 0.1}] [expr {$x1 + 1.5}] [expr {$gate_y + 0.1}] 1
 
-# range_n. A via region under 0.2 um gets no cut from Magic's squares-grid output, so every single via
-# is drawn 0.2 um square
+# range_n. A via region under 0.2 um gets no cut from Magic's squares-grid output, so each via here is
+# 0.2 um across and 0.61 um along its wire, which holds two cuts
 rect metal1 [expr {$x2 - 0.15}] [expr {$gate_y - 0.2}] [expr {$x2 + 0.55}] [expr {$gate_y + 0.2}]
-cuts "" via1 [expr {$x2 + 0.25}] [expr {$gate_y - 0.1}] [expr {$x2 + 0.45}] [expr {$gate_y + 0.1}]
+cuts "" via1 [expr {$x2 + 0.25}] [expr {$gate_y - 0.1}] [expr {$x2 + 0.86}] [expr {$gate_y + 0.1}]
 rect metal2 [expr {$x2 + 0.15}] [expr {$gate_y - 0.2}] [expr {$x1 - 0.315}] [expr {$gate_y + 0.2}]
 label_net range_n metal2 [expr {$x1 - 1.5}] [expr {$gate_y - 0.1}] [expr {$x1 - 1.1}] [expr {$gate_y + 0.1}]
 
 # switch_gate
 rect metal1 [expr {$switch_x + 8.0}] [expr {$gate_y - 0.08}] [expr {$x2 - 1.0}] [expr {$gate_y + 0.08}]
-cuts "" via1 [expr {$x2 - 1.2}] [expr {$gate_y - 0.1}] [expr {$x2 - 1.0}] [expr {$gate_y + 0.1}]
+cuts "" via1 [expr {$x2 - 1.61}] [expr {$gate_y - 0.1}] [expr {$x2 - 1.0}] [expr {$gate_y + 0.1}]
 rect metal2 [expr {$x2 - 1.3}] [expr {$gate_y - 0.15}] [expr {$x2 - 0.315}] [expr {$gate_y + 0.15}]
 label_net switch_gate metal2 [expr {$x2 - 0.9}] [expr {$gate_y - 0.1}] [expr {$x2 - 0.6}] [expr {$gate_y + 0.1}]
 
