@@ -49,10 +49,15 @@ proc column_down {cell x y side y_end} {
     return $xc
 }
 
-# via2 in the middle of a gate pad
+# two via2 cuts side by side in the middle of a gate pad. A pad too short for them, as on MSTART, takes
+# them one above the other, running up off the pad
 proc gate_via {cell x y} {
     set low [pad_low $cell $y]
-    cuts "" via2 [expr {$x - 0.2}] [expr {$low + 0.045}] [expr {$x + 0.2}] [expr {$low + 0.245}]
+    if {[pad_half $cell] >= 0.4} {
+        cuts "" via2 [expr {$x - 0.305}] [expr {$low + 0.045}] [expr {$x + 0.305}] [expr {$low + 0.245}]
+    } else {
+        cuts "" via2 [expr {$x - 0.2}] [expr {$low + 0.045}] [expr {$x + 0.2}] [expr {$low + 0.655}]
+    }
     return [expr {$low + 0.145}]
 }
 
@@ -129,7 +134,7 @@ foreach name $row slot {0 1 2 3 4 5 6 7} {
             set vss_cuts [band_via "" vss $source]
             column_via "" $drain 17.0 19.5
             rect metal3 [expr {$drain - 0.3}] 16.9 [expr {$drain + 0.3}] 21.6
-            column_via "" $drain 20.8 21.4
+            cuts "" via2 [expr {$drain - 0.305}] 20.8 [expr {$drain + 0.305}] 21.4
         }
         MOUT {
             band_via "" ibias $drain
@@ -202,62 +207,62 @@ set pull_right [column pull $pull_x right]
 link [expr {$pull_right - 0.1}] [expr {$pull_right + 1.0}] $y2 $y1
 link [expr {$pull_left + 0.1}] [expr {$pull_left - 1.0}] $y3 $y2
 rect metal3 [expr {$pull_left - 0.3}] 30.0 [expr {$pull_left + 0.3}] [expr {$y1 + 0.3}]
-column_via "" $pull_left [expr {$y1 - 0.22}] [expr {$y1 - 0.02}]
+column_via "" $pull_left [expr {$y1 - 0.63}] [expr {$y1 - 0.02}]
 foreach y $pull_y { gate_via pull $pull_x $y }
 rect metal3 [expr {$pull_x - 0.3}] [expr {$y3 + 0.2}] [expr {$pull_x + 0.3}] [expr {$y1 + 0.75}]
 
 # VSS line on metal4 from the pull-up gates and MSTART's source down to the VSS band
 set vss_x $pull_x
 rect metal4 [expr {$vss_x - 0.5}] -14.0 [expr {$vss_x + 0.5}] [expr {$y3 + 0.8}]
-stack "" via3 [expr {$vss_x - 0.2}] [expr {$y3 + 0.3}] [expr {$vss_x + 0.2}] [expr {$y3 + 0.7}]
+stack "" via3 [expr {$vss_x - 0.305}] [expr {$y3 + 0.3}] [expr {$vss_x + 0.305}] [expr {$y3 + 0.7}]
 stack "" via3 [expr {$vss_x - 0.2}] -14.0 [expr {$vss_x + 0.2}] -10.0
 set start_source [column start $start_x left]
-column_via "" $start_source [expr {$start_y - 0.4}] [expr {$start_y - 0.15}]
-stack "" via3 [expr {$start_source - 0.1}] [expr {$start_y - 0.4}] [expr {$start_source + 0.1}] [expr {$start_y - 0.15}]
+column_via "" $start_source [expr {$start_y - 0.76}] [expr {$start_y - 0.15}]
+stack "" via3 [expr {$start_source - 0.1}] [expr {$start_y - 0.76}] [expr {$start_source + 0.1}] [expr {$start_y - 0.15}]
 rect metal4 [expr {$vss_x - 0.5}] [expr {$start_y - 0.5}] [expr {$start_source + 0.2}] [expr {$start_y - 0.05}]
 
 # MSTART's drain down to the pgate band
 set start_drain [column start $start_x right]
-column_via "" $start_drain [expr {$start_y - 0.4}] [expr {$start_y - 0.15}]
+column_via "" $start_drain [expr {$start_y - 0.76}] [expr {$start_y - 0.15}]
 rect metal3 [expr {$start_drain - 0.2}] [lindex $band(pgate) 1] [expr {$start_drain + 0.2}] [expr {$start_y - 0.1}]
 
 # startup line on metal4 from MPULL3's drain to the startup band
 set startup_x 79.0
 set pull_drain [column pull $pull_x right]
-column_via "" $pull_drain [expr {$y3 - 0.22}] [expr {$y3 - 0.02}]
+column_via "" $pull_drain [expr {$y3 - 0.63}] [expr {$y3 - 0.02}]
 rect metal3 $startup_x [expr {$y3 - 0.3}] [expr {$pull_drain + 0.2}] [expr {$y3 + 0.3}]
-stack "" via3 [expr {$startup_x - 0.2}] [expr {$y3 - 0.2}] [expr {$startup_x + 0.2}] [expr {$y3 + 0.2}]
+stack "" via3 [expr {$startup_x - 0.305}] [expr {$y3 - 0.2}] [expr {$startup_x + 0.305}] [expr {$y3 + 0.2}]
 rect metal4 [expr {$startup_x - 0.5}] 6.5 [expr {$startup_x + 0.5}] [expr {$y3 + 0.3}]
 stack "" via3 [expr {$startup_x - 0.2}] 6.5 [expr {$startup_x + 0.2}] 8.5
 
 # MSTART's gate to the startup line
 set gate_y [gate_via start $start_x $start_y]
 rect metal3 [expr {$start_x - 0.3}] [expr {$gate_y - 0.3}] [expr {$startup_x + 0.5}] [expr {$gate_y + 0.3}]
-stack "" via3 [expr {$startup_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$startup_x + 0.2}] [expr {$gate_y + 0.2}]
+stack "" via3 [expr {$startup_x - 0.305}] [expr {$gate_y - 0.2}] [expr {$startup_x + 0.305}] [expr {$gate_y + 0.2}]
 
 # MKEEP: source up to the VSS band, gate up to the startup band, drain to the ngate line
 set keep_source [column keep $keep_x left]
-column_via "" $keep_source [expr {$keep_y - 0.22}] [expr {$keep_y - 0.02}]
+column_via "" $keep_source [expr {$keep_y - 0.63}] [expr {$keep_y - 0.02}]
 rect metal3 [expr {$keep_source - 0.3}] [expr {$keep_y - 0.3}] [expr {$keep_source + 0.3}] [lindex $band(vss) 0]
 set gate_y [gate_via keep $keep_x $keep_y]
-stack "" via3 [expr {$keep_x - 0.2}] [expr {$gate_y - 0.1}] [expr {$keep_x + 0.2}] [expr {$gate_y + 0.1}]
+stack "" via3 [expr {$keep_x - 0.305}] [expr {$gate_y - 0.1}] [expr {$keep_x + 0.305}] [expr {$gate_y + 0.1}]
 rect metal4 [expr {$keep_x - 0.5}] [expr {$gate_y - 0.3}] [expr {$keep_x + 0.5}] 8.5
 stack "" via3 [expr {$keep_x - 0.2}] 6.5 [expr {$keep_x + 0.2}] 8.5
 set keep_drain [column keep $keep_x right]
-column_via "" $keep_drain [expr {$keep_y - 0.22}] [expr {$keep_y - 0.02}]
+column_via "" $keep_drain [expr {$keep_y - 0.63}] [expr {$keep_y - 0.02}]
 rect metal3 [expr {$keep_drain - 0.3}] [expr {$keep_y - 0.3}] [expr {$ngate_x + 0.5}] [expr {$keep_y + 0.3}]
-stack "" via3 [expr {$ngate_x - 0.2}] [expr {$keep_y - 0.2}] [expr {$ngate_x + 0.2}] [expr {$keep_y + 0.2}]
+stack "" via3 [expr {$ngate_x - 0.305}] [expr {$keep_y - 0.2}] [expr {$ngate_x + 0.305}] [expr {$keep_y + 0.2}]
 rect metal4 [expr {$ngate_x - 0.5}] [expr {$keep_y - 0.3}] [expr {$ngate_x + 0.5}] [lindex $strap 1]
-stack "" {via2 via3} [expr {$ngate_x - 0.2}] 20.8 [expr {$ngate_x + 0.2}] 21.4
+stack "" {via2 via3} [expr {$ngate_x - 0.305}] 20.8 [expr {$ngate_x + 0.305}] 21.4
 
 # mirror lines on metal4: pgate from M3's drain to its gate strap and the pgate band, ngate from M4's drain
 rect metal4 [expr {$m3_drain - 0.5}] 12.5 [expr {$m3_drain + 0.5}] [lindex $pstrap 1]
 stack "" via3 [expr {$m3_drain - 0.1}] 24.6 [expr {$m3_drain + 0.1}] 25.4
 stack "" via3 [expr {$m3_drain - 0.2}] 12.5 [expr {$m3_drain + 0.2}] 14.5
-stack "" {via2 via3} [expr {$m3_drain - 0.2}] 33.8 [expr {$m3_drain + 0.2}] 34.4
+stack "" {via2 via3} [expr {$m3_drain - 0.305}] 33.8 [expr {$m3_drain + 0.305}] 34.4
 rect metal4 [expr {$m4_drain - 0.5}] 20.7 [expr {$m4_drain + 0.5}] 25.5
 stack "" via3 [expr {$m4_drain - 0.1}] 24.6 [expr {$m4_drain + 0.1}] 25.4
-stack "" {via2 via3} [expr {$m4_drain - 0.2}] 20.8 [expr {$m4_drain + 0.2}] 21.4
+stack "" {via2 via3} [expr {$m4_drain - 0.305}] 20.8 [expr {$m4_drain + 0.305}] 21.4
 
 # NMOS bands
 foreach name {pgate rtop} {
