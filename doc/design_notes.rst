@@ -1186,3 +1186,8 @@ Wire table summed parallel fingers
 
 Cost of the extracted blocks
    Magic extracts every finger as a device of its own, so the extracted buffer holds 94 transistors against the schematic's 21, the gain network 24 against 5 and the bias 18 against 14, dummies included. One 1024-code dc sweep at typical, range 1, rerun alone on one thread with ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 1 --at gain=1``, took 65.6 CPU-seconds on commit 4ff60c8 against 48.7 on commit b92fe0e. The model bench carries a replica of the buffer, gain network and bias, so it pays the extra devices twice.
+
+Single cuts in the ladder, gain network and bias
+   The cut check of ``make layout`` (layout/cuts.py) listed 33 single via1 cuts in the ladder, 2 in the gain network and 15 via2 and 9 via3 cuts in the bias on commit 1fb4ca8. Each came from a via region no more than 0.6 um on either side, which Magic fills with one 0.19 um cut. They were the ladder's always-on, dummy and reference gate vias, the gain network's range_n and switch_gate vias, and in the bias the gate vias, the column vias of MSTART, MKEEP and the pull-up chain and the via2 and via3 stacks that land on the metal4 lines. Every such region is now 0.61 um long, which holds two cuts at 0.22 um spacing. It lies along its wire or gate pad where there is room, and otherwise runs off the column away from the device (downward) or, on MSTART's short gate pad, upward off the pad. The 0.2 um square vias of "Single vias without a cut" are gone with them. No recorded piece changed, so the wire tables are the same byte for byte, and the planted fault startup_gate_low was redrawn on the new lines with the same change.
+
+   On commit e778eb2 the check lists no single cut in these three cells. The buffer still fails it, so for the runs below its cell was written by its unchanged script without the check. ``signoff run`` with ``-j 2`` passed signoff/ladder.toml (INL 0.076 LSB at ss_3v0_125c, linear gradient INL 0.0089 and DNL 0.0096 LSB, ladder_leg_on_dummy caught by lvs), signoff/gainnet.toml (phase margin 67.2 deg at ff_3v6_m40c, range 1, fb_end_on_dummy caught by lvs) and signoff/bias.toml (start-up 1.233 us at ss_3v0_125c after a 1 us ramp). At typical, ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 2`` gave an INL of 0.0573 LSB, a wire share of 0.00081 LSB of INL and 0.00039 LSB of DNL and 2 gmin fallbacks, and the loop bench gave 71.4 and 89.4 deg, the same figures as commit 1fb4ca8 built the same way. With startup_gate_low applied to a copy, ``signoff sim signoff/bias.toml startup -j 1`` printed a bias current of 2.8 to 86 pA and no settle_us in 8 of 8 runs.
