@@ -902,7 +902,7 @@ The first inverter's 0.5 um NMOS left its source column with 0.088 um² of Metal
 Single vias without a cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The single via1 of the range_n and switch_gate routes was first drawn 0.19 um square. Magic's squares-grid output keeps a 5 nm border inside a via region, so it wrote no cut, and LVS found the second inverter's gates and the switch's gate each on a net of its own. Every single via is now drawn 0.2 um square.
+The single via1 of the range_n and switch_gate routes was first drawn 0.19 um square. Magic's squares-grid output keeps a 5 nm border inside a via region, so it wrote no cut, and LVS found the second inverter's gates and the switch's gate each on a net of its own. The vias were then drawn 0.2 um square, and later 0.61 um long with two cuts (Single cuts in the ladder, gain network and bias).
 
 Plates load the feedback chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1046,7 +1046,7 @@ With its gate contact on top only, the kit's generator centres the device togeth
 Cuts under 0.2 um
 ~~~~~~~~~~~~~~~~~
 
-Magic writes a Via2 cut only into a region at least 0.2 um wide, one 0.19 um cut with a 5 nm border. Gate vias drawn 0.19 um tall wrote no cut, and LVS found the pull-up gates off VSS and MSTART and MKEEP off the startup node. Every cut region is now at least 0.2 um on each side.
+Magic writes a Via2 cut only into a region at least 0.2 um wide, one 0.19 um cut with a 5 nm border. Gate vias drawn 0.19 um tall wrote no cut, and LVS found the pull-up gates off VSS and MSTART and MKEEP off the startup node. Every cut region was then drawn at least 0.2 um on each side, and every one that held a single cut was later drawn 0.61 um long with two (Single cuts in the ladder, gain network and bias).
 
 Column vias beside a gate pad
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1193,3 +1193,8 @@ Single cuts in the buffer
    ``make build/layout/buffer.gds`` on commit 5a4bc1f lists no single cut, and neither do the buffer builds of the two buffer faults. The wire table now counts two via2 cuts for every judged column, which lowers the source paths from 15.8 and 15.3 to 14.6 and 14.1 ohm and the output path from 43.7 to 42.3 ohm. ``signoff run signoff/buffer.toml -j 2`` on the same commit gave SIGNOFF PASS, with zero DRC errors, an LVS match, 21518 um2 of buffer area (21483 before), 585 fF of extracted wiring (579 before) and an offset of at most 3.76 mV (typical, seed 3). ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 2`` and the same command for the loop bench gave the same INL, DNL and fallback count as with the buffer of commit 1fb4ca8 (0.057 and 0.055 LSB, 0.048 LSB, two a sweep) and a phase margin of 71.4 and 89.4 deg, 0.03 deg below that buffer's. The ladder, the gain network and the bias in these runs were built by their scripts of the same commit with the cut check left out, because it still finds single cuts in them.
 
    Both buffer faults apply to the new script unchanged and still fail their rows. On copies of commit 5a4bc1f with each patch applied, miller_quarter gave a phase margin of 22.3 deg (ff_3v6_m40c, range 1) in ``signoff sim signoff/lirladder.toml loop --corner tt_3v3_27c,ff_3v6_m40c --samples 0 -j 2``, and cascode_bias_wrong_net gave an estimator error of 0.744 and 0.536 LSB in ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c --samples 0 -j 2``.
+
+Single cuts in the ladder, gain network and bias
+   The cut check of ``make layout`` (layout/cuts.py) listed 33 single via1 cuts in the ladder, 2 in the gain network and 15 via2 and 9 via3 cuts in the bias on commit 1fb4ca8. Each came from a via region no more than 0.6 um on either side, which Magic fills with one 0.19 um cut. They were the ladder's always-on, dummy and reference gate vias, the gain network's range_n and switch_gate vias, and in the bias the gate vias, the column vias of MSTART, MKEEP and the pull-up chain and the via2 and via3 stacks that land on the metal4 lines. Every such region is now 0.61 um long, which holds two cuts at 0.22 um spacing. It lies along its wire or gate pad where there is room, and otherwise runs off the column away from the device (downward) or, on MSTART's short gate pad, upward off the pad. The 0.2 um square vias of "Single vias without a cut" are gone with them. No recorded piece changed, so the wire tables are the same byte for byte, and the planted fault startup_gate_low was redrawn on the new lines with the same change.
+
+   On commit e778eb2 the check lists no single cut in these three cells. The buffer still fails it, so for the runs below its cell was written by its unchanged script without the check. ``signoff run`` with ``-j 2`` passed signoff/ladder.toml (INL 0.076 LSB at ss_3v0_125c, linear gradient INL 0.0089 and DNL 0.0096 LSB, ladder_leg_on_dummy caught by lvs), signoff/gainnet.toml (phase margin 67.2 deg at ff_3v6_m40c, range 1, fb_end_on_dummy caught by lvs) and signoff/bias.toml (start-up 1.233 us at ss_3v0_125c after a 1 us ramp). At typical, ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 2`` gave an INL of 0.0573 LSB, a wire share of 0.00081 LSB of INL and 0.00039 LSB of DNL and 2 gmin fallbacks, and the loop bench gave 71.4 and 89.4 deg, the same figures as commit 1fb4ca8 built the same way. With startup_gate_low applied to a copy, ``signoff sim signoff/bias.toml startup -j 1`` printed a bias current of 2.8 to 86 pA and no settle_us in 8 of 8 runs.
