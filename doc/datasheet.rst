@@ -153,7 +153,7 @@ The buffer, gain network and bias are extracted with capacitance only as well. W
      - Gain error in range 2, from the difference of the two paths against one unit
    * - Output path, from the output devices to VOUT
      - |wire_output|, a drop of |wire_output_drop| at 50 uA
-     - Inside the loop, because the gain network senses VOUT, so the drop is divided by the loop gain
+     - Inside the loop, because the gain network senses VOUT, so the drop is divided by the loop gain (at least 97 dB at code 512 in |run|)
    * - Bias resistor connections
      - |wire_bias|
      - Bias current, in series with R1
@@ -243,7 +243,7 @@ On the model of each corner, with 0.5 LSB rms of noise a reading, the worst erro
 Figures
 -------
 
-Every figure but the last is drawn by ``make datasheet`` from the signoff folders of one run, named in its footer, and ``make datasheet RUN=path/to/build/signoff/lirladder`` draws them and the results table from another.
+Every figure but the four layout pictures is drawn by ``make datasheet`` from the signoff folders of one run, named in its footer, and ``make datasheet RUN=path/to/build/signoff/lirladder`` draws them and the results table from another.
 
 .. figure:: linearity.png
 
@@ -264,7 +264,7 @@ Every figure but the last is drawn by ``make datasheet`` from the signoff folder
 .. figure:: ladder_layout.png
    :width: 50%
 
-   The drawn ladder cell. The units stand in one row under equal Metal3 plates, with two dummies at each end, the leg pairs centred on its middle and the MSB legs beside it. The switch pairs and the break-before-make drivers lie below, and the VREF and VSS buses are fed beside the MSB switch pair. The picture is drawn by doc/plot_layout.py, which needs KLayout, and not by ``make datasheet``, from the layout build of the ``.ci/run`` on a clean clone of commit a7db43c.
+   The drawn ladder cell. The units stand in one row under equal Metal3 plates, with two dummies at each end, the leg pairs centred on its middle and the MSB legs beside it. The switch pairs and the break-before-make drivers lie below, and the VREF and VSS buses are fed beside the MSB switch pair. Every layer change that the script draws is an array of two or more cuts.
 
 
 .. figure:: buffer_layout.png
@@ -282,4 +282,4 @@ Every figure but the last is drawn by ``make datasheet`` from the signoff folder
 
    The drawn bias. M2A to M2D, M1 and MOUT stand in one common-centroid row between dummies (D M2A M2B M1 MOUT M2C M2D D) with the sense device beside it, the PMOS mirror and the start-up pull-up chain above in one n-well, and R1 between two dummies at the left.
 
-The pictures of the buffer, the gain network and the bias are drawn by ``make layout-figures`` from the layout build of |run|, and their areas are in the table of drawn cells under `Results`_.
+The four layout pictures are drawn by doc/plot_layout.py, which needs KLayout, and not by ``make datasheet`` (``make layout-figures`` draws them from a local build). These come from the layout build of |run|, and the cells' areas are in the table of drawn cells under `Results`_.

@@ -1134,20 +1134,20 @@ Blocks put back
 
 Once all three blocks were drawn, every configuration lists all of its cells with their layouts and capacitance-only parasitics, and the schematics of the buffer, the gain network and the bias no longer carry estimated wire loads. The loads of the wires between the cells stay in spice/lirladder.spice and in the block benches (10 to 30 fF a net), because that wiring is not drawn yet. Every bench of signoff/lirladder.toml and of the three block configurations now simulates the four cells extracted. The faults miller_quarter and cascode_bias_wrong_net patch layout/buffer.tcl, startup_gate_low patches layout/bias.tcl, and each is built with ``make layout``.
 
-The figures below come from ``.ci/run`` on a clean clone of commit 4ff60c8, which gave SIGNOFF PASS on all five configurations. The run before the blocks were drawn is that of commit afcf7d8.
+The figures below come from ``.ci/run`` on a clean clone of commit a9f398d, with every layer change an array of cuts, which gave SIGNOFF PASS on all five configurations. The run before the blocks were drawn is that of commit afcf7d8.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Schematic blocks (afcf7d8)
-     - Extracted blocks (4ff60c8)
+     - Extracted blocks (a9f398d)
    * - offset, signoff/buffer.toml
      - 4.90 mV, seed 4
      - 3.76 mV, seed 3
    * - phase_margin, signoff/gainnet.toml
      - 73.9 deg, ff_3v6_m40c, range 1
-     - 67.2 deg, ff_3v6_m40c, range 1
+     - 67.1 deg, ff_3v6_m40c, range 1
    * - startup, signoff/bias.toml
      - 1.12 us, ss_3v0_125c, 1 us ramp
      - 1.23 us, ss_3v0_125c, 1 us ramp
@@ -1176,16 +1176,16 @@ The figures below come from ``.ci/run`` on a clean clone of commit 4ff60c8, whic
      - 14
      - 14
 
-The phase margin falls by about 7 degrees in range 1, mostly from the Metal3 plates of the feedback pair (Drawn gain network), and the bias starts about 10 % later because its extracted ngate net carries about 170 fF (Drawn bias). An extracted cell's devices are numbered otherwise than the schematic's, so every mismatch seed draws another sample for them, and the seed figures move by that sampling alone. In the same run the faults were caught: miller_quarter at 22.4 deg (ff_3v6_m40c, range 1), startup_gate_low with no settle_us in 8 of 8 runs, cascode_bias_wrong_net at 0.412 to 132 LSB on the estimator row, msb_unit_short at a DNL of 5.12 LSB, and fb_end_on_dummy and ladder_leg_on_dummy by lvs.
+The phase margin falls by about 7 degrees in range 1, mostly from the Metal3 plates of the feedback pair (Drawn gain network), and the bias starts about 10 % later because its extracted ngate net carries about 170 fF (Drawn bias). An extracted cell's devices are numbered otherwise than the schematic's, so every mismatch seed draws another sample for them, and the seed figures move by that sampling alone. In the same run the faults were caught: miller_quarter at 22.3 deg (ff_3v6_m40c, range 1), startup_gate_low with no settle_us in 8 of 8 runs, cascode_bias_wrong_net at 0.412 to 132 LSB on the estimator row, msb_unit_short at a DNL of 5.12 LSB, and fb_end_on_dummy and ladder_leg_on_dummy by lvs.
 
 Wire resistance of the blocks
-   The extraction has no resistance, so the connections whose resistance could move a figure are recorded in a wire table by each block's script, as the ladder's are, and lirladder/blockwires.py turns them into resistance with the kit's sheet and cut values and into a share at each process corner (build/layout/block_wires.txt). Pieces are added in series, and the alike columns of one row in the buffer are taken as one column as wide as all of them, so each figure is an upper bound. From the layout build of that run: the two source paths of the input pair come to 15.8 and 15.3 ohm (30.4 and 29.8 ohm in the high style), because the farthest MP1 finger lies 3.3 um farther along the feed track than the farthest MP2 finger, which is 7.3 uV of offset at 15 uA a side (8.6 uV at ss). The feedback pair's paths differ by 0.61 ohm (1.01 ohm in the high style), -0.0023 % of gain in range 2 (-0.024 LSB at full scale). The output path from the output devices to the OUT label is at most 64 ohm, a 3.2 mV drop at the 50 uA of the feedback pair, which lies inside the loop and reaches VOUT divided by the loop gain (at least 97 dB at code 512 in that run). The wire in series with R1 lowers the bias current by at most 0.37 %. Each was found negligible, so none is added to a simulated figure.
+   The extraction has no resistance, so the connections whose resistance could move a figure are recorded in a wire table by each block's script, as the ladder's are, and lirladder/blockwires.py turns them into resistance with the kit's sheet and cut values and into a share at each process corner (build/layout/block_wires.txt). Pieces are added in series, and the alike columns of one row in the buffer are taken as one column as wide as all of them, so each figure is an upper bound. From the layout build of that run: the two source paths of the input pair come to 14.6 and 14.1 ohm (27.9 and 27.3 ohm in the high style), because the farthest MP1 finger lies 3.3 um farther along the feed track than the farthest MP2 finger, which is 7.3 uV of offset at 15 uA a side (8.6 uV at ss). The feedback pair's paths differ by 0.61 ohm (1.01 ohm in the high style), -0.0023 % of gain in range 2 (-0.024 LSB at full scale). The output path from the output devices to the OUT label is at most 61 ohm (ss), a 3.0 mV drop at the 50 uA of the feedback pair, which lies inside the loop and reaches VOUT divided by the loop gain (at least 97 dB at code 512 in that run). The wire in series with R1 lowers the bias current by at most 0.37 %. Each was found negligible, so none is added to a simulated figure.
 
 Wire table summed parallel fingers
    The buffer's first wire table recorded every finger's column of a judged branch in series, which gave 80 ohm for each source path and 375 ohm for the output path. The columns of one row are alike and in parallel, so the script now records them once, as wide as all of them and with all their cuts, and each source path is taken at its farthest finger along the shared feed track.
 
 Cost of the extracted blocks
-   Magic extracts every finger as a device of its own, so the extracted buffer holds 94 transistors against the schematic's 21, the gain network 24 against 5 and the bias 18 against 14, dummies included. One 1024-code dc sweep at typical, range 1, rerun alone on one thread with ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 1 --at gain=1``, took 65.6 CPU-seconds on commit 4ff60c8 against 48.7 on commit b92fe0e. The model bench carries a replica of the buffer, gain network and bias, so it pays the extra devices twice.
+   Magic extracts every finger as a device of its own, so the extracted buffer holds 94 transistors against the schematic's 21, the gain network 24 against 5 and the bias 18 against 14, dummies included. One 1024-code dc sweep at typical, range 1, rerun alone on one thread with ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 1 --at gain=1``, took 65.6 CPU-seconds on commit 4ff60c8 against 48.7 on commit b92fe0e. The model bench carries a replica of the buffer, gain network and bias, so it pays the extra devices twice. The whole ``.ci/run`` of commit a9f398d, alone on 8 cores, took 1042 s and 92.7 CPU-minutes, against 706 s and 65.1 CPU-minutes for commit afcf7d8 with the blocks on their schematics. The run of commit 4ff60c8 took 1565 s and 123.6 CPU-minutes while other simulations shared the machine, so its times are not comparable.
 
 Single cuts in the buffer
    The layout build deletes a cell whose script draws a layer change with a single cut (layout/cuts.py), and on commit 1fb4ca8 it found 8 single contacts, 55 single via1 cuts and 204 single via2 cuts in the buffer. Every metal2 column and gate lane met its metal3 track through one via2 cut, and every gate strap met its lane and every tap ring met its supply column through one via1 cut. In two PMOS rings Magic also cut each corner of the contact ring as a square of its own, which left the corner's contact 0.415 um from the next. Each of these layer changes now has two cuts. A column's via2 pair lies along the column, so its metal3 stands 0.1 um out of each side of the track, a gate's via1 pair stands up its lane, and a ring's via1 pair runs along the side strip. The side contacts of every ring stop 0.3 um short of the corners, so that every side is cut as a plain bar.

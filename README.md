@@ -34,42 +34,42 @@ The fit assumes that each segment's error of the 4-3-3 split is the sum of its b
 
 ## Results
 
-The figures come from build/signoff/*/spec/table.md of `.ci/run` on a clean clone of commit afcf7d8, with an empty HOME and a read-only shared/ beside it, on 8 cores with nothing else running. It ran `signoff run` whole on all five configurations and exited 0 in 706 s of wall time and 65.1 CPU-minutes, the user and system time of `make check` and its children that `.ci/run` prints. On a 2-core machine that is at least 33 minutes, against an aim of 150 CPU-minutes (75 minutes on 2 cores). signoff/ladder.toml and signoff/lirladder.toml gave SIGNOFF PASS. The configurations of the buffer, the gain network and the bias gave SIGNOFF OPEN, with only their own rows pending, because those blocks are not drawn yet and their rows are judged on the schematics. doc/datasheet.rst gives the same run's figures (doc/results.rst, written by `make datasheet`).
+The figures come from build/signoff/*/spec/table.md of `.ci/run` on a clean clone of commit a9f398d, with an empty HOME and a read-only shared/ beside it, on 8 cores with nothing else running. It ran `signoff run` whole on all five configurations and exited 0 in 1042 s of wall time and 92.7 CPU-minutes, the user and system time of `make check` and its children that `.ci/run` prints. On a 2-core machine that is at least 47 minutes, against an aim of 150 CPU-minutes (75 minutes on 2 cores). All five configurations gave SIGNOFF PASS, and nothing is pending. The same checks took 65.1 CPU-minutes in the run of commit afcf7d8, before the buffer, gain network and bias were drawn. Their own three configurations, with DRC, LVS and extraction of every cell, took under a minute of wall time together (signoff's own check times) and add under two CPU-minutes. Nearly all of the rest comes from the whole DAC's benches, because Magic extracts every finger as a device of its own and the extracted blocks hold 136 transistors against the schematics' 40, so that one 1024-code sweep takes about a third longer (design notes, Blocks put back). doc/datasheet.rst gives the same run's figures (doc/results.rst, written by `make datasheet`).
 
-Every bench of signoff/lirladder.toml and of the three block configurations simulates the four drawn cells (ladder, buffer, gain network and bias) extracted with capacitance only, so every figure below but the model's and the computed ones comes from the extracted blocks. INL and DNL are those of the extracted DAC with the ladder's computed wire share added code by code. The wire resistance of the other blocks' judged connections was computed from their drawn geometry and found negligible (datasheet, Wire and bus resistance). Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, whose one netlist holds the whole DAC and a replica of the buffer with its gain network and bias. The model takes the ladder from the DAC's sweep and the buffer from the replica's own sweep, and is compared with the DAC's output, peak against peak and code by code. The planted faults miller_quarter (29.9 deg), startup_gate_low (no settle_us), msb_unit_short in the layout (DNL 5.12 LSB), cascode_bias_wrong_net (estimator error 0.41 to 129 LSB) and ladder_leg_on_dummy (lvs) were caught in that run.
+Every bench of signoff/lirladder.toml and of the three block configurations simulates the four drawn cells (ladder, buffer, gain network and bias) extracted with capacitance only, so every figure below but the model's and the computed ones comes from the extracted blocks. INL and DNL are those of the extracted DAC with the ladder's computed wire share added code by code. The wire resistance of the other blocks' judged connections was computed from their drawn geometry and found negligible (datasheet, Wire and bus resistance). Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, whose one netlist holds the whole DAC and a replica of the buffer with its gain network and bias. The model takes the ladder from the DAC's sweep and the buffer from the replica's own sweep, and is compared with the DAC's output, peak against peak and code by code. The planted faults are patches of the layout scripts, and all six were caught in that run: miller_quarter in the buffer (phase margin 22.3 deg), cascode_bias_wrong_net in the buffer (estimator error 0.41 to 132 LSB), startup_gate_low in the bias (no settle_us), msb_unit_short in the ladder (DNL 5.12 LSB), and ladder_leg_on_dummy in the ladder and fb_end_on_dummy in the gain network (both by lvs).
 
 | Row | Limit | Worst, and where | Status |
 |---|---|---|---|
 | function_tt | at most 1 %FS | 0.037 at typical | met |
 | function | at most 1 %FS | 0.043 at ss_3v0_125c | met |
-| inl | at most 1.5 LSB | 0.087 at ss_3v0_125c, range 1 | met |
-| inl_mismatch | at most 1.5 LSB | 0.244, seed 8, range 1 | met |
+| inl | at most 1.5 LSB | 0.088 at ss_3v0_125c, range 1 | met |
+| inl_mismatch | at most 1.5 LSB | 0.247, seed 8, range 1 | met |
 | dnl | at most 0.9 LSB | 0.054 at ss_3v0_125c, range 1 | met |
 | dnl_mismatch | at most 0.9 LSB | 0.360, seed 8, range 2 | met |
-| offset | at most 8 mV | 2.95, seed 2, range 2 | met |
-| settling | at most 2 us | 0.956 at ss_3v0_125c, range 1 | met |
-| phase_margin | at least 55 deg | 74.8 at ff_3v6_m40c, range 1 | met |
+| offset | at most 8 mV | 3.10, seed 4, range 1 | met |
+| settling | at most 2 us | 0.928 at ss_3v0_125c, range 1 | met |
+| phase_margin | at least 55 deg | 68.0 at ff_3v6_m40c, range 1 | met |
 | supply_current | at most 400 uA | 247 at typical | met |
 | reference_current (reported) | no limit | 61.1 uA at typical | measured |
-| startup | at most 20 us | 1.12 at ss_3v0_125c, 1 us ramp | met |
+| startup | at most 20 us | 1.23 at ss_3v0_125c, 1 us ramp | met |
 | estimator (model) | at most 0.4 LSB | 0.303 at ss_3v0_125c, range 1 | met |
-| model_agreement | at most 0.2 LSB | 0.0070 at typical, range 2 | met |
-| model_agreement_mismatch | at most 0.2 LSB | 0.0085, seed 6, range 1 | met |
-| agreement_code, agreement_code_mismatch (own rows) | at most 0.2 LSB | 0.0178 at ss_3v0_125c, range 1; 0.0115, seed 10, range 2 | met |
+| model_agreement | at most 0.2 LSB | 0.0069 at typical, range 2 | met |
+| model_agreement_mismatch | at most 0.2 LSB | 0.0093, seed 2, range 1 | met |
+| agreement_code, agreement_code_mismatch (own rows) | at most 0.2 LSB | 0.0178 at ss_3v0_125c, range 1; 0.0103, seed 2, range 1 | met |
 | vref_peak_current (own row) | at most 5 mA | 3.15 at ff_3v6_m40c | met |
 | bbm_margin (own row) | at least 0.1 ns | 0.335 at ff_3v6_m40c | met |
 | wire_share_inl, wire_share_dnl (own rows) | at most 0.05 LSB | 0.0013 at ss_3v0_125c, 0.0004 at ff_3v6_m40c | met |
 | dc_fallbacks, model_fallbacks (own rows) | at most 20 | 14 at ss_3v0_m40c, range 2 | met |
-| dc_fallbacks_mismatch, model_fallbacks_mismatch (own rows) | at most 20 | 3, seed 1, range 2; 4, seed 2, range 2 | met |
+| dc_fallbacks_mismatch, model_fallbacks_mismatch (own rows) | at most 20 | 3, seed 3, range 1 | met |
 | ladder inl (signoff/ladder.toml) | at most 1.5 LSB | 0.076 at ss_3v0_125c | met |
 | ladder dc_fallbacks (own row) | at most 20 | 1 at ss_3v0_m40c | met |
 | gradient_linear_inl, gradient_linear_dnl (own rows) | at most 0.05 LSB | 0.0089, 0.0096 | met |
 | gradient_bowl_inl, gradient_bowl_dnl (own rows) | at most 0.05 LSB | 0.0062, 0.0086 | met |
-| buffer offset (signoff/buffer.toml) | at most 8 mV | 4.90, seed 4, on the schematics | met, pending the layout |
-| gainnet phase_margin (signoff/gainnet.toml) | at least 55 deg | 73.9 at ff_3v6_m40c, range 1, on the schematics | met, pending the layout |
-| bias startup (signoff/bias.toml) | at most 20 us | 1.12 at ss_3v0_125c, 1 us ramp, on the schematics | met, pending the layout |
-| inl_stretch, inl_mismatch_stretch (stretch) | at most 0.75 LSB | 0.087, 0.244 | met |
-| settling_stretch (stretch) | at most 1 us | 0.956 at ss_3v0_125c | met |
+| buffer offset (signoff/buffer.toml) | at most 8 mV | 3.76, seed 3 | met |
+| gainnet phase_margin (signoff/gainnet.toml) | at least 55 deg | 67.1 at ff_3v6_m40c, range 1 | met |
+| bias startup (signoff/bias.toml) | at most 20 us | 1.23 at ss_3v0_125c, 1 us ramp | met |
+| inl_stretch, inl_mismatch_stretch (stretch) | at most 0.75 LSB | 0.088, 0.247 | met |
+| settling_stretch (stretch) | at most 1 us | 0.928 at ss_3v0_125c | met |
 
 Beside the estimator row the model bench prints the error of the free 4-3-3 fit (at most 0.401 LSB, which would miss the row) and the error from noise alone (at most 0.283 LSB). In the ten mismatch seeds the estimator's error stays within 0.296 LSB.
 
@@ -97,7 +97,7 @@ The Makefile makes the project's own Python environment in build/venv from requi
 
 The sign-off is made by `signoff`, a command installed on the build machine, which the project needs and does not contain. It runs the benches at every corner of the locked limits, holds each figure to the specification's limits, checks the DRC and LVS of the four drawn cells, extracts them and plants the faults. `make check` runs it on five configurations, each run whole even when an earlier one fails: signoff/ladder.toml (the drawn ladder alone), signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml (one row each on the drawn buffer, gain network and bias, each testbench with the blocks that bias and load it, all extracted), and signoff/lirladder.toml (the whole DAC). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
-The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with the kit's device generators for the layout, KLayout to add the layer that Magic leaves out of the rppd units and to measure the units' metal cover, GNU make, and Python 3 with numpy, scipy, matplotlib, pytest and KLayout's module (requirements.txt). `.ci/run` installs the Debian packages that it needs and runs `make check`, which makes the Python environment first.
+The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with the kit's device generators for the layout, KLayout to add the layer that Magic leaves out of the rppd units, to measure the units' metal cover and to find single cuts, GNU make, and Python 3 with numpy, scipy, matplotlib, pytest and KLayout's module (requirements.txt). `.ci/run` installs the Debian packages that it needs and runs `make check`, which makes the Python environment first.
 
 ## Files
 
