@@ -275,7 +275,7 @@ Every figure but the four layout pictures is drawn by ``make datasheet`` from th
 .. figure:: gainnet_layout.png
    :width: 40%
 
-   The drawn gain network. The feedback pair is eight rppd units of one geometry in the order U L L U U L L U between two dummies, every unit under the same Metal3 plate. The range switch and its driver lie below, with the lead capacitor between the OUT and FB lanes.
+   The drawn gain network. The feedback pair is eight rppd units of one geometry in the order U L L U U L L U between two dummies, every unit under the same Metal3 plate. The range switch and its driver lie below, with the compensation capacitor CCOMP between the OUT and FB lanes.
 
 .. figure:: bias_layout.png
    :width: 50%

@@ -822,7 +822,7 @@ The upper and lower paths are drawn alike. Both FB ends come down lanes of the s
 
 The upper path and the lower path up to the switch's channel differ by 0.61 ohm (1.01 ohm in the high style), 0.003 % of a 20 kohm resistor, which the capacitance-only extraction does not simulate.
 
-The range switch is one 20-finger device of 7.5 um fingers below slot 7. Its drain columns are combed up in Metal2 to a drain bar, where the lower resistor's lane lands with a via2 array, and its source columns down to a source bar, which is stacked to the VSS bus and has a p-tap below it. The driver's two inverters stand to the right of the switch, each PMOS over its NMOS with the gates joined in Metal1 between them, in one NWell with an n-tap under the VDD rail. The second inverter's drains drive the switch's gate strap, carried out to them in Metal1. The lead capacitor stands below slots 2 and 3, between the OUT lane and the FB track. Its bottom plate (Metal5) reaches up to the FB track with a via4 array, and its top plate (TopMetal1) goes left to a via stack on the OUT lane. The cell is 100.66 um wide and 166.3 um tall (16740 um²).
+The range switch is one 20-finger device of 7.5 um fingers below slot 7. Its drain columns are combed up in Metal2 to a drain bar, where the lower resistor's lane lands with a via2 array, and its source columns down to a source bar, which is stacked to the VSS bus and has a p-tap below it. The driver's two inverters stand to the right of the switch, each PMOS over its NMOS with the gates joined in Metal1 between them, in one NWell with an n-tap under the VDD rail. The second inverter's drains drive the switch's gate strap, carried out to them in Metal1. The compensation capacitor CCOMP stands below slots 2 and 3, between the OUT lane and the FB track. Its bottom plate (Metal5) reaches up to the FB track with a via4 array, and its top plate (TopMetal1) goes left to a via stack on the OUT lane. The cell is 100.66 um wide and 166.3 um tall (16740 um²).
 
 .. list-table::
    :header-rows: 1

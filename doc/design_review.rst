@@ -307,7 +307,7 @@ Drawing the buffer, the gain network and the bias moves figures that the schemat
    * - D2
      - The phase margin depends on the capacitance at the feedback node of a pair of large rppd resistors, which the schematic put at 20 fF.
      - serious
-     - The feedback pair drawn as eight units of one geometry with dummies, every unit under the same Metal3 plate, and the lead capacitor between the OUT and FB lanes.
+     - The feedback pair drawn as eight units of one geometry with dummies, every unit under the same Metal3 plate, and the compensation capacitor CCOMP between the OUT and FB lanes.
      - The phase_margin rows of signoff/gainnet.toml and signoff/lirladder.toml, both ranges at every corner, on the extraction. The plates cost about 5 degrees in range 1 (design notes, Drawn gain network).
    * - D3
      - The start-up time depends on the capacitance of the bias's nodes, which the schematic estimated at 5 to 20 fF.
