@@ -153,7 +153,7 @@ The buffer, gain network and bias are extracted with capacitance only as well. W
      - Gain error in range 2, from the difference of the two paths against one unit
    * - Output path, from the output devices to VOUT
      - |wire_output|, a drop of |wire_output_drop| at 50 uA
-     - Inside the loop, because the gain network senses VOUT, so the drop is divided by the loop gain (at least 97 dB at code 512 in |run|)
+     - Inside the loop, because the gain network senses VOUT, so the drop is divided by the loop gain (at least |loop_gain| at code 512 in |run|)
    * - Bias resistor connections
      - |wire_bias|
      - Bias current, in series with R1

@@ -264,6 +264,7 @@ def substitutions(run, name):
         ]
 
     lines += block_wires(run)
+    lines += loop_gain(run)
 
     estimator = run.figure("estimator")
     free, free_where = free_fit(run)
@@ -274,6 +275,19 @@ def substitutions(run, name):
         f".. |estimator_free_where| replace:: {describe_where(free_where)}",
     ]
     return lines
+
+
+def loop_gain(run):
+    """Least dc loop gain that the loop bench printed over the run's corners and ranges."""
+    found = []
+    for log in sorted((run.folder / "spec" / "loop").glob("*/run.log")):
+        for line in log.read_text().splitlines():
+            name, equals, value = line.partition("=")
+            if equals and name.strip() == "dc_gain_db":
+                found.append(float(value))
+    if not found:
+        raise RunError(f"{run.folder}: no loop run printed dc_gain_db")
+    return [f".. |loop_gain| replace:: {min(found):.0f} dB"]
 
 
 def block_wires(run):
