@@ -655,6 +655,7 @@ proc driver {k x} {
     rect metal2 [expr {$xi - 0.515}] [expr {$y_n + 0.3}] [expr {$xi - 0.29}] [expr {$y_p - 0.8}]
     rect metal2 $xr [expr {$y_p - 3.0}] [expr {$xi - 0.29}] [expr {$y_p - 2.6}]
     cuts "" via1 [expr {$xr - 0.2}] [expr {$y_p - 3.0}] [expr {$xr + 0.41}] [expr {$y_p - 2.6}]
+    label_net xdriver${k}_inverted metal2 [expr {$xi - 1.4}] [expr {$y_p - 2.9}] [expr {$xi - 1.2}] [expr {$y_p - 2.7}]
 
     # REF_GATE: reference drains joined in metal2, the left lane lands on the PMOS drain
     rect metal2 [expr {$xr - 1.09}] [expr {$y_n + 0.3}] [expr {$xr - 0.84}] [expr {$y_p + 0.24}]

@@ -1,5 +1,6 @@
 """Post script of the dc sweeps: the peak INL and DNL with the drawn ladder's wire share added code by code,
-the placement's response to gradients and the sweep's gmin fallbacks."""
+the output's zero-code, offset, gain and full-scale errors, the placement's response to gradients and the
+sweep's gmin fallbacks."""
 
 import argparse
 import dataclasses
@@ -7,7 +8,7 @@ import sys
 
 import numpy as np
 
-from lirladder import fallbacks, placement, wires
+from lirladder import dcerrors, fallbacks, placement, wires
 from lirladder.linearity import FIRST, LAST, SweepError, linearity, read_transfer
 
 
@@ -22,15 +23,28 @@ def main(argv=None):
     parser.add_argument("--process", help="process corner of the wire share, by default SIGNOFF_PROCESS")
     parser.add_argument("--placement", help="placement of the drawn ladder's units, whose response to gradients is printed")
     parser.add_argument("--log", help="ngspice log of the sweep, whose gmin fallbacks are printed")
+    parser.add_argument("--errors", action="store_true",
+                        help="also print the output's zero-code, offset, gain and full-scale errors")
+    parser.add_argument("--gain", help="the output's gain for --errors, by default SIGNOFF_GAIN")
+    parser.add_argument("--vref", help="the reference voltage for --errors, by default SIGNOFF_VREF")
     args = parser.parse_args(argv)
 
     try:
-        judged = [("", args.output)] + [("_ladder", args.ladder)] * bool(args.ladder)
-        results = [(suffix, linearity(read_transfer(args.transfer, vector, args.code))) for suffix, vector in judged]
+        output = read_transfer(args.transfer, args.output, args.code)
+        judged = [("", output)]
+        if args.ladder:
+            judged.append(("_ladder", read_transfer(args.transfer, args.ladder, args.code)))
+        results = [(suffix, linearity(volts)) for suffix, volts in judged]
         share = wires.share_at(args.wires, wires.process_of(args.process)) if args.wires else None
         gradients = placement.figures(args.placement) if args.placement else {}
         fallback_count = fallbacks.count(args.log) if args.log else None
-    except (SweepError, wires.WireError, placement.PlacementError, fallbacks.LogError) as error:
+        errors = None
+        if args.errors:
+            gain = dcerrors.condition("gain", args.gain, "SIGNOFF_GAIN")
+            vref = dcerrors.condition("reference voltage", args.vref, "SIGNOFF_VREF")
+            errors = dcerrors.dc_errors(output, gain, vref)
+    except (SweepError, wires.WireError, placement.PlacementError, fallbacks.LogError,
+            dcerrors.ConditionError) as error:
         print(f"dc post: {error}", file=sys.stderr)
         return 1
     if args.bottom is not None and not FIRST < args.bottom <= LAST:
@@ -46,6 +60,9 @@ def main(argv=None):
         print(f"inl{suffix}_code = {inl_code}")
         print(f"dnl{suffix}_lsb = {dnl:.6g}")
         print(f"dnl{suffix}_code = {dnl_code}")
+    if errors is not None:
+        for name, value in errors.figures().items():
+            print(f"{name} = {value:.6g}")
     if args.bottom is not None:
         bottom = results[0][1].inl[:args.bottom - FIRST + 1]
         print(f"inl_bottom_lsb = {float(np.max(np.abs(bottom))):.6g}")

@@ -227,3 +227,104 @@ def test_startup_needs_the_bias_ammeter(tmp_path):
     returncode, log = run_deck(tmp_path, "startup_supply.cir", "startup.sp")
     assert failed(returncode, log)
     assert not settled(log), log[-2000:]
+
+
+DRIFT_SPAN = 165.0
+DRIFT_TEMPERATURES = np.arange(-40.0, 125.1, 5.0)
+
+
+def box_drift(values):
+    return (np.max(values) - np.min(values)) / DRIFT_SPAN
+
+
+def expected_drift(offset_slope=0.0, offset_square=0.0, gain_slope=0.0, gain_square=0.0, centre=27.0):
+    away = DRIFT_TEMPERATURES - centre
+    offset = offset_slope * away + offset_square * away**2
+    gain = gain_slope * away + gain_square * away**2
+    return 1e6 * box_drift(offset), 1e6 * box_drift(gain)
+
+
+# offset and gain drift of either sign and unlike size, and square laws whose largest value is at the cold
+# end (centre 60 C) and at the hot end (centre 0 C), at both gains
+@pytest.mark.parametrize("drift, gain", [(dict(offset_slope=2e-6, gain_slope=-3e-6), 1),
+                                         (dict(offset_slope=-5e-7, gain_slope=1e-6), 2),
+                                         (dict(offset_square=2e-9, gain_square=-4e-10, centre=60), 1),
+                                         (dict(offset_square=-2e-9, gain_square=4e-10, centre=0), 2)])
+def test_drift_is_the_box_of_offset_and_gain(tmp_path, drift, gain):
+    values = simulate(tmp_path, "drift_dac.cir", "drift.sp", gain=gain, **drift)
+    offset_drift, gain_drift = expected_drift(**drift)
+    assert values["offset_drift_uv_per_c"] == pytest.approx(offset_drift, rel=1e-4, abs=1e-5)
+    assert values["gain_drift_ppm_per_c"] == pytest.approx(gain_drift, rel=1e-4, abs=1e-5)
+
+
+def test_drift_is_zero_for_a_fixed_error(tmp_path):
+    values = simulate(tmp_path, "drift_dac.cir", "drift.sp", offset="5m", gain_error=2e-3)
+    assert values["offset_drift_uv_per_c"] < 1e-6
+    assert values["gain_drift_ppm_per_c"] < 1e-6
+
+
+def test_drift_needs_codes_32_and_1023(tmp_path):
+    returncode, log = run_deck(tmp_path, "drift_binary.cir", "drift.sp")
+    assert not re.search(r"(?m)^\w*drift\w*\s*=", log), log[-2000:]
+    assert "does not hold codes 32 and 1023" in log
+
+
+def test_drift_needs_the_code(tmp_path):
+    returncode, log = run_deck(tmp_path, "drift_uncoded.cir", "drift.sp")
+    assert failed(returncode, log)
+    assert not re.search(r"(?m)^\w*drift\w*\s*=", log), log[-2000:]
+
+
+INPUTS = ["inputs_pins.cir", "inputs_stages.cir"]
+PIN_NAMES = [f"d{bit}" for bit in range(10)] + ["range"]
+
+
+def expected_capacitance(range_base=2e-15, range_low=1e-15, range_high=0.5e-15):
+    femtofarads = [1e15 * (10e-15 + 1.5e-15 * bit + (4e-15 if bit % 2 == 0 else 3e-15)) for bit in range(10)]
+    femtofarads.append(1e15 * (range_base + max(range_low, range_high)))
+    return dict(zip(PIN_NAMES, femtofarads))
+
+
+# the largest pin is D9 and then RANGE; RANGE larger while low and then while high
+@pytest.mark.parametrize("loads", [dict(), dict(range_base=30e-15, range_low=2e-15, range_high=5e-15),
+                                   dict(range_base=30e-15, range_low=6e-15, range_high=5e-15)])
+def test_input_capacitance_is_the_larger_state_of_each_pin(tmp_path, loads):
+    values = simulate(tmp_path, INPUTS, "inputs.sp", **loads)
+    expected = expected_capacitance(**loads)
+    for name, femtofarads in expected.items():
+        assert values[f"cin_{name}_ff"] == pytest.approx(femtofarads, abs=1e-3)
+    assert values["cin_ff"] == pytest.approx(max(expected.values()), abs=1e-3)
+
+
+# each input's first stage crosses at its own level on the falling and on the rising pin; the rising figure
+# is the highest of the inputs and the falling one the lowest, with D and RANGE taking each in turn
+@pytest.mark.parametrize("levels", [dict(d_fall=1.45, d_rise=1.62, range_fall=1.4, range_rise=1.55),
+                                    dict(d_fall=1.35, d_rise=1.5, range_fall=1.42, range_rise=1.7)])
+def test_input_thresholds_on_both_edges(tmp_path, levels):
+    values = simulate(tmp_path, INPUTS, "inputs.sp", **levels)
+    for name, volts in levels.items():
+        edge, pin = name.split("_")[::-1]
+        assert values[f"vth_{edge}_{pin}_v"] == pytest.approx(volts, abs=2e-3)
+    assert values["vth_rise_v"] == pytest.approx(max(levels["d_rise"], levels["range_rise"]), abs=2e-3)
+    assert values["vth_fall_v"] == pytest.approx(min(levels["d_fall"], levels["range_fall"]), abs=2e-3)
+
+
+def test_input_thresholds_need_the_first_stages(tmp_path):
+    returncode, log = run_deck(tmp_path, "inputs_pins.cir", "inputs.sp")
+    assert failed(returncode, log)
+    assert not re.search(r"(?m)^vth_\w+\s*=", log), log[-2000:]
+
+
+# RANGE's first stage missing: the D input alone must not stand for both
+def test_input_thresholds_need_every_input(tmp_path):
+    stages = (CASES / "inputs_stages.cir").read_text()
+    (tmp_path / "driver_only.cir").write_text(re.sub(r"(?m)^brange .*\n", "", stages))
+    returncode, log = run_deck(tmp_path, ["inputs_pins.cir", str(tmp_path / "driver_only.cir")], "inputs.sp")
+    assert failed(returncode, log)
+    assert re.search(r"(?m)^vth_fall_d_v\s*=", log), log[-2000:]
+    assert not re.search(r"(?m)^vth_(rise|fall)_v\s*=", log), log[-2000:]
+
+
+def test_input_capacitance_needs_a_pin_that_moves(tmp_path):
+    returncode, log = run_deck(tmp_path, INPUTS + ["inputs_grounded.cir"], "inputs.sp")
+    assert not re.search(r"(?m)^cin_\w+\s*=", log), log[-2000:]
