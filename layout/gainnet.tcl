@@ -61,16 +61,6 @@ proc squares {branch} {
     return $total
 }
 
-# TopVia1 array between Metal5 and TopMetal1; Magic places 0.42 um cuts 0.42 um apart, 0.1 um inside the region
-proc top_cuts {branch x1 y1 x2 y2} {
-    rect metal5 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    rect metal6 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-    rect via5 $x1 $y1 $x2 $y2
-    set along_x [expr {int(floor((abs($x2 - $x1) - 0.2 + 0.42) / 0.84 + 1e-6))}]
-    set along_y [expr {int(floor((abs($y2 - $y1) - 0.2 + 0.42) / 0.84 + 1e-6))}]
-    record $branch via5 0 0 [expr {$along_x * $along_y}]
-}
-
 # tie diffusion reaches 0.1 um past its contacts (Cnt.c)
 proc tie {diffusion contact x1 y1 x2 y2} {
     rect $diffusion [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]

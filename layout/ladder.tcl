@@ -564,6 +564,47 @@ foreach slot [lsort -integer [concat $used $dummy_columns]] {
     }
 }
 
+# arm bypass capacitors
+# three cmim strips under the left end of the tracks bridge n6 to n7, n7 to n8 and n8 to OUT, so that the steps
+# of bits 6 to 9 reach OUT no earlier than those of the lower bits. Strip A holds n6 on metal5 and n7 on
+# TopMetal1, strip B n8 and n7, strip C n8 and OUT; B and C share their metal5 plate, A and B their TopMetal1
+# plate. Nodes join at the right end: n6 and n8 by via4 onto the metal5 plates, n7 and OUT by islands over the
+# lane that feeds n6, each node's track grown left to reach them
+set bypass_w 100.0
+set bypass_h 10.95
+set bypass_gap 2.6
+device_cell bypass sg13g2::cap_cmim_draw [list w $bypass_w l $bypass_h guard 0 doports 0]
+lassign [lane_l $feed_slot(6)] island_left island_right
+set bypass_right [expr {$island_left - 8.0}]
+set bypass_x [expr {$bypass_right - $bypass_w / 2.0}]
+set bypass_top [expr {[track_y $node_top(6)] + 1.5}]
+for {set strip 0} {$strip < 3} {incr strip} {
+    set strip_y($strip) [expr {$bypass_top - $bypass_h / 2.0 - $strip * ($bypass_h + $bypass_gap)}]
+    place bypass $bypass_x $strip_y($strip)
+}
+set plate_left [expr {$bypass_x - $bypass_w / 2.0}]
+rect metal5 [expr {$plate_left - 0.6}] [expr {$strip_y(2) - $bypass_h / 2.0 - 0.6}] \
+    [expr {$bypass_right + 0.6}] [expr {$strip_y(1) + $bypass_h / 2.0 + 0.6}]
+rect metal6 [expr {$plate_left + 0.2}] [expr {$strip_y(1) - $bypass_h / 2.0 + 0.2}] \
+    [expr {$bypass_right - 0.2}] [expr {$strip_y(0) + $bypass_h / 2.0 - 0.2}]
+
+foreach node {6 8} {
+    set y [track_y $node_low($node)]
+    rect metal4 [expr {$bypass_right - 0.5}] [expr {$y - $track_w / 2.0}] [lindex [lane_l $feed_slot($node)] 0] [expr {$y + $track_w / 2.0}]
+    cuts "" via4 [expr {$bypass_right - 0.3}] [expr {$y - 1.5}] [expr {$bypass_right + 3.1}] [expr {$y + 1.5}]
+    rect metal5 [expr {$bypass_right - 1.0}] [expr {$y - 1.7}] [expr {$bypass_right + 3.2}] [expr {$y + 1.7}]
+}
+
+foreach node {7 9} {
+    set y [track_y $node_top($node)]
+    set track_left [expr {$node == 7 ? [lindex [lane_l $landing(7)] 0] : [lindex [lane_l $landing(9)] 0]}]
+    rect metal4 [expr {$island_left - 0.5}] [expr {$y - $track_w / 2.0}] $track_left [expr {$y + $track_w / 2.0}]
+    cuts "" via4 [expr {$island_left + 0.2}] [expr {$y - 1.4}] [expr {$island_right - 0.2}] [expr {$y + 1.4}]
+    rect metal5 [expr {$bypass_right + 4.8}] [expr {$y - 1.6}] $island_right [expr {$y + 1.6}]
+    top_cuts "" [expr {$bypass_right + 5.3}] [expr {$y - 1.1}] [expr {$island_left - 0.5}] [expr {$y + 1.1}]
+    rect metal6 [expr {$bypass_right - 2.0}] [expr {$y - 1.6}] [expr {$island_left - 0.1}] [expr {$y + 1.6}]
+}
+
 # gates and drivers
 # each bit's driver is one tier below its switch pair, PMOS over NMOS: the reference inverter (M3, M4)
 # on the side of the left lane, the input inverter (M1, M2) and the ground inverter (M5, M6)

@@ -373,3 +373,13 @@ C {lab_pin.sym} 8150 -940 0 0 {name=l547 sig_type=std_logic lab=D9}
 C {lab_pin.sym} 8350 -960 0 1 {name=l548 sig_type=std_logic lab=d9_t}
 C {lab_pin.sym} 8350 -940 0 1 {name=l549 sig_type=std_logic lab=d9_b}
 T {break-before-make driver, one a bit} 40 -1060 0 0 0.2 0.2 {}
+T {arm bypass, 1.65 pF each: the lower bits reach OUT as early as bits 6 to 9, which nulls the carry glitches at typical; cmim's 10 % corner leaves 2 nV-s} 7180 -1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 7300 -1300 0 0 {name=CG6 model=cap_cmim w=100u l=10.95u m=1 spiceprefix=X}
+C {lab_pin.sym} 7300 -1330 0 1 {name=l901 sig_type=std_logic lab=n7}
+C {lab_pin.sym} 7300 -1270 0 1 {name=l902 sig_type=std_logic lab=n6}
+C {sg13g2_pr/cap_cmim.sym} 7500 -1300 0 0 {name=CG7 model=cap_cmim w=100u l=10.95u m=1 spiceprefix=X}
+C {lab_pin.sym} 7500 -1330 0 1 {name=l903 sig_type=std_logic lab=n7}
+C {lab_pin.sym} 7500 -1270 0 1 {name=l904 sig_type=std_logic lab=n8}
+C {sg13g2_pr/cap_cmim.sym} 7700 -1300 0 0 {name=CG8 model=cap_cmim w=100u l=10.95u m=1 spiceprefix=X}
+C {lab_pin.sym} 7700 -1330 0 1 {name=l905 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7700 -1270 0 1 {name=l906 sig_type=std_logic lab=n8}
