@@ -95,7 +95,7 @@ block: netlist
 
 # each block's shortest bench at the crossings that CI leaves out, recorded in the design notes
 CROSSINGS := ff_3v0_125c,ss_3v0_125c_bcs,ff_3v6_m40c_wcs,sf_3v0_125c,fs_3v0_125c,sf_3v6_m40c,fs_3v6_m40c
-CROSSING_BENCHES := function dc step loop startup
+CROSSING_BENCHES := function dc step loop startup glitch supply
 
 crossings: netlist venv
 	@mkdir -p build/crossings

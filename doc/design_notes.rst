@@ -1198,3 +1198,191 @@ Single cuts in the ladder, gain network and bias
    The cut check of ``make layout`` (layout/cuts.py) listed 33 single via1 cuts in the ladder, 2 in the gain network and 15 via2 and 9 via3 cuts in the bias on commit 1fb4ca8. Each came from a via region no more than 0.6 um on either side, which Magic fills with one 0.19 um cut. They were the ladder's always-on, dummy and reference gate vias, the gain network's range_n and switch_gate vias, and in the bias the gate vias, the column vias of MSTART, MKEEP and the pull-up chain and the via2 and via3 stacks that land on the metal4 lines. Every such region is now 0.61 um long, which holds two cuts at 0.22 um spacing. It lies along its wire or gate pad where there is room, and otherwise runs off the column away from the device (downward) or, on MSTART's short gate pad, upward off the pad. The 0.2 um square vias of "Single vias without a cut" are gone with them. No recorded piece changed, so the wire tables are the same byte for byte, and the planted fault startup_gate_low was redrawn on the new lines with the same change.
 
    On commit e778eb2 the check lists no single cut in these three cells. The buffer still fails it, so for the runs below its cell was written by its unchanged script without the check. ``signoff run`` with ``-j 2`` passed signoff/ladder.toml (INL 0.076 LSB at ss_3v0_125c, linear gradient INL 0.0089 and DNL 0.0096 LSB, ladder_leg_on_dummy caught by lvs), signoff/gainnet.toml (phase margin 67.2 deg at ff_3v6_m40c, range 1, fb_end_on_dummy caught by lvs) and signoff/bias.toml (start-up 1.233 us at ss_3v0_125c after a 1 us ramp). At typical, ``signoff sim signoff/lirladder.toml dc --corner tt_3v3_27c --samples 0 -j 2`` gave an INL of 0.0573 LSB, a wire share of 0.00081 LSB of INL and 0.00039 LSB of DNL and 2 gmin fallbacks, and the loop bench gave 71.4 and 89.4 deg, the same figures as commit 1fb4ca8 built the same way. With startup_gate_low applied to a copy, ``signoff sim signoff/bias.toml startup -j 1`` printed a bias current of 2.8 to 86 pA and no settle_us in 8 of 8 runs.
+
+Major-carry glitch
+------------------
+
+The glitch bench (benches/glitch.sp) steps the whole DAC through the host drivers from code 511 to 512 at 4 us and back at 8 us, with 2 ns edges, and integrates VOUT outside the band between the value before the edge and the value at the end of the dwell, over the 3 us after each edge. The worse edge gives impulse_nvs and its largest excursion peak_mv. The bench also prints the break-before-make margin of every bit that moves (dead_rise_d<k> and dead_fall_d<k>, smallest as bbm_margin_ns) and the peak current from VREF. Its parameter carry moves the step to any other carry (2**carry - 1 to 2**carry), which CI does not run. Every figure below comes from the extracted cells.
+
+Cause
+   Before the cut, ``signoff sim signoff/lirladder.toml glitch --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c --at gain=1,2 --samples 0`` on commit e18da39 gave 9.2 to 12.9 nV-s in range 1 and 18.1 to 25.6 nV-s in range 2 (table below). Two figures split that impulse into its causes. The bench outside CI, benches/glitch_split.sp (``signoff sim studies/glitch.toml glitch_split --at bit=0,...,9`` on the same commit), steps one leg alone from code 0 to 2**bit and back and prints the time at which that leg's switch node crosses its middle, counted from the host's edge, and the delay from there to vlad. It also prints an area delay, the integral of vlad's unsettled fraction after the host's edge, which is the time that weighs a bit's share of the impulse. The switch nodes of the ten bits cross their middle within 0.02 ns of each other on a rising bit and within 0.26 ns on a falling one at every corner (6.15 and 5.77 to 5.88 ns at typical, 10.95 and 9.24 to 9.50 ns at ss_3v0_125c, 3.75 and 3.82 to 3.87 ns at ff_3v6_m40c), and the dead times lie between 0.33 and 3.0 ns. The ladder's own delay to vlad grows with the number of arms that a bit crosses:
+
+   .. list-table:: Area delay from the host's edge to vlad, rising bit, ns (commit e18da39)
+      :header-rows: 1
+
+      * - Bit
+        - tt_3v3_27c
+        - ss_3v0_125c
+        - ss_3v0_m40c
+        - ff_3v6_m40c
+      * - 9
+        - 31.7
+        - 39.6
+        - 34.6
+        - 26.6
+      * - 8
+        - 43.2
+        - 52.4
+        - 46.9
+        - 36.9
+      * - 7
+        - 54.8
+        - 65.5
+        - 59.5
+        - 47.4
+      * - 6
+        - 66.1
+        - 78.1
+        - 71.6
+        - 57.5
+      * - 5
+        - 78.0
+        - 90.6
+        - 84.8
+        - 69.0
+      * - 4
+        - 84.6
+        - 98.7
+        - 91.5
+        - 74.2
+      * - 3
+        - 88.5
+        - 103.0
+        - 95.6
+        - 77.8
+
+   Weighting each bit's area delay by its step, the lower bits' 0.4995 V arrives on average 21.7 ns after bit 9's 0.5 V at typical, which predicts 10.85 nV-s against the 10.1 and 10.9 nV-s measured. The glitch is therefore the ladder's RC, from the rppd bodies' capacitance to the substrate (about 0.19 pF a unit in the kit's model, plus the extracted wiring), and not the drivers. The drivers add only the difference between a rising and a falling bit's switching instant, 0.35 ns at typical (0.18 nV-s) and 1.6 ns at ss_3v0_125c (0.8 nV-s), which is why the two directions differ most at the hot corner. Bits 0 to 2 (1 to 4 mV) show a short vlad delay in their middle crossing, because the drivers' edges couple into vlad by more than their own step; their area delays are sound, and they weigh 0.7 % of the carry.
+
+Capacitors across every unit
+   The first attempt, on scratch copies of the schematic netlists, put one cmim across every unit of the ladder, 0.5, 1 or 2 pF each, so that every R and 2R carries the same time constant. The peak fell from 134 to 74 mV, but the impulse stayed at 8.9 to 9.2 nV-s against 9.3. A bit's area delay is the first moment of its response, which is linear in the capacitances, and capacitors that give every element the same time constant add the same delay to every bit. The glitch's area is set by the ground capacitance of the bodies alone.
+
+Capacitors at the legs' middles
+   The second attempt, on scratch copies of the extracted netlists, hung a cmim from the middle of leg 9 to VSS, so that the leg's own first unit and the capacitor delay bit 9's step. 2.1 pF gave 0.33 to 1.63 nV-s at the four corners in range 1, but the carries 255 to 256 and 767 to 768 stayed at 4.8 to 5.2 nV-s and 127 to 128 at 2.2 nV-s at typical. Grading every upper leg this way needs each leg's delay stacked on that of the leg below it. From the changes measured with 1 pF on each of legs 6 to 9, cancelling carries 6 to 9 at typical would take 1.0, 2.3, 4.0 and 6.3 pF (13.6 pF in all). With 3.64 and 1.99 pF on legs 9 and 8, which cancel carries 9 and 8 alone, the major carry still left 0.9 and 1.1 nV-s, because an RC-delayed bit 9 does not follow the spread response of the lower bits.
+
+Bypass across the upper arms
+   The cut puts a cmim across arms 6, 7 and 8 (n6 to n7, n7 to n8 and n8 to OUT). Each bypass speeds every bit below it, so the three add up where the leg capacitors had to be stacked. On scratch extracted netlists at typical, 1 pF across the unit of arm 8 moved the major carry from 10.1 to 5.3 nV-s and left the others, 1 pF across arm 7 moved carry 8 from 4.8 to 2.3 and carry 9 by -1.2 nV-s, and 1 pF across arm 6 moved carry 7 from 2.0 to 0.72 and the carries above it by -0.3 and -0.6 nV-s. The three solved values came out alike (1.58, 1.54 and 1.63 pF), so one size serves all three. The capacitors are three cmim strips of 100 by 10.95 um (1.65 pF each) under the left end of the tracks, where no metal4 runs below n5, with node tracks grown to their plates (layout/ladder.tcl, arm bypass capacitors). They carry no dc current, so the wire table, the placement and the metal cover are unchanged, checked by cmp against the build of commit e18da39. The first draw of 1.6 pF left the worst case at the crossing ss_3v0_125c_bcs (2.29 nV-s in range 1) and 1.57 nV-s at the CI corners. The capacitors follow the kit's cap corner and the bodies' capacitance follows none, so each corner leaves about 10 % of the uncompensated impulse, with the sign of that corner. 1.65 pF balances the wcs corners against the bcs crossings. A TopMetal1 lead 0.55 um from a MIM edge at that size failed DRC (MIM.e), and the leads are now 3.2 um wide.
+
+   After the cut, on commit fba8cf5, with the same command and ``signoff sim crossings/crossings.toml glitch --at gain=1,2 --samples 0`` at the seven crossings:
+
+   .. list-table:: Impulse of the major carry, 511 to 512 / 512 to 511, nV-s
+      :header-rows: 1
+
+      * - Corner
+        - Range 1, e18da39
+        - Range 1, fba8cf5
+        - Range 2, e18da39
+        - Range 2, fba8cf5
+        - Peak, range 2, fba8cf5
+      * - tt_3v3_27c
+        - 10.12 / 10.92
+        - 0.39 / 0.28
+        - 19.97 / 21.56
+        - 0.67 / 0.46
+        - 8.3 mV
+      * - ss_3v0_125c
+        - 11.01 / 12.93
+        - 1.97 / 0.77
+        - 21.80 / 25.58
+        - 3.78 / 0.86
+        - 25.3 mV
+      * - ss_3v0_m40c
+        - 10.74 / 11.68
+        - 1.60 / 0.83
+        - 21.05 / 22.90
+        - 3.06 / 1.39
+        - 21.2 mV
+      * - ff_3v6_m40c
+        - 9.22 / 9.54
+        - 0.79 / 1.01
+        - 18.14 / 18.82
+        - 1.51 / 1.97
+        - 16.8 mV
+      * - ff_3v0_125c
+        -
+        - 0.68 / 1.78
+        -
+        - 1.08 / 3.50
+        - 29.6 mV
+      * - ss_3v0_125c_bcs
+        -
+        - 0.58 / 2.02
+        -
+        - 0.80 / 3.96
+        - 34.7 mV
+      * - ff_3v6_m40c_wcs
+        -
+        - 1.17 / 0.91
+        -
+        - 2.23 / 1.71
+        - 16.0 mV
+      * - sf_3v0_125c
+        -
+        - 0.66 / 0.74
+        -
+        - 1.19 / 1.38
+        - 13.9 mV
+      * - fs_3v0_125c
+        -
+        - 0.68 / 0.96
+        -
+        - 1.20 / 1.84
+        - 16.7 mV
+      * - sf_3v6_m40c
+        -
+        - 0.28 / 0.02
+        -
+        - 0.48 / 0.00
+        - 6.2 mV
+      * - fs_3v6_m40c
+        -
+        - 0.24 / 0.08
+        -
+        - 0.38 / 0.08
+        - 5.6 mV
+
+   The rows glitch_impulse_1 and glitch_impulse_2 of signoff/lirladder.toml hold 2.5 and 5 nV-s at the four corners. The all-bit break-before-make margin was unchanged at 0.329 ns (ff_3v6_m40c) and 0.214 ns at sf_3v6_m40c, and the reference peak at 3.16 mA (ff_3v6_m40c), both edges. At typical in range 1, ``signoff sim studies/glitch.toml glitch --at carry=8,7,6,5`` on commit fba8cf5 gave 0.36, 0.10, 0.64 and 0.006 nV-s for the carries 255, 127, 63 and 31. One glitch run took 42 CPU-seconds at typical, so the eight runs of CI add about 5.6 CPU-minutes.
+
+Crossings with the drawn cells
+   ``make crossings`` on commit fba8cf5 with the four cells drawn and extracted, and the glitch and supply benches added to its list, ran every row of signoff/lirladder.toml that its benches hold at the seven crossings of crossings/crossings.toml (50.6 CPU-minutes, 15.6 minutes on 4 cores). Every row was met, so no case was added. The worst figures were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Worst at the crossings
+        - Where
+      * - function
+        - 0.0615 %FS
+        - ff_3v0_125c
+      * - inl, dnl
+        - 0.110, 0.065 LSB
+        - ss_3v0_125c_bcs, range 1
+      * - dc_fallbacks
+        - 11
+        - sf_3v6_m40c, range 1
+      * - settling
+        - 0.816 us
+        - sf_3v0_125c, range 1
+      * - bbm_margin, glitch_bbm_margin
+        - 0.242, 0.214 ns
+        - sf_3v6_m40c
+      * - vref_peak_current, glitch_vref_peak_current
+        - 3.15, 3.16 mA
+        - ff_3v6_m40c_wcs
+      * - phase_margin
+        - 66.9 deg
+        - ff_3v0_125c, range 1
+      * - startup
+        - 1.36 us
+        - ff_3v0_125c, 1 us ramp
+      * - glitch_impulse_1, glitch_impulse_2
+        - 2.02, 3.96 nV-s
+        - ss_3v0_125c_bcs
+      * - supply_current_corners
+        - 350 uA
+        - ss_3v0_125c_bcs
+      * - offset (ten seeds)
+        - 4.43 mV
+        - ff_3v0_125c, range 2, seed 6
+
+   The supply current at ss_3v0_125c_bcs is the highest of any run so far, because the beta multiplier's current rises both as its rppd resistor falls (bcs) and as its devices' mobility falls (ss at 125 C). It holds 50 uA of margin to the 400 uA row, which the locked corners bound at 267 uA (ss_3v0_125c).
