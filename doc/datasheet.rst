@@ -161,27 +161,58 @@ The buffer, gain network and bias are extracted with capacitance only as well. W
 Linearity test
 --------------
 
-A tester reads VOUT once at every code and passes the 1024 readings to the estimator, which returns the INL of every code from 32 to 1023. The estimator is part of the project's Python package, lirladder, which needs numpy and scipy. ``pip install .`` in the repository installs the package with a command of its own, and either line below then runs the estimator from any folder:
+A tester reads VOUT once at every code and passes the readings to the estimator, which returns the INL and DNL of every code from 32 to 1023 and the line they are measured against. The estimator is part of the project's Python package, lirladder, which needs numpy and scipy. ``pip install .`` in the repository installs the package with a command of its own, and either line below then runs the estimator from any folder:
 
 .. code-block:: text
 
-   lirladder-estimate SWEEP --noise-lsb SIGMA
-   python -m lirladder.estimate SWEEP --noise-lsb SIGMA
+   lirladder-estimate SWEEP --noise-lsb SIGMA [--range 1|2]
+   python -m lirladder.estimate SWEEP --noise-lsb SIGMA [--range 1|2]
 
-SWEEP is a CSV file with the header ``code,volts`` and one line for every code from 0 to 1023, in any order. Every code must appear exactly once. A UTF-8 byte-order mark and Windows line ends are accepted. The readings need no calibration, because the readings at codes 32 and 1023 set the scale. SIGMA is the rms noise of one reading in LSB, and is used only to judge the residual of the fit.
+SWEEP is the tester's export, a text file with a header line and one line for every code, in any order. SIGMA is the rms noise of one reading in LSB, and is used only to judge the residual of the fit. The readings need no calibration, because the fit sets its own scale. The export is read as the tester writes it:
+
+- The delimiter is the first of tab, semicolon and comma that the header line holds, and fields may be quoted.
+- The header names a column ``code`` and a column ``volts`` in any letter case, in either order and among other columns, which are ignored.
+- A number may carry a decimal comma (``32;0,03125``). In a comma-delimited file such a number must be quoted, since otherwise it splits its line into one field too many.
+- A code may be written as a whole-number float (``32.0`` or ``3.2E+01``).
+- Every code from 0 to 1023 appears exactly once, or every code from 32 to 1023 exactly once with none below. The fit uses codes 32 to 1023 only.
+- The text is UTF-8, with or without a byte-order mark, or UTF-16 with a byte-order mark, as a spreadsheet writes "Unicode text". Windows line ends and blank lines are accepted.
 
 .. code-block:: text
 
-   code,volts
-   0,0.0032515
-   1,0.0032722
+   Index;Code;Volts;Temp
+   32;32,0;0,031272;25,0
+   33;33,0;0,032119;25,0
    ...
 
-On success the estimator writes a CSV to standard output with the header ``code,inl_lsb`` and one line for every code from 32 to 1023, the INL in LSB to four decimals against the line through the fit's own end points. One line goes to standard error for the tester's log. It gives the rms residual of the fit, the code with the largest residual and the 32-code block with the largest mean residual, each in LSB of the sweep with its limit beside it. For the test sweep tests/cases/sweep_bom_crlf.csv with SIGMA 0.5 LSB (commit 4d629eb) the line is:
+On success the estimator writes a CSV to standard output with the header ``code,inl_lsb,dnl_lsb`` and one line for every code from 32 to 1023. It gives the INL at that code and the DNL of the step from that code to the next, both in LSB to four decimals against the line through the fit's own end points. The DNL field of code 1023 is empty. Two lines go to standard error for the tester's log:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - LSB
+     - The step of the fitted line, in mV.
+   * - offset
+     - The fitted line's value at code 0, in mV.
+   * - gain
+     - The LSB times 1024 over the 1.0 V reference, so 1 in range 1 and 2 in range 2.
+   * - residual
+     - The rms residual of the fit over codes 32 to 1023, in LSB, with its limit.
+   * - worst code
+     - The code with the largest residual, with that residual and its limit.
+   * - worst block
+     - The 32 consecutive codes with the largest mean residual, with that mean and its limit.
+
+``build/venv/bin/python -m lirladder.estimate tests/cases/sweep_bom_crlf.csv --noise-lsb 0.5`` writes these two lines for the test sweep in the repository:
 
 .. code-block:: text
 
-   estimate: residual 0.495 LSB rms (limit 1.000), worst code 564 at -1.632 LSB (limit 2.500), worst block codes 609 to 640 at +0.278 LSB mean (limit 0.442)
+   estimate: LSB 0.976573 mV, offset -0.0198 mV, gain 1.00001 (1024 LSB over 1 V)
+   estimate: residual 0.495 LSB rms (limit 1.000), worst code 564 at -1.633 LSB (limit 2.500), worst block codes 609 to 640 at +0.281 LSB mean (limit 0.442)
+
+The option ``--range 1`` or ``--range 2`` names the range in which the part was read. The estimator then refuses a sweep whose fitted LSB lies more than 5 % from that range's 1.0 V or 2.0 V over 1024 (0.977 or 1.953 mV). A RANGE pin stuck at the other level doubles or halves the LSB and an export in millivolts multiplies it by 1000, while the INL of either sweep is the same as that of a good one.
 
 A reader that closes standard output early (``| head -1``, for example) ends the command quietly with the sweep's own exit status.
 
@@ -192,9 +223,9 @@ A reader that closes standard output early (``| head -1``, for example) ends the
    * - Exit status
      - Meaning
    * - 0
-     - The INL was written to standard output, and the residual figures to standard error.
+     - The INL and DNL were written to standard output, and the line and residual figures to standard error.
    * - 2
-     - The input was refused. The file is missing or unreadable, its header is not ``code,volts``, a line does not parse, a code is outside 0 to 1023, repeated or missing, a reading is not finite, a reading lies far outside the range of the sweep (a meter overload such as 9.9e37), the sweep does not rise with the code, or SIGMA is missing or not a positive number. The message goes to standard error and names the code where there is one.
+     - The input was refused. The file is missing or unreadable, its header lacks the column code or volts or holds one of them twice, a line has fewer fields than the two columns need or more than the header, a code does not parse, is not a whole number, lies outside 0 to 1023, is repeated or is missing, a reading does not parse or is not finite, a reading lies far outside the range of the sweep (a meter overload such as 9.9e37), the sweep does not rise with the code, the fitted LSB lies more than 5 % from that of the range given with ``--range``, or SIGMA is missing or not a positive number. The message goes to standard error and names the line and the code where there are ones.
    * - 3
      - The sweep was flagged, because the fit leaves a residual that noise of SIGMA does not explain. Nothing is written to standard output, and the reason goes to standard error, naming the code or the block.
 
@@ -217,11 +248,61 @@ A sweep is flagged when any of these holds:
      - 5 SIGMA / √32 (0.88 SIGMA)
      - a bend near code 32, a local step
 
-An overload is judged against the 10th and 90th percentiles of all 1024 readings. A reading more than half their difference below the lower or above the upper one is refused, so one overload cannot widen the range, even at code 32 or 1023. A sweep is said to rise when the least-squares slope of its readings against the code, over codes 32 to 1023, is positive, so a single wrong end reading does not turn it round. A sweep in the wrong code order keeps its readings inside the range and still rises, and it is flagged rather than refused.
+An overload is judged against the 10th and 90th percentiles of all the readings. A reading more than half their difference below the lower or above the upper one is refused, so one overload cannot widen the range, even at code 32 or 1023. A sweep is said to rise when the least-squares slope of its readings against the code, over codes 32 to 1023, is positive, so a single wrong end reading does not turn it round. A sweep in the wrong code order keeps its readings inside the range and still rises, and it is flagged rather than refused.
 
-The fit follows the 4-3-3 split of the bits, INL(k) = E_M(k_M) + E_I(k_I) + E_L(k_L), but solves the segment errors under the ladder's structure rather than one by one. It assumes that each segment's error is the sum of its bits' errors, plus one bow across the MSB segments. The readings less the ideal code are fitted by bounded least squares to an offset, an error in the weight of each of the ten bits, and a bow across the 16 MSB segments that is zero at both ends and one LSB at segments 7 and 8. Every term but the offset is bounded to 8 LSB. A bit-reversed sweep is itself a sum over the bits, and the bound keeps the fit from absorbing it, so it leaves a large residual and is flagged. The option ``--free`` fits the 29 segment errors (15, 7 and 7) without the bit structure, for diagnosis.
+The fit follows the 4-3-3 split of the bits, INL(k) = E_M(k_M) + E_I(k_I) + E_L(k_L), but solves the segment errors under the ladder's structure rather than one by one. It assumes that each segment's error is the sum of its bits' errors, plus a smooth curve across the range. The readings less the ideal code are fitted by bounded least squares to 13 terms:
 
-An error outside that structure shows only in the residual, and the flags set how large it must be before it is seen. On the synthetic ladder of the unit tests (a few units 0.1 to 0.3 % off, 40 ohm switches, the 2 ohm source), with 0.5 LSB rms of noise a reading and SIGMA 0.5 LSB, the smallest errors flagged in every one of the 20 noise seeds were these, in the unit tests of commit 4d629eb (``tests/test_estimate.py``, 0.05 LSB steps):
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Term
+     - Shape over code k, with x = (k - 32) / 991
+   * - offset
+     - 1
+   * - bit weights, one for each of the ten bits
+     - the bit's value, 0 or 1
+   * - bow
+     - 4x(1 - x), zero at codes 32 and 1023 and 1 LSB at x = 0.5
+   * - S-curve
+     - 6√3 x(1 - x)(2x - 1), zero at codes 32 and 1023, 1 LSB at x = 0.79 and -1 LSB at x = 0.21
+
+With the bit weights, which carry the gain, the bow and the S-curve follow any cubic error across the range, such as a resistor's voltage coefficient or the buffer's gain curve. Every term but the offset is bounded to 8 LSB, which for the bow and the S-curve is their peak. A bit-reversed sweep is itself a sum over the bits, and the bound keeps the fit from absorbing it, so it leaves a large residual and is flagged. The option ``--free`` fits the 29 segment errors (15, 7 and 7) without the bit structure and without the smooth terms, for diagnosis.
+
+The figures below come from the synthetic ladder of the unit tests (a few units 0.1 to 0.3 % off, 40 ohm switches, the 2 ohm source), with 0.5 LSB rms of noise a reading, SIGMA 0.5 LSB and the 20 fixed noise seeds. Bows and S-curves of up to 3 LSB, alone and together, came back within 0.292 LSB at every code in every seed, and none was flagged (``test_smooth_error_is_recovered_in_every_seed``). A smooth error of another shape is followed only in part:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Planted error
+     - Worst INL error
+     - Flagged seeds
+   * - half sine, 1.5 LSB
+     - 0.368 LSB
+     - 0
+   * - half sine, 3 LSB
+     - 0.480 LSB
+     - 0
+   * - whole sine, 1.5 LSB
+     - 0.509 LSB
+     - 0
+   * - whole sine, 3 LSB
+     - 0.760 LSB
+     - 2
+   * - flat bow 16x²(1 - x)², 1.5 LSB
+     - 0.755 LSB
+     - 0
+   * - flat bow 16x²(1 - x)², 3 LSB
+     - 1.264 LSB
+     - 20
+   * - staircase bow across the 16 MSB segments, 1.5 LSB
+     - 0.517 LSB
+     - 0
+
+These figures are printed by ``build/venv/bin/python -m pytest -q -s tests/test_estimate.py -k smooth``, in which every case above with an unflagged error over 0.4 LSB stays as a listed miss (pytest's xfail).
+
+An error outside the fitted terms shows only in the residual, and the flags set how large it must be before it is seen. On the same ladder, the smallest errors flagged in every one of the 20 noise seeds, on a 0.05 LSB grid, are these (``build/venv/bin/python -m pytest -q tests/test_estimate.py -k smallest``, in which the tests pin each one from both sides):
 
 .. list-table::
    :header-rows: 1
@@ -230,13 +311,13 @@ An error outside that structure shows only in the residual, and the flags set ho
    * - Error
      - Flagged in all 20 seeds from
    * - bend near code 32, a dip of depth D at code 32 that shrinks as the square of the distance to code 100 and is zero from there up
-     - D = -1.6 LSB
+     - D = -1.95 LSB
    * - one code high, on the code whose own noise hides it best in each seed
      - 4.3 LSB
    * - one code low, likewise
-     - 4.6 LSB
+     - 4.55 LSB
 
-A shallower bend, or a smaller error at one code, can pass unflagged, and the INL returned then holds it only in part or not at all. A bend of -1 LSB at code 32 and a swap of two neighbouring codes leave errors above 0.4 LSB that are not flagged in every seed. The free fit absorbs much of a bend into its MSB table, and a bend of -4 LSB at code 32 passes it unflagged in some seeds, so its INL near code 32 should not be trusted. The limits scale with SIGMA, so a quieter reading sees smaller errors.
+A shallower bend, or a smaller error at one code, can pass unflagged, and the INL returned then holds it only in part or not at all. The bow and the S-curve take up part of a bend at code 32, so a bend of -1.6 LSB is flagged in 11 of the 20 seeds and leaves up to 1.39 LSB of error in the others (``build/venv/bin/python -m pytest -q -s tests/test_estimate.py -k listed``). Bends of -1 and -1.6 LSB at code 32 and a swap of two neighbouring codes leave errors above 0.4 LSB that are not flagged in every seed, and stay in the tests as listed misses. The free fit absorbs much of a bend into its MSB table, and a bend of -4 LSB at code 32 passes it unflagged in some seeds, so its INL near code 32 should not be trusted. The limits scale with SIGMA, so a quieter reading sees smaller errors.
 
 On the model of each corner, with 0.5 LSB rms of noise a reading, the worst error of the structured fit over every code and the 20 fixed noise seeds was |estimator| (|estimator_where|) in |run|, against the specification's 0.4 LSB. The free fit gave |estimator_free| (|estimator_free_where|) on the same readings.
 

@@ -1,6 +1,8 @@
 """INL of a 1024-code sweep with one noisy reading per code, fitted under the ladder's 4-3-3 segment structure."""
 
 import argparse
+import codecs
+import csv
 import dataclasses
 import math
 import os
@@ -19,6 +21,10 @@ LAST = CODES - 1
 BOUND = 8.0
 NOISE_SEEDS = range(1, 21)
 
+# the gain printed is the LSB times 1024 over the nominal reference, so 1 in range 1 and 2 in range 2
+REFERENCE = 1.0
+RANGE_TOLERANCE = 0.05
+
 # flags, in units of the stated noise
 RMS_LIMIT = 2.0
 CODE_LIMIT = 5.0
@@ -33,6 +39,7 @@ CODE = np.arange(FIRST, CODES)
 MSB = CODE >> 6
 MIDDLE = CODE >> 3 & 7
 LSB = CODE & 7
+SPAN = (CODE - FIRST) / (LAST - FIRST)
 
 
 def reading_noise(seed):
@@ -43,9 +50,10 @@ def reading_noise(seed):
 def _structured_terms():
     bits = [(CODE >> k & 1).astype(float) for k in range(BITS)]
 
-    # a bow across the MSB segments, one LSB high at segments 7 and 8 and zero at both ends
-    bow = MSB * (15 - MSB) / 56.0
-    return np.column_stack(bits + [bow])
+    # smooth bow and S-curve over the fitted codes, each scaled to a peak of one LSB so that the bound reads in LSB
+    bow = 4 * SPAN * (1 - SPAN)
+    s_curve = SPAN * (1 - SPAN) * (2 * SPAN - 1) * 6 * math.sqrt(3)
+    return np.column_stack(bits + [bow, s_curve])
 
 
 def _segment_terms():
@@ -60,10 +68,13 @@ SEGMENTS = _segment_terms()
 
 @dataclasses.dataclass(frozen=True)
 class Estimate:
-    """INL at codes 32 to 1023 in LSB of the line through the fit's own end points, and the fit's residual."""
+    """INL at codes 32 to 1023 and DNL of each step between them, in LSB of the line through the fit's own end
+    points, that line's LSB and offset at code 0 in volts, and the fit's residual."""
 
     inl: np.ndarray
+    dnl: np.ndarray
     lsb: float
+    offset: float
     residual_lsb: float
     noise_lsb: float
     free: bool
@@ -83,6 +94,11 @@ class Estimate:
         index = int(np.argmax(np.abs(self.inl)))
         return abs(float(self.inl[index])), FIRST + index
 
+    @property
+    def gain(self):
+        """Full scale over the nominal 1.0 V reference: 1 in range 1, 2 in range 2."""
+        return self.lsb * CODES / REFERENCE
+
     def summary(self):
         """The fit's residual figures against their limits, in LSB."""
         last = self.worst_block + BLOCK - 1
@@ -92,10 +108,17 @@ class Estimate:
                 f"worst block codes {self.worst_block} to {last} at {self.worst_block_lsb:+.3f} LSB mean "
                 f"(limit {BLOCK_LIMIT * self.noise_lsb:.3f})")
 
+    def scale(self):
+        """The fitted line: LSB and offset in mV, and the gain."""
+        return (f"LSB {self.lsb * 1e3:.6f} mV, offset {self.offset * 1e3:+.4f} mV, "
+                f"gain {self.gain:.5f} ({CODES} LSB over {REFERENCE:g} V)")
+
 
 def check_readings(volts):
-    """Refuse a sweep with a reading far outside the range of the others, or one that falls with the code."""
-    low, high = np.percentile(volts, RANGE_PERCENTILES)
+    """Refuse a sweep with a reading far outside the range of the others, or one that falls with the code.
+    Codes below 32 may be missing (not a number)."""
+    volts = np.asarray(volts, dtype=float)
+    low, high = np.percentile(volts[np.isfinite(volts)], RANGE_PERCENTILES)
     margin = RANGE_MARGIN * (high - low)
     outside = np.flatnonzero((volts < low - margin) | (volts > high + margin))
     if outside.size:
@@ -112,7 +135,8 @@ def check_readings(volts):
 
 
 def fit(volts, noise_lsb, free=False):
-    """Fit the readings at codes 32 to 1023 (volts indexed by code) and flag what the structure can't express.
+    """Fit the readings at codes 32 to 1023 (volts indexed by code, codes below 32 unused) and flag what the
+    structure can't express.
 
     A sweep is flagged when its rms residual exceeds twice noise_lsb, any code's residual five times
     noise_lsb, or the mean residual of any 32 consecutive codes five times noise_lsb over the root of 32.
@@ -120,8 +144,8 @@ def fit(volts, noise_lsb, free=False):
     volts = np.asarray(volts, dtype=float)
     if volts.shape != (CODES,):
         raise SweepError(f"a sweep has {CODES} readings, and this one has {volts.size}")
-    if not np.all(np.isfinite(volts)):
-        raise SweepError(f"the reading at code {int(np.argmin(np.isfinite(volts)))} is not finite")
+    if not np.all(np.isfinite(volts[FIRST:])):
+        raise SweepError(f"the reading at code {FIRST + int(np.argmin(np.isfinite(volts[FIRST:])))} is not finite")
     if not (math.isfinite(noise_lsb) and noise_lsb > 0):
         raise SweepError(f"the noise must be a positive number of LSB, not {noise_lsb}")
 
@@ -130,7 +154,7 @@ def fit(volts, noise_lsb, free=False):
     terms = SEGMENTS if free else STRUCTURED
     if scale == 0:
         nothing = np.full(CODES - FIRST, np.nan)
-        return Estimate(nothing, 0.0, math.inf, noise_lsb, free, True,
+        return Estimate(nothing, nothing[1:], 0.0, math.nan, math.inf, noise_lsb, free, True,
                         f"the readings at codes {FIRST} and {LAST} are equal", nothing,
                         np.full(terms.shape[1], np.nan), nothing, FIRST, math.nan, FIRST, math.nan)
     readings = (volts[FIRST:] - volts[FIRST]) / scale + FIRST
@@ -144,6 +168,8 @@ def fit(volts, noise_lsb, free=False):
     fitted = CODE + design @ solution.x
     step = (fitted[-1] - fitted[0]) / (LAST - FIRST)
     inl = (fitted - fitted[0] - step * (CODE - FIRST)) / step
+    lsb = float(step * scale)
+    start = volts[FIRST] + (fitted[0] - FIRST) * scale
 
     # residual over every code, at one code, and over every run of 32 codes
     residuals = readings - fitted
@@ -162,50 +188,110 @@ def fit(volts, noise_lsb, free=False):
         reasons.append(f"codes {FIRST + block} to {FIRST + block + BLOCK - 1} lie {means[block]:+.4g} LSB off "
                        f"the fit on average, more than {BLOCK_LIMIT * math.sqrt(BLOCK):g} times the stated noise "
                        f"over the root of {BLOCK}")
-    return Estimate(inl, float(step * scale), residual, noise_lsb, free, bool(reasons), ", and ".join(reasons),
-                    volts[FIRST] + (fitted - FIRST) * scale, solution.x[1:], residuals, FIRST + worst,
-                    float(residuals[worst]), FIRST + block, float(means[block]))
+    return Estimate(inl=inl, dnl=np.diff(inl), lsb=lsb, offset=float(start - FIRST * lsb), residual_lsb=residual,
+                    noise_lsb=noise_lsb, free=free, flagged=bool(reasons), reason=", and ".join(reasons),
+                    fitted=volts[FIRST] + (fitted - FIRST) * scale, terms=solution.x[1:], residuals=residuals,
+                    worst_code=FIRST + worst, worst_code_lsb=float(residuals[worst]), worst_block=FIRST + block,
+                    worst_block_lsb=float(means[block]))
+
+
+def _text(path):
+    data = path.read_bytes()
+
+    # spreadsheet "Unicode text" exports are UTF-16 with a byte-order mark
+    if data.startswith((codecs.BOM_UTF16_LE, codecs.BOM_UTF16_BE)):
+        return data.decode("utf-16")
+    return data.decode("utf-8-sig")
+
+
+def _number(field):
+    """A field as a float, with a decimal comma read as a point, or None."""
+    field = field.strip()
+    if "," in field:
+        if "." in field or field.count(",") > 1:
+            return None
+        field = field.replace(",", ".")
+    try:
+        return float(field)
+    except ValueError:
+        return None
 
 
 def read_sweep(path):
-    """Readings indexed by code from a CSV with the header code,volts and one row for every code, in any order.
+    """Readings indexed by code (not a number where absent) from a tester's export.
 
-    A sweep with an overload, or one that does not rise with the code, is refused.
+    The export is delimited by tabs, semicolons or commas, the first of these that its header holds, and has
+    columns named code and volts in any order among others. A number may carry a decimal comma. Every code from
+    0 to 1023 appears once, or every code from 32 to 1023. A sweep with an overload, or one that does not rise
+    with the code, is refused.
     """
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8-sig")
+        text = _text(path)
     except (OSError, UnicodeDecodeError) as error:
         raise SweepError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
 
     lines = text.splitlines()
-    if not lines:
+    start = next((index for index, line in enumerate(lines) if line.strip()), None)
+    if start is None:
         raise SweepError(f"{path} is empty")
-    if [field.strip() for field in lines[0].split(",")] != ["code", "volts"]:
-        raise SweepError(f"{path}: the header must be code,volts, not {lines[0].strip()[:40]}")
+    delimiter = next((mark for mark in "\t;," if mark in lines[start]), ",")
+
+    def fields(number, line):
+        try:
+            row = next(csv.reader([line], delimiter=delimiter, skipinitialspace=True))
+        except csv.Error as error:
+            raise SweepError(f"{path}, line {number}: {error}") from None
+        row = [field.strip() for field in row]
+        while row and not row[-1]:
+            row.pop()
+        return row
+
+    header = [name.lower() for name in fields(start + 1, lines[start])]
+    columns = {}
+    for name in ("code", "volts"):
+        if header.count(name) != 1:
+            fault = f"the column {name} twice" if header.count(name) else f"no column {name}"
+            raise SweepError(f"{path}: the header has {fault} ({lines[start].strip()[:60]})")
+        columns[name] = header.index(name)
+    needed = max(columns.values()) + 1
 
     volts = np.full(CODES, np.nan)
-    seen = np.zeros(CODES, dtype=bool)
-    for number, line in enumerate(lines[1:], start=2):
+    found = {}
+    for number, line in enumerate(lines[start + 1:], start=start + 2):
         if not line.strip():
             continue
-        fields = [field.strip() for field in line.split(",")]
-        if len(fields) != 2:
-            raise SweepError(f"{path}, line {number}: {len(fields)} fields, not 2")
-        try:
-            code, value = int(fields[0]), float(fields[1])
-        except ValueError:
-            raise SweepError(f"{path}, line {number}: {line.strip()[:40]} does not parse") from None
+        row = fields(number, line)
+        if not needed <= len(row) <= len(header):
+            count = f"{len(row)} field" + ("s" if len(row) != 1 else "")
+            raise SweepError(f"{path}, line {number}: {count} under a header of {len(header)}")
+        word, reading = row[columns["code"]], row[columns["volts"]]
+
+        code = _number(word)
+        if code is None:
+            raise SweepError(f"{path}, line {number}: the code {word[:20]} does not parse")
+        if not code.is_integer():
+            raise SweepError(f"{path}, line {number}: the code {word[:20]} is not a whole number")
         if not 0 <= code < CODES:
-            raise SweepError(f"{path}, line {number}: code {code} is outside 0 to {LAST}")
-        if seen[code]:
-            raise SweepError(f"{path}, line {number}: code {code} is repeated")
+            raise SweepError(f"{path}, line {number}: code {code:g} is outside 0 to {LAST}")
+        code = int(code)
+        if code in found:
+            raise SweepError(f"{path}, line {number}: code {code} is repeated from line {found[code]}")
+
+        value = _number(reading)
+        if value is None:
+            raise SweepError(f"{path}, line {number}: the reading {reading[:20]} at code {code} does not parse")
         if not math.isfinite(value):
             raise SweepError(f"{path}, line {number}: the reading at code {code} is not finite")
-        volts[code], seen[code] = value, True
+        volts[code], found[code] = value, number
 
-    if not seen.all():
-        raise SweepError(f"{path} lacks code {int(np.argmin(seen))} and {CODES - int(seen.sum()) - 1} more")
+    # the codes below 32 are unused, so a sweep may leave out all of them
+    seen = np.isfinite(volts)
+    first = 0 if seen[:FIRST].any() else FIRST
+    lacking = first + np.flatnonzero(~seen[first:])
+    if lacking.size:
+        more = f" and {lacking.size - 1} more" if lacking.size > 1 else ""
+        raise SweepError(f"{path} lacks code {lacking[0]}{more}")
 
     # a tester's file only, since the model's own transfers go straight to fit()
     check_readings(volts)
@@ -228,11 +314,24 @@ def _write(text):
         os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
 
 
+def check_range(result, output_range):
+    """Refuse a fitted LSB more than 5 % from the range's (1.0 V or 2.0 V over 1024)."""
+    nominal = output_range * REFERENCE / CODES
+    off = result.lsb / nominal - 1
+    if not abs(off) <= RANGE_TOLERANCE:
+        side = "above" if off > 0 else "below"
+        raise SweepError(f"the fitted LSB of {result.lsb * 1e3:.6g} mV is {abs(off) * 100:.1f} % {side} the "
+                         f"{nominal * 1e3:.6g} mV of range {output_range}, beyond {RANGE_TOLERANCE * 100:g} % "
+                         f"(a stuck RANGE pin, or a file not in volts)")
+
+
 def main(argv=None):
     parser = _Parser(prog="lirladder-estimate",
-                     description="Print the INL at codes 32 to 1023 of a sweep with one reading per code.")
-    parser.add_argument("sweep", metavar="SWEEP", help="CSV with the header code,volts")
+                     description="Print the INL and DNL at codes 32 to 1023 of a sweep with one reading per code.")
+    parser.add_argument("sweep", metavar="SWEEP", help="export with columns code and volts")
     parser.add_argument("--noise-lsb", required=True, metavar="SIGMA", help="rms noise of one reading, in LSB")
+    parser.add_argument("--range", type=int, choices=(1, 2), dest="output_range",
+                        help="refuse a fitted LSB more than 5 %% from that of range 1 or 2")
     parser.add_argument("--free", action="store_true", help="fit the 29 segment errors without the bit structure")
     args = parser.parse_args(argv)
 
@@ -245,6 +344,8 @@ def main(argv=None):
         return 2
     try:
         result = fit(read_sweep(args.sweep), noise, free=args.free)
+        if args.output_range:
+            check_range(result, args.output_range)
     except SweepError as error:
         print(f"estimate: {error}", file=sys.stderr)
         return 2
@@ -252,8 +353,10 @@ def main(argv=None):
     if result.flagged:
         print(f"estimate: sweep flagged, {result.reason}", file=sys.stderr)
         return 3
-    lines = ["code,inl_lsb"] + [f"{code},{value:.4f}" for code, value in zip(CODE, result.inl)]
+    steps = [f"{value:.4f}" for value in result.dnl] + [""]
+    lines = ["code,inl_lsb,dnl_lsb"] + [f"{code},{inl:.4f},{dnl}" for code, inl, dnl in zip(CODE, result.inl, steps)]
     _write("\n".join(lines) + "\n")
+    print(f"estimate: {result.scale()}", file=sys.stderr)
     print(f"estimate: {result.summary()}", file=sys.stderr)
     return 0
 
