@@ -1386,3 +1386,18 @@ Crossings with the drawn cells
         - ff_3v0_125c, range 2, seed 6
 
    The supply current at ss_3v0_125c_bcs is the highest of any run so far, because the beta multiplier's current rises both as its rppd resistor falls (bcs) and as its devices' mobility falls (ss at 125 C). It holds 50 uA of margin to the 400 uA row, which the locked corners bound at 267 uA (ss_3v0_125c).
+
+Estimator's smooth terms
+------------------------
+
+Smooth bow missed by the staircase term
+   The structured fit's only curvature term was a bow across the 16 MSB segments, flat inside each segment, so a continuous bow or S-curve was neither fitted nor flagged. The fit now carries a bow 4x(1-x) and an S-curve 6√3 x(1-x)(2x-1), x from 0 at code 32 to 1 at code 1023, each 1 LSB at its peak so that the 8 LSB bound reads as a peak. With the bit weights they span every cubic across the range, and planted bows and S-curves of up to 3 LSB come back within 0.292 LSB in the 20 noise seeds (tests/test_estimate.py). The staircase was dropped. The sweeps of ``signoff sim signoff/lirladder.toml model --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c`` with the circuit of commit 7d5532f, ten seeds at every corner, were fitted again offline with each set of terms. On the eight corner models the staircase changed the inexpressible part of the INL by at most 0.001 LSB, while it raised the largest per-code noise sigma from 0.090 to 0.114 LSB and the worst estimator error from 0.2965 to 0.3003 LSB. The same sweeps gave a worst estimator error of 0.303 LSB with the old fit and 0.297 LSB with the new one (ss_3v0_125c, range 1), and 0.304 and 0.298 LSB over the ten mismatch seeds at every corner. The error from noise alone rose from 0.283 to 0.294 LSB.
+
+Bends at code 32 flagged later
+   The bow and the S-curve take up the start of a bend at code 32, which lowers its residual more than its error. The smallest bend flagged in all 20 seeds moved from -1.6 to -1.95 LSB, and a bend of -1.6 LSB is now flagged in 11 seeds and leaves up to 1.39 LSB in the others. The thresholds were measured again and pinned from both sides, and the -1.6 LSB bend stays in the tests as a listed miss, beside smooth shapes that neither a cubic nor the flags follow (a whole sine of 1.5 and 3 LSB, a half sine of 3 LSB, a flat bow 16x²(1-x)² of 1.5 LSB) and the MSB staircase of 1.5 LSB that the old fit held.
+
+Tester exports refused
+   The reader split every line on commas, required the exact header code,volts, parsed codes as integers and required codes 0 to 1023, so semicolon, tab and decimal-comma exports, named extra columns, codes written as 32.0 and sweeps of codes 32 to 1023 alone were refused, though the fit uses only those codes. The reader now takes the delimiter from the header line, finds the code and volts columns by name, reads decimal commas and whole-number float codes, and accepts a sweep without codes 0 to 31.
+
+Wrong unit or range passed
+   A file in millivolts or a sweep with RANGE stuck gave the same INL and exit 0, since LSB, offset and gain were never printed. The command now logs them, and --range 1 or 2 refuses an LSB more than 5 % from that range's.

@@ -324,3 +324,141 @@ Drawing the buffer, the gain network and the bias moves figures that the schemat
      - serious
      - LVS of every drawn cell in its block configuration.
      - The fault fb_end_on_dummy of signoff/gainnet.toml (the upper resistor's FB end taken from the dummy beside it), caught by lvs.
+
+Review of the signed-off DAC as its users would meet it
+-------------------------------------------------------
+
+The signed-off DAC was used as its users would use it: the figures of a DAC datasheet measured on the extracted cells, the drawn cells measured from their GDS, and the README and the installed estimator followed on a fresh clone. Rows named here are rows of the project's own in signoff/lirladder.toml unless they are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - From code 511 to 512 and back the output leaves the band between the two values by up to 144 mV in range 1 and 174 mV in range 2, 10.1 to 10.9 and 20.0 to 21.6 nV-s at typical. The excursion starts at vlad.
+     - serious
+     - The bench first split the impulse into the drivers' switching instants and each leg's delay to vlad, which showed the ladder's RC as its cause. Cmim capacitors of 1.65 pF across arms 6, 7 and 8 then make the lower bits' steps reach the output as early as those of the upper bits.
+     - Rows glitch_impulse_1 and glitch_impulse_2 (2.5 and 5 nV-s) at every corner on benches/glitch.sp, whose measurement has known-answer tests in tests/test_glitch_measures.py, and the crossings run. The split, the attempts and the impulse before and after at every corner and crossing are in the design notes (Major-carry glitch).
+   * - U2
+     - The estimator's MSB bow is a staircase, so a smooth bow of 1.5 LSB came back 0.57 LSB wrong in 20 seeds without a flag.
+     - serious
+     - Two smooth terms in the structured fit, a bow and an S-curve over codes 32 to 1023.
+     - tests/test_estimate.py plants bows and S-curves of up to 3 LSB, alone and together, on synthetic ladders in the 20 noise seeds and recovers every code within 0.4 LSB (0.292 LSB worst), and still flags one code off, a swap, bends at code 32 and a bit-reversed sweep. The estimator row of the model bench stays met (0.297 LSB worst at the corners on the sweeps of commit 7d5532f, 0.303 with the old fit). Smooth shapes outside a cubic and a bend of -1.6 LSB at code 32 stay as listed misses (design notes, Estimator's smooth terms).
+   * - U3
+     - Common tester exports are refused, and a sweep in millivolts or with RANGE stuck passes with the same INL.
+     - serious
+     - The reader takes comma, semicolon and tab delimiters, decimal commas, named columns in any order, whole-number floats and a sweep of codes 32 to 1023 alone. The command prints LSB, offset and gain, and --range refuses an LSB more than 5 % off.
+     - Command-line tests in tests/test_estimate.py for every export format, every refusal (missing, repeated, non-whole or out-of-range codes, non-numeric readings, a falling sweep), the printed LSB, offset, gain and DNL, and --range at 4.9 and 5.1 % off, in millivolts and with RANGE stuck.
+   * - U4
+     - The datasheet gave none of the DC figures of a DAC.
+     - minor
+     - The dc post script prints zero-code, offset, gain and full-scale error from the same sweep, and a drift bench sweeps temperature at typical.
+     - Reported rows zero_code, offset_error, gain_error and full_scale_error at every corner and in ten seeds, offset_drift and gain_drift at typical, with known-answer tests in tests/test_dcerrors.py and tests/test_bench_measures.py. The datasheet gives them by corner and seed (DC accuracy, Drift).
+   * - U5
+     - The class-A output stage sources at most 155 uA and sinks 41 mA into a short to VDD.
+     - serious
+     - A class-AB output stage with a current limit.
+     - Not built: the output stage is the next piece of work.
+   * - U6
+     - At power-on with code 0 the output rises to 0.72 V.
+     - serious
+     - An output clamp while the bias is not ready, and a power-on bench.
+     - Not built: comes with the output stage.
+   * - U7
+     - PSRR falls to 37 dB at 100 kHz in range 2.
+     - minor
+     - PSRR and noise benches, weighed in the class-AB design.
+     - Not built: comes with the output stage.
+   * - U8
+     - Input levels, thresholds and pin capacitance were not given, and supply current only at typical.
+     - minor
+     - The inputs bench measures each input's threshold and capacitance on the extracted cells, levels are stated as fractions of VDD, and the supply bench is judged at every corner.
+     - benches/inputs.sp with reported rows at every corner and known-answer tests in tests/test_bench_measures.py; row supply_current_corners (400 uA) and reported row reference_current_corners at every corner. The PD input is pending until it is built.
+   * - U9
+     - The crossings were not rerun with the drawn cells.
+     - minor
+     - ``make crossings`` on the drawn cells, with the glitch and supply benches added.
+     - The run of commit fba8cf5 met every row at the seven crossings (design notes, Crossings with the drawn cells).
+   * - U10
+     - There is no macro to place: ports lie inside their cells, two cells have no prBoundary, no LEF exists and VDD runs on a different metal in every cell.
+     - serious
+     - The macro drawn with edge pins, straps, a LEF, a symbol and a port module.
+     - Not built: the macro is pending in signoff/pending.
+   * - U11
+     - The digital inputs drive bare gates with no antenna protection.
+     - serious
+     - A kit antenna diode at each digital input of the macro.
+     - Not built: comes with the macro.
+   * - U12
+     - The wire loads between the cells are estimates, two of them low.
+     - minor
+     - Loads taken from the macro's extraction, vlad shielded.
+     - Not built: comes with the macro.
+   * - U13
+     - The datasheet reads as placeholders outside a renderer.
+     - minor
+     - The generator writes every figure into the datasheet's own tables.
+     - Not built: the datasheet is regenerated this way with the macro. The tables added here (DC accuracy, Drift, Digital inputs, Supply current, Major-carry glitch) come from the same generator as the rows table.
+   * - U14
+     - The README gave its first command after 40 lines of results and never named PDK_ROOT, and the dc bench prints gain=1 where the documents say range 1.
+     - minor
+     - Set-up and the two commands first, the kit variable named, and one name for the range.
+     - README: set-up and use come before the results and name PDK_ROOT. The documents and the benches' comments say range 1 and range 2, and the README says once that signoff prints a range as the testbench parameter gain (1 or 2), which the locked limits fix.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A READY window of 20 % would leave the output clamp on at a CI corner, where the bias current is 25 % low.
+     - serious
+     - A one-sided READY threshold at about a third of the lowest corner's bias current, with hysteresis, and a row on the clamp's current.
+     - Not built: comes with the power-on clamp.
+   * - Q2
+     - A clamp that fights a live class-AB stage needs under 2 ohm and releases into an overshoot.
+     - serious
+     - READY low or PD high turns both stages off, and the clamp holds leakage only.
+     - Not built: comes with the power-on clamp.
+   * - Q3
+     - A 1 mA load row cannot see the resistance of the output wire, since extraction is capacitance only.
+     - serious
+     - The gain network senses VOUT at the pin by a wire of its own, and the macro's VOUT and VREF routes enter its wire table.
+     - Not built: comes with the macro.
+   * - Q4
+     - A glitch cut from MOS-strength delays cannot track the corners, and bit 5 was never checked.
+     - serious
+     - Grading from the kit's rppd and cmim, and glitch rows on the margin of every bit and the reference peak, run at sf and fs too.
+     - The cut uses no delay: cmim capacitors across the ladder's own arms, whose corner spread leaves about 10 % of the uncompensated impulse (design notes, Major-carry glitch). Rows glitch_bbm_margin (0.1 ns, every bit and both edges) and glitch_vref_peak_current (5 mA) at every corner, and the glitch bench in ``make crossings`` with sf and fs. The dc fallback rows hold in CI.
+   * - Q5
+     - No 2-core measurement of CI exists for the current code.
+     - serious
+     - Each new bench states its CPU time, and .ci/run prints CPU time against the aim of 120 and the budget of 150.
+     - UNFILLED-Q5
+   * - Q6
+     - signoff runs no antenna check, so nothing shows that the antenna diodes protect the gates.
+     - minor
+     - The layout build runs the kit's antenna deck on the macro.
+     - Not built: comes with the macro.
+   * - Q7
+     - Straps over the ladder would break its equal metal cover, and a cover check of Metal3 alone would miss it.
+     - minor
+     - Straps cross no resistor body or every unit alike, and the cover check measures every metal.
+     - The cover check of the layout build (layout/cover.py) measures every metal from Metal1 to TopMetal2 over every unit and fails on any difference. The bypass capacitors of U1 lie off the resistor row, and the ladder's cover table is unchanged. The straps are not built: they come with the macro.
+   * - Q8
+     - Semicolon exports usually carry decimal commas.
+     - minor
+     - Read them.
+     - Command-line tests in tests/test_estimate.py read semicolon and tab exports with decimal commas, with and without named extra columns.

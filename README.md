@@ -22,15 +22,43 @@ The IP has no clocked logic. The code bits drive the switch drivers directly, so
 | VDD | supply | 3.0 to 3.6 V | every block |
 | VSS | ground | 0 V | every block, substrate |
 | VREF | input | 1.0 V | ladder reference, from the host through up to 2 ohm |
-| D0 to D9 | input | CMOS, 0 or the host's 3.3 V | code, D9 is the MSB |
-| RANGE | input | CMOS, 0 or the host's 3.3 V | low gives 0 to 1.0 V, high gives 0 to 2.0 V |
+| D0 to D9 | input | CMOS, 0 or VDD | code, D9 is the MSB |
+| RANGE | input | CMOS, 0 or VDD | low selects range 1 (0 to 1.0 V), high range 2 (0 to 2.0 V) |
 | VOUT | output | 0 to 2.0 V | buffered output into 10 pF |
 
-### Estimator
+The host's drivers of the code and range inputs run on the DAC's supply, so their levels are fractions of VDD. Every input switches between 0.44 and 0.49 VDD and loads its driver with at most 17 fF (datasheet, Digital inputs).
 
-A tester reads VOUT once at every code and runs `lirladder-estimate SWEEP --noise-lsb SIGMA` (or `python -m lirladder.estimate`, after `pip install .`). SWEEP is a CSV with the header `code,volts`, SIGMA the rms noise of one reading in LSB. The command prints the INL of codes 32 to 1023 and exits with 0, refuses a bad file with 2, and flags a sweep that its fit does not explain with 3.
+## Set-up
 
-The fit assumes that each segment's error of the 4-3-3 split is the sum of its bits' errors, plus one bow across the MSB segments. Anything else shows only in the residual, so a sweep is flagged when the rms residual exceeds 2 SIGMA, any code's residual 5 SIGMA, or the mean of any 32 consecutive codes 5 SIGMA over the root of 32. At 0.5 LSB rms the smallest errors flagged in every noise seed were a bend of -1.6 LSB at code 32 and one code 4.3 to 4.6 LSB off (unit tests of commit 4d629eb); smaller ones can pass. The datasheet's Linearity test section gives the file format, the flags and the refusals.
+The project needs the IHP SG13G2 kit under the folder that the variable PDK_ROOT names. The Makefile reads the kit's ngspice models, xschem symbols and Magic device generators from $PDK_ROOT/ihp-sg13g2. It also needs ngspice 45, xschem, Magic, KLayout, GNU make, patch, Python 3 with its venv module and the sign-off command `signoff` (see Tools) on PATH. The first target that runs Python makes the project's own environment in build/venv from requirements.txt. Nothing else is set up, and HOME may be an empty folder.
+
+    export PDK_ROOT=/opt/pdk
+
+## Use
+
+Two commands cover the work. The first runs the main job, the 1024-code DC sweep of the whole DAC at typical in both ranges, and prints INL and DNL:
+
+    make sim BENCH=dc
+
+It prints a line for each range, such as `dc tt_3v3_27c gain=1: inl_lsb=0.0573, ...`. signoff names a range by the testbenches' parameter gain, 1 for range 1 and 2 for range 2, because the locked limits do. Every document here says range.
+
+The second runs the tests: the unit tests and the whole sign-off, with every corner, the mismatch seeds and the planted faults:
+
+    make check
+
+The unit tests end with nine listed misses (xfailed), estimator cases that its fit is known not to catch or follow: bends of -1 and -1.6 LSB at code 32, the neighbouring codes 300 and 301 swapped, a bend of -4 LSB in the free fit, whole and half sines, a flat bow and an MSB staircase. They stay as tests and fail no run. The unit tests cover the linearity code and the DC errors, the wire shares of the ladder and the other drawn blocks, the cut check of the layout build, the placement's gradient response, the cover check, the gmin-fallback count, the estimator (planted segment errors, bows and S-curves in 20 noise seeds, a bit-reversed order, planted local errors, its thresholds from both sides, tester exports, refused files, the range check and the installed command), the current-law solution of the ladder, the device-probe check and the model. They also run the measurement blocks of the function, step, glitch, loop, supply, startup, drift, inputs and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
+
+In the repository the estimator also runs as `build/venv/bin/python -m lirladder.estimate SWEEP --noise-lsb SIGMA`.
+
+`make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the four cells in Magic into build/layout. For the ladder it also writes its wire table and the resistance of every branch and bus in ladder_wires.txt, the place of every unit in ladder_placement.csv and the metal cover of every unit in ladder_cover.txt, and fails when the units are not covered alike. For the buffer, the gain network and the bias it writes the wire tables of the connections whose resistance could move a figure, and block_wires.txt gives their resistance and shares. A cell is deleted when a layer change that its script draws is a single cut. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out. studies/glitch.toml, also outside CI, steps one leg of the ladder at a time (bench glitch_split) and runs the glitch bench at any other carry, for example `signoff sim studies/glitch.toml glitch --at carry=8`.
+
+The Makefile makes the project's own Python environment in build/venv from requirements.txt, and the tests and the post scripts of the benches run in it. `make layout-figures` draws the picture of every built cell under doc/ with doc/plot_layout.py, which needs Python with KLayout's module ($PYTHON_EXE).
+
+## Estimator
+
+A tester reads VOUT once at every code and runs `lirladder-estimate SWEEP --noise-lsb SIGMA --range RANGE` (or `python -m lirladder.estimate`, after `pip install .`). SWEEP is the tester's export as it comes: comma, semicolon or tab delimited, with decimal commas allowed, columns named code and volts among any others, codes written as integers or whole-number floats, and every code from 0, or from 32, up to 1023. SIGMA is the rms noise of one reading in LSB. RANGE (1 or 2) may be left out. With it, a sweep whose fitted LSB lies more than 5 % from 1.0 V or 2.0 V over 1024 is refused, which catches a stuck RANGE pin or a file in millivolts. The command prints the INL and DNL of codes 32 to 1023 and logs the fitted LSB and offset in mV and the gain. It exits with 0, refuses a bad file with 2, and flags a sweep that its fit does not explain with 3.
+
+The fit assumes that each segment's error of the 4-3-3 split is the sum of its bits' errors, plus a bow 4x(1-x) and an S-curve x(1-x)(2x-1) with x running from 0 at code 32 to 1 at code 1023, so it follows any cubic error across the range. Anything else shows only in the residual, so a sweep is flagged when the rms residual exceeds 2 SIGMA, any code's residual 5 SIGMA, or the mean of any 32 consecutive codes 5 SIGMA over the root of 32. At 0.5 LSB rms, planted bows and S-curves of up to 3 LSB came back within 0.292 LSB in all 20 noise seeds, and the smallest errors flagged in every seed were a bend of -1.95 LSB at code 32 and one code 4.3 to 4.55 LSB off (tests/test_estimate.py of commit d503e9d). Smaller ones, and smooth errors of other shapes, can pass. The datasheet's Linearity test section gives the formats, the flags and the refusals.
 
 ## Results
 
@@ -75,24 +103,6 @@ Beside the estimator row the model bench prints the error of the free 4-3-3 fit 
 
 Each 1024-code sweep takes about 40 s of CPU time, in the mismatch seeds as at the corners, since the break-before-make driver was resized so that Newton follows the sweep from code to code (design notes, Switch drivers). The gradient rows give the drawn placement's response to a 0.1 % linear and a 0.1 % bowl gradient of unit resistance across the row, and every unit carries the same Metal3 plate, which the layout build checks (design notes, Drawn ladder). The crossings that CI leaves out, the kit's skewed corners sf and fs among them, met every row in ``make crossings`` (design notes, Crossings).
 
-## Use
-
-Two commands cover the work. The first runs the main job, the 1024-code DC sweep of the whole DAC at typical in both ranges, and prints INL and DNL:
-
-    make sim BENCH=dc
-
-The second runs the tests: the unit tests and the whole sign-off, with every corner, the mismatch seeds and the planted faults:
-
-    make check
-
-The unit tests cover the linearity code, the wire shares of the ladder and the other drawn blocks, the cut check of the layout build, the placement's gradient response, the cover check, the gmin-fallback count, the estimator (planted segment errors in 20 noise seeds, a bit-reversed order, planted local errors, its thresholds from both sides, refused tester files and the installed command), the current-law solution of the ladder, the device-probe check and the model, and run the measurement blocks of the function, step, loop, supply, startup and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
-
-In the repository the estimator also runs as `build/venv/bin/python -m lirladder.estimate SWEEP --noise-lsb SIGMA`.
-
-`make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the four cells in Magic into build/layout. For the ladder it also writes its wire table and the resistance of every branch and bus in ladder_wires.txt, the place of every unit in ladder_placement.csv and the metal cover of every unit in ladder_cover.txt, and fails when the units are not covered alike. For the buffer, the gain network and the bias it writes the wire tables of the connections whose resistance could move a figure, and block_wires.txt gives their resistance and shares. A cell is deleted when a layer change that its script draws is a single cut. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out.
-
-The Makefile makes the project's own Python environment in build/venv from requirements.txt, and the tests and the post scripts of the benches run in it. `make layout-figures` draws the picture of every built cell under doc/ with doc/plot_layout.py, which needs Python with KLayout's module ($PYTHON_EXE).
-
 ## Tools
 
 The sign-off is made by `signoff`, a command installed on the build machine, which the project needs and does not contain. It runs the benches at every corner of the locked limits, holds each figure to the specification's limits, checks the DRC and LVS of the four drawn cells, extracts them and plants the faults. `make check` runs it on five configurations, each run whole even when an earlier one fails: signoff/ladder.toml (the drawn ladder alone), signoff/buffer.toml, signoff/gainnet.toml and signoff/bias.toml (one row each on the drawn buffer, gain network and bias, each testbench with the blocks that bias and load it, all extracted), and signoff/lirladder.toml (the whole DAC). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
@@ -105,10 +115,11 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with th
 |---|---|
 | xschem/ | the leaf cells ladder, buffer, gainnet and bias, the break-before-make switch driver bbmdriver that the ladder places once a bit (.sch and .sym), and the xschemrc |
 | spice/ | lirladder.spice, the hand-written top level |
-| benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, the loop-gain measurement that both loop benches include in loopgain.spice, and each block's own bench in block/ |
-| lirladder/ | linearity.py, the endpoint-fit INL and DNL; post.py, the dc bench's post script, which adds the wire share to them; fallbacks.py, the count of gmin fallbacks in a sweep's log; wires.py, the share of the drawn ladder's wire resistance; blockwires.py, that of the drawn buffer, gain network and bias; placement.py, the response of the drawn placement to gradients across the row; estimate.py, the segment estimator with its command line; network.py, the nodal solution of the ladder; branches.py, its branch resistances by the current law; model.py, the model DAC; bench.py and probes.py, the model bench |
+| benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, the loop-gain measurement that both loop benches include in loopgain.spice, the one-leg step of studies/glitch.toml in glitch_split.sp, and each block's own bench in block/ |
+| lirladder/ | linearity.py, the endpoint-fit INL and DNL; post.py, the dc bench's post script, which adds the wire share to them; dcerrors.py, the output's zero-code, offset, gain and full-scale errors; fallbacks.py, the count of gmin fallbacks in a sweep's log; wires.py, the share of the drawn ladder's wire resistance; blockwires.py, that of the drawn buffer, gain network and bias; placement.py, the response of the drawn placement to gradients across the row; estimate.py, the segment estimator with its command line; network.py, the nodal solution of the ladder; branches.py, its branch resistances by the current law; model.py, the model DAC; bench.py and probes.py, the model bench |
 | layout/ | ladder.tcl, buffer.tcl, gainnet.tcl and bias.tcl, the Magic scripts that draw the four cells, shapes.tcl, the drawing procedures that they share, extblock.py, which adds EXTBlock to the rppd bodies of a GDS, cover.py, which checks that every unit of the ladder and of the feedback pair has the same metal cover, and cuts.py, which checks that every layer change drawn by a script is an array of cuts |
-| signoff/ | lirladder.toml, ladder.toml, buffer.toml, gainnet.toml and bias.toml, the locked limits file of each, and pending |
+| signoff/ | lirladder.toml, ladder.toml, buffer.toml, gainnet.toml and bias.toml, the locked limits file of each, the locked macro.limits.toml of the macro that is not drawn yet, and pending |
 | crossings/ | crossings.toml, the configuration of the crossings that CI leaves out |
+| studies/ | glitch.toml, the configuration outside CI that splits the major-carry glitch and runs other carries |
 | tests/ | pytest tests, their cases, and the planted faults in faults/ |
 | doc/ | datasheet.rst with its generated results.rst and its figures (results.py and plots.py draw them from a signoff run with `make datasheet RUN=...`), design_review.rst, design_notes.rst, and the pictures of the drawn cells with their script |
