@@ -137,11 +137,14 @@ class Run:
         return "not run"
 
     def bench_folder(self, bench, corner, gain=None, sample=None):
-        name = corner + (f"_gain_{gain}" if gain is not None else "") + (f"_sample_{sample}" if sample else "")
-        folder = self.folder / "spec" / bench / name
-        if not folder.is_dir():
-            raise RunError(f"{folder} does not exist")
-        return folder
+        # a sweep given on the command line names the gain as a float, a row's own sweep as the toml gives it
+        gains = [None] if gain is None else [gain, f"{float(gain):g}", f"{float(gain):.1f}"]
+        for each in gains:
+            name = corner + (f"_gain_{each}" if each is not None else "") + (f"_sample_{sample}" if sample else "")
+            folder = self.folder / "spec" / bench / name
+            if folder.is_dir():
+                return folder
+        raise RunError(f"{folder} does not exist")
 
 
 def run_name(folder):
@@ -330,6 +333,122 @@ def free_fit(run):
     return worst
 
 
+def number_of(text):
+    return f"{float(text):g}"
+
+
+def log_figures(path):
+    """Every 'name = number' line of a bench's log."""
+    figures = {}
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        words = value.split()
+        if equals and name.strip().isidentifier() and words:
+            try:
+                figures[name.strip()] = float(words[0])
+            except ValueError:
+                continue
+    return figures
+
+
+def corners_of(config):
+    """Names and supplies of the corners of a configuration's included limits."""
+    table = tomllib.loads((ROOT / config).read_text())
+    corners = corners_of(table["include"]) if "include" in table else []
+    return corners + [(corner["name"], corner["vdd"]) for corner in table.get("corner", [])]
+
+
+def entries(run, row):
+    """Every figure of a row in the run, by corner, range and seed."""
+    found = {}
+    for where, value in run.values.get(row, []):
+        gain = number_of(where["gain"]) if "gain" in where else None
+        found[(where["corner"], gain, where.get("sample"))] = value
+    if not found:
+        raise RunError(f"{run.folder}: values.csv has no row {row}")
+    return found
+
+
+def spread(values):
+    """The least and largest figure of a set of seeds, each with its seed."""
+    low = min(values, key=values.get)
+    high = max(values, key=values.get)
+    return f"{significant(values[low])} (seed {low}) to {significant(values[high])} (seed {high})"
+
+
+def section(key, title, header, rows, widths):
+    return [f".. section {key}", ""] + list_table(title, header, rows, widths) + ["", f".. end {key}", ""]
+
+
+def dc_errors(run, name):
+    rows_by = {row: entries(run, row) for row in ("zero_code", "offset_error", "gain_error", "full_scale_error")}
+    seeded = {row: entries(run, f"{row}_mismatch") for row in rows_by}
+    rows = []
+    for corner, _ in corners_of(run.config):
+        for gain in ("1", "2"):
+            rows.append([corner, f"range {gain}"] + [significant(rows_by[row][(corner, gain, None)]) for row in rows_by])
+    for gain in ("1", "2"):
+        cells = []
+        for row in rows_by:
+            seeds = {sample: value for (corner, each, sample), value in seeded[row].items() if each == gain}
+            cells.append(spread(seeds))
+        rows.append([f"{TYPICAL}, ten seeds", f"range {gain}"] + cells)
+    header = ["Corner", "Range", "Zero code (mV)", "Offset error (mV)", "Gain error (%)", "Full-scale error (%FS)"]
+    return section("dc-errors", f"DC errors, {quoted(name)}", header, rows, [16, 8, 16, 16, 16, 16])
+
+
+def drift(run, name):
+    offsets, gains = entries(run, "offset_drift"), entries(run, "gain_drift")
+    rows = [[f"range {gain}", significant(offsets[(TYPICAL, gain, None)]), significant(gains[(TYPICAL, gain, None)])]
+            for gain in ("1", "2")]
+    return section("drift", f"Drift from -40 to 125 C at {TYPICAL}, {quoted(name)}",
+                   ["Range", "Offset drift (uV/C)", "Gain drift (ppm/C)"], rows, [20, 20, 20])
+
+
+def supply(run, name):
+    idd, iref = entries(run, "supply_current_corners"), entries(run, "reference_current_corners")
+    rows = [[corner, significant(idd[(corner, None, None)]), significant(iref[(corner, None, None)])]
+            for corner, _ in corners_of(run.config)]
+    return section("supply", f"Supply and reference current, worst code and range, {quoted(name)}",
+                   ["Corner", "Supply current (uA)", "Reference current (uA)"], rows, [20, 20, 20])
+
+
+def inputs(run, name):
+    rows = []
+    for corner, vdd in corners_of(run.config):
+        figures = log_figures(run.bench_folder("inputs", corner) / "run.log")
+        try:
+            levels = [figures[f"vth_{edge}_{pin}_v"] for pin in ("d", "range") for edge in ("rise", "fall")]
+            codes = [figures[f"cin_d{bit}_ff"] for bit in range(10)]
+            cin_range = figures["cin_range_ff"]
+        except KeyError as missing:
+            raise RunError(f"the inputs bench at {corner} printed no {missing}") from None
+        rows.append([corner] + [f"{level:.3f} V ({level / vdd:.3f} VDD)" for level in levels]
+                    + [f"{min(codes):.1f} to {max(codes):.1f}", f"{cin_range:.2f}"])
+    header = ["Corner", "D9 rising", "D9 falling", "RANGE rising", "RANGE falling", "D0 to D9 (fF)", "RANGE (fF)"]
+    return section("inputs", f"Input thresholds and capacitance, {quoted(name)}", header, rows,
+                   [14, 14, 14, 14, 14, 12, 10])
+
+
+def glitch(run, name):
+    rows = []
+    for corner, _ in corners_of(run.config):
+        for gain in ("1", "2"):
+            figures = log_figures(run.bench_folder("glitch", corner, gain) / "run.log")
+            try:
+                cells = [f"{figures['impulse_up_nvs']:.2f}", f"{figures['impulse_down_nvs']:.2f}",
+                         f"{figures['peak_mv']:.1f}", f"{figures['bbm_margin_ns']:.3f}", f"{figures['iref_peak_ma']:.2f}"]
+            except KeyError as missing:
+                raise RunError(f"the glitch bench at {corner}, range {gain} printed no {missing}") from None
+            rows.append([corner, f"range {gain}"] + cells)
+    header = ["Corner", "Range", "511 to 512 (nV-s)", "512 to 511 (nV-s)", "Peak (mV)", "Margin (ns)", "VREF peak (mA)"]
+    return section("glitch", f"Major-carry glitch, {quoted(name)}", header, rows, [14, 8, 12, 12, 10, 10, 10])
+
+
 def render(run, blocks, name):
     header = ["Row", "Condition", "Limit", "Worst", "Where", "Source", "Status"]
     rows = table_rows(run)
@@ -364,6 +483,8 @@ def render(run, blocks, name):
             lines += [f"The spec check of {each.config} also failed on these items, which are not rows of the table:", ""]
             lines += [f"* {item['name']}: {item['text']}" for item in failed]
             lines.append("")
+    for table in (dc_errors, drift, supply, inputs, glitch):
+        lines += table(run, name)
     lines += substitutions(run, name)
     return "\n".join(lines) + "\n"
 
