@@ -30,11 +30,11 @@ Ports
      - Ladder reference, from the host through up to 2 ohm
    * - D0 to D9
      - input
-     - CMOS, 0 or 3.3 V
+     - CMOS, 0 or VDD
      - Code, D9 is the MSB
    * - RANGE
      - input
-     - CMOS, 0 or 3.3 V
+     - CMOS, 0 or VDD
      - Low selects range 1 (0 to 1.0 V), high selects range 2 (0 to 2.0 V)
    * - VOUT
      - output
@@ -63,7 +63,7 @@ Operating conditions
    * - Load on VOUT
      - 10 pF
    * - Code inputs and RANGE
-     - CMOS from the host's 3.3 V drivers
+     - CMOS from the host's drivers on VDD (see `Digital inputs`_)
    * - Linear codes
      - 32 to 1023
 
@@ -121,6 +121,7 @@ ngspice log
 Rows marked ladder judge the drawn ladder alone, extracted and driven through the host drivers. Rows marked buffer, gainnet and bias judge those blocks on their own testbenches, with the blocks that bias and load them. Stretch rows are reported and gate nothing. The wiring between the four cells is not drawn yet, so every testbench that joins them keeps the estimated loads of those wires (10 to 30 fF a net). The table after the rows gives each drawn cell's area and the capacitance that its extraction adds.
 
 .. include:: results.rst
+   :end-before: .. section dc-errors
 
 Reference current
 -----------------
@@ -157,6 +158,53 @@ The buffer, gain network and bias are extracted with capacitance only as well. W
    * - Bias resistor connections
      - |wire_bias|
      - Bias current, in series with R1
+
+DC accuracy
+-----------
+
+The output's dc errors come from the same 1024-code sweep of the extracted DAC as the INL, at every corner and in the ten mismatch seeds at typical. Offset and gain are those of the line through codes 32 and 1023. The offset error is that line's value at code 0, and the gain error is its slope against gain times VREF over 1024, less one. The full-scale error is the output at code 1023 less 1023 times gain times VREF over 1024, as a share of gain times VREF. The zero-code output is VOUT at code 0, where the single-supply buffer cannot reach ground. VREF is the corner's 1.0 V, and the errors hold no share of the wire resistance.
+
+.. include:: results.rst
+   :start-after: .. section dc-errors
+   :end-before: .. end dc-errors
+
+Mismatch sets the offset error, and in range 2 the buffer's input offset appears twice over.
+
+Drift
+-----
+
+Offset and gain are taken as above at every 5 C from -40 to 125 C, at typical process and 3.3 V, in one temperature sweep of the extracted DAC. Each drift is the spread of its figure over that span divided by 165 C (box method).
+
+.. include:: results.rst
+   :start-after: .. section drift
+   :end-before: .. end drift
+
+Digital inputs
+--------------
+
+D0 to D9 and RANGE are CMOS inputs driven by the host's I/O, which runs on the DAC's supply at every corner, so their levels are fractions of VDD. The switching threshold is the input level at which the input's first inverter crosses VDD/2 on a slow ramp of 10 us, rising and falling. D9 stands for every code input, because all ten drivers are drawn alike. The input capacitance is measured at 1 MHz on each pin alone through its host driver, with the other inputs at their driven levels, and each pin gives the larger of its values with all inputs low and with all inputs high. PD, the power-down input, is not built yet.
+
+.. include:: results.rst
+   :start-after: .. section inputs
+   :end-before: .. end inputs
+
+Supply and reference current
+----------------------------
+
+Both currents are the worst averages over the settled end of each dwell at codes 0, 341, 512, 683 and 1023 in both ranges. The supply current excludes the reference current, and a row of the project's own holds it at 400 uA at every corner, beside the specification's row at typical.
+
+.. include:: results.rst
+   :start-after: .. section supply
+   :end-before: .. end supply
+
+Major-carry glitch
+------------------
+
+From code 511 to 512 every bit changes, and the ladder's own RC would bring bit 9's step to the output about 20 ns ahead of the lower bits'. Cmim capacitors of 1.65 pF across arms 6, 7 and 8 of the ladder make the lower bits' steps arrive as early, so what remains is the spread of the cmim corner against the resistors' own capacitance and the difference between a rising and a falling bit's switching instant. The glitch testbench drives the codes through the host drivers with 2 ns edges and integrates VOUT outside the band between the value before the edge and the settled value after it, over 3 us, in both directions. Rows of the project's own hold this impulse at 2.5 nV-s in range 1 and 5 nV-s in range 2 at every corner, the break-before-make margin of every bit on both edges at 0.1 ns, and the peak current from VREF at 5 mA. The other carries at typical are smaller (design notes, Major-carry glitch).
+
+.. include:: results.rst
+   :start-after: .. section glitch
+   :end-before: .. end glitch
 
 Linearity test
 --------------
@@ -345,7 +393,7 @@ Every figure but the four layout pictures is drawn by ``make datasheet`` from th
 .. figure:: ladder_layout.png
    :width: 50%
 
-   The drawn ladder cell. The units stand in one row under equal Metal3 plates, with two dummies at each end, the leg pairs centred on its middle and the MSB legs beside it. The switch pairs and the break-before-make drivers lie below, and the VREF and VSS buses are fed beside the MSB switch pair. Every layer change that the script draws is an array of two or more cuts.
+   The drawn ladder cell. The units stand in one row under equal Metal3 plates, with two dummies at each end, the leg pairs centred on its middle and the MSB legs beside it. The switch pairs and the break-before-make drivers lie below, and the VREF and VSS buses are fed beside the MSB switch pair. The three cmim strips under the left end of the node tracks bridge arms 6, 7 and 8. Every layer change that the script draws is an array of two or more cuts.
 
 
 .. figure:: buffer_layout.png

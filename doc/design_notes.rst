@@ -1401,3 +1401,24 @@ Tester exports refused
 
 Wrong unit or range passed
    A file in millivolts or a sweep with RANGE stuck gave the same INL and exit 0, since LSB, offset and gain were never printed. The command now logs them, and --range 1 or 2 refuses an LSB more than 5 % from that range's.
+
+Interface figures
+-----------------
+
+First stage of the code inputs not labelled
+   The threshold of a code input is read where the first inverter of its break-before-make driver (M1, M2) crosses half the supply. That net had no label in layout/ladder.tcl, so the extracted ladder named it by a number and no bench could probe it. The driver procedure now labels it xdriver<k>_inverted on its Metal2 bar, and LVS of the ladder passes with it. A probe written as in the schematic, v(xdut.xcore.xladder.xdriver9.inverted), is not rewritten for a cell reached through the top level's subcircuits, so the inputs bench names the flat net. RANGE's first stage (range_n) was already labelled in layout/gainnet.tcl.
+
+One missing input hidden by an if
+   The first inputs deck picked the highest and lowest threshold with if statements. With RANGE's first stage missing, ngspice only warned about the vector, took the if as false and printed the D input's threshold as the figure of both inputs. The extremes are now arithmetic on both measures, so a missing one leaves them undefined, and a test removes RANGE's stage and checks that nothing is printed.
+
+Switch in an ac test case
+   The first test case switched part of each pin's capacitance with a voltage-controlled switch. In .ac, ngspice left the switch off in both logic states, so every pin read its base capacitance. The case now uses a capacitor whose value is an expression of the input level.
+
+Results named by a loop variable
+   ngspice does not expand a variable whose name is built from a loop variable, and an if on it is silently false. The per-pin capacitances are therefore kept in a vector of the const plot, which every later analysis can read and write.
+
+Temperature sweep of the kit's models
+   The drift bench sweeps temperature in one .dc. At code 32 and 125 C the sweep gave 31.183680 mV and an operating point after set temp = 125 gave 31.183678 mV, so the PSP and r3_cmc models follow the sweep's temperature.
+
+Cost of the added benches
+   Each .ac of the inputs bench solves its own operating point, which the whole DAC reaches only by dynamic gmin stepping (about 2 s). The 22 runs (11 pins in two states) take about 45 s of the bench's 44 to 68 CPU-seconds a corner. Exciting every pin at once would take two runs, but it would drop the capacitance between pins, which the cells' extraction does not hold and a routed macro may. The drift bench's temperature sweep takes about 5 CPU-seconds a range with 2 fallbacks, and the supply bench 25 to 28 CPU-seconds at each of the three corners it now adds (``signoff sim`` on commit 7d5532f, user and system time of each ngspice run). With the glitch bench, the added benches cost about 11 CPU-minutes, and .ci/run on a clean clone of commit 13c46c7 took 104.6 CPU-minutes and 1169 s on 8 cores, against 92.7 CPU-minutes and 1042 s for commit a9f398d. Every dc sweep of that run fell back to gmin stepping at most 14 times, and at most 18 times in a fault run (cascode_bias_wrong_net, ss_3v0_m40c, range 2).

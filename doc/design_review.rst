@@ -446,7 +446,7 @@ Review of the plan beyond the specification
      - No 2-core measurement of CI exists for the current code.
      - serious
      - Each new bench states its CPU time, and .ci/run prints CPU time against the aim of 120 and the budget of 150.
-     - UNFILLED-Q5
+     - The glitch bench takes 42 CPU-seconds a run at typical (eight runs), the inputs bench 44 to 68 s a corner, the drift bench 5 s a range and the supply bench 25 to 28 s at each of three more corners (design notes, Major-carry glitch; Cost of the added benches). .ci/run on a clean clone of commit 13c46c7 took 104.6 CPU-minutes and 1169 s on 8 cores, against 92.7 before these benches. No 2-core run was made.
    * - Q6
      - signoff runs no antenna check, so nothing shows that the antenna diodes protect the gates.
      - minor

@@ -428,7 +428,7 @@ def inputs(run, name):
         except KeyError as missing:
             raise RunError(f"the inputs bench at {corner} printed no {missing}") from None
         rows.append([corner] + [f"{level:.3f} V ({level / vdd:.3f} VDD)" for level in levels]
-                    + [f"{min(codes):.1f} to {max(codes):.1f}", f"{cin_range:.2f}"])
+                    + [f"{min(codes):.2f} to {max(codes):.2f}", f"{cin_range:.2f}"])
     header = ["Corner", "D9 rising", "D9 falling", "RANGE rising", "RANGE falling", "D0 to D9 (fF)", "RANGE (fF)"]
     return section("inputs", f"Input thresholds and capacitance, {quoted(name)}", header, rows,
                    [14, 14, 14, 14, 14, 12, 10])
@@ -483,9 +483,12 @@ def render(run, blocks, name):
             lines += [f"The spec check of {each.config} also failed on these items, which are not rows of the table:", ""]
             lines += [f"* {item['name']}: {item['text']}" for item in failed]
             lines.append("")
+    lines += substitutions(run, name)
+    lines.append("")
+
+    # the datasheet includes the part above in its Results and each section below where its figures are described
     for table in (dc_errors, drift, supply, inputs, glitch):
         lines += table(run, name)
-    lines += substitutions(run, name)
     return "\n".join(lines) + "\n"
 
 

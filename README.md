@@ -62,33 +62,45 @@ The fit assumes that each segment's error of the 4-3-3 split is the sum of its b
 
 ## Results
 
-The figures come from build/signoff/*/spec/table.md of `.ci/run` on a clean clone of commit a9f398d, with an empty HOME and a read-only shared/ beside it, on 8 cores with nothing else running. It ran `signoff run` whole on all five configurations and exited 0 in 1042 s of wall time and 92.7 CPU-minutes, the user and system time of `make check` and its children that `.ci/run` prints. On a 2-core machine that is at least 47 minutes, against an aim of 150 CPU-minutes (75 minutes on 2 cores). All five configurations gave SIGNOFF PASS, and nothing is pending. The same checks took 65.1 CPU-minutes in the run of commit afcf7d8, before the buffer, gain network and bias were drawn. Their own three configurations, with DRC, LVS and extraction of every cell, took under a minute of wall time together (signoff's own check times) and add under two CPU-minutes. Nearly all of the rest comes from the whole DAC's benches, because Magic extracts every finger as a device of its own and the extracted blocks hold 136 transistors against the schematics' 40, so that one 1024-code sweep takes about a third longer (design notes, Blocks put back). doc/datasheet.rst gives the same run's figures (doc/results.rst, written by `make datasheet`).
+The figures come from build/signoff/*/spec/table.md of `.ci/run` on a clean clone of commit 13c46c7, with an empty HOME and a read-only shared/ beside it, on 8 cores with nothing else running. It ran `signoff run` whole on all five configurations and exited 0 in 1169 s of wall time and 104.6 CPU-minutes, the user and system time of `make check` and its children that `.ci/run` prints. On a 2-core machine that is at least 53 minutes, against an aim of 120 and a budget of 150 CPU-minutes (75 minutes on 2 cores). All five configurations gave SIGNOFF PASS. The pending list holds the macro and the PD input, which are not built yet and judge no row. The run of commit a9f398d, before the glitch, DC, drift, input and supply benches were added, took 92.7 CPU-minutes. doc/datasheet.rst gives the same run's figures (doc/results.rst, written by `make datasheet`), with every DC, drift, input, supply and glitch figure by corner and seed.
 
-Every bench of signoff/lirladder.toml and of the three block configurations simulates the four drawn cells (ladder, buffer, gain network and bias) extracted with capacitance only, so every figure below but the model's and the computed ones comes from the extracted blocks. INL and DNL are those of the extracted DAC with the ladder's computed wire share added code by code. The wire resistance of the other blocks' judged connections was computed from their drawn geometry and found negligible (datasheet, Wire and bus resistance). Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, whose one netlist holds the whole DAC and a replica of the buffer with its gain network and bias. The model takes the ladder from the DAC's sweep and the buffer from the replica's own sweep, and is compared with the DAC's output, peak against peak and code by code. The planted faults are patches of the layout scripts, and all six were caught in that run: miller_quarter in the buffer (phase margin 22.3 deg), cascode_bias_wrong_net in the buffer (estimator error 0.41 to 132 LSB), startup_gate_low in the bias (no settle_us), msb_unit_short in the ladder (DNL 5.12 LSB), and ladder_leg_on_dummy in the ladder and fb_end_on_dummy in the gain network (both by lvs).
+Every bench of signoff/lirladder.toml and of the three block configurations simulates the four drawn cells (ladder, buffer, gain network and bias) extracted with capacitance only, so every figure below but the model's and the computed ones comes from the extracted blocks. INL and DNL are those of the extracted DAC with the ladder's computed wire share added code by code. The wire resistance of the other blocks' judged connections was computed from their drawn geometry and found negligible (datasheet, Wire and bus resistance). Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, whose one netlist holds the whole DAC and a replica of the buffer with its gain network and bias. The model takes the ladder from the DAC's sweep and the buffer from the replica's own sweep, and is compared with the DAC's output, peak against peak and code by code. The planted faults are patches of the layout scripts, and all six were caught in that run: miller_quarter in the buffer (phase margin 22.9 deg), cascode_bias_wrong_net in the buffer (estimator error 0.34 to 125 LSB, beyond the row in 6 of 8 runs), startup_gate_low in the bias (no settle_us), msb_unit_short in the ladder (DNL 5.12 LSB), and ladder_leg_on_dummy in the ladder and fb_end_on_dummy in the gain network (both by lvs).
 
 | Row | Limit | Worst, and where | Status |
 |---|---|---|---|
 | function_tt | at most 1 %FS | 0.037 at typical | met |
 | function | at most 1 %FS | 0.043 at ss_3v0_125c | met |
 | inl | at most 1.5 LSB | 0.088 at ss_3v0_125c, range 1 | met |
-| inl_mismatch | at most 1.5 LSB | 0.247, seed 8, range 1 | met |
+| inl_mismatch | at most 1.5 LSB | 0.184, seed 9, range 1 | met |
 | dnl | at most 0.9 LSB | 0.054 at ss_3v0_125c, range 1 | met |
-| dnl_mismatch | at most 0.9 LSB | 0.360, seed 8, range 2 | met |
-| offset | at most 8 mV | 3.10, seed 4, range 1 | met |
-| settling | at most 2 us | 0.928 at ss_3v0_125c, range 1 | met |
-| phase_margin | at least 55 deg | 68.0 at ff_3v6_m40c, range 1 | met |
+| dnl_mismatch | at most 0.9 LSB | 0.264, seed 4, range 1 | met |
+| offset | at most 8 mV | 4.36, seed 6, range 1 | met |
+| settling | at most 2 us | 0.930 at ss_3v0_125c, range 1 | met |
+| phase_margin | at least 55 deg | 68.4 at ff_3v6_m40c, range 1 | met |
 | supply_current | at most 400 uA | 247 at typical | met |
 | reference_current (reported) | no limit | 61.1 uA at typical | measured |
 | startup | at most 20 us | 1.23 at ss_3v0_125c, 1 us ramp | met |
-| estimator (model) | at most 0.4 LSB | 0.303 at ss_3v0_125c, range 1 | met |
+| estimator (model) | at most 0.4 LSB | 0.297 at ss_3v0_125c, range 1 | met |
 | model_agreement | at most 0.2 LSB | 0.0069 at typical, range 2 | met |
-| model_agreement_mismatch | at most 0.2 LSB | 0.0093, seed 2, range 1 | met |
-| agreement_code, agreement_code_mismatch (own rows) | at most 0.2 LSB | 0.0178 at ss_3v0_125c, range 1; 0.0103, seed 2, range 1 | met |
+| model_agreement_mismatch | at most 0.2 LSB | 0.0074, seed 10, range 1 | met |
+| agreement_code, agreement_code_mismatch (own rows) | at most 0.2 LSB | 0.0178 at ss_3v0_125c, range 1; 0.0096, seed 6, range 1 | met |
 | vref_peak_current (own row) | at most 5 mA | 3.15 at ff_3v6_m40c | met |
 | bbm_margin (own row) | at least 0.1 ns | 0.335 at ff_3v6_m40c | met |
+| glitch_impulse_1, glitch_impulse_2 (own rows) | at most 2.5, 5 nV-s | 1.97, 3.78 at ss_3v0_125c | met |
+| glitch_bbm_margin (own row, every bit) | at least 0.1 ns | 0.329 at ff_3v6_m40c | met |
+| glitch_vref_peak_current (own row) | at most 5 mA | 3.16 at ff_3v6_m40c | met |
+| supply_current_corners (own row) | at most 400 uA | 267 at ss_3v0_125c | met |
+| reference_current_corners (reported) | no limit | 54.5 to 68.6 uA | measured |
+| zero_code (reported) | no limit | 2.11 to 5.99 mV; 3.12 to 4.77 mV in the seeds | measured |
+| offset_error (reported) | no limit | -0.29 to -0.05 mV; -8.73 to 4.59 mV in the seeds | measured |
+| gain_error (reported) | no limit | -0.036 to -0.003 %; -0.044 to 0.013 % in the seeds | measured |
+| full_scale_error (reported) | no limit | -0.043 to -0.009 %FS; -0.44 to 0.22 %FS in the seeds | measured |
+| offset_drift, gain_drift (reported, typical) | no limit | 0.19 uV/C, 0.95 ppm/C | measured |
+| input thresholds (reported) | no limit | 0.447 to 0.482 VDD | measured |
+| input capacitance (reported) | no limit | 17.0 fF (D0 to D9), 3.02 fF (RANGE) | measured |
 | wire_share_inl, wire_share_dnl (own rows) | at most 0.05 LSB | 0.0013 at ss_3v0_125c, 0.0004 at ff_3v6_m40c | met |
 | dc_fallbacks, model_fallbacks (own rows) | at most 20 | 14 at ss_3v0_m40c, range 2 | met |
-| dc_fallbacks_mismatch, model_fallbacks_mismatch (own rows) | at most 20 | 3, seed 3, range 1 | met |
+| dc_fallbacks_mismatch, model_fallbacks_mismatch (own rows) | at most 20 | 4, seed 6, range 2 | met |
 | ladder inl (signoff/ladder.toml) | at most 1.5 LSB | 0.076 at ss_3v0_125c | met |
 | ladder dc_fallbacks (own row) | at most 20 | 1 at ss_3v0_m40c | met |
 | gradient_linear_inl, gradient_linear_dnl (own rows) | at most 0.05 LSB | 0.0089, 0.0096 | met |
@@ -96,12 +108,12 @@ Every bench of signoff/lirladder.toml and of the three block configurations simu
 | buffer offset (signoff/buffer.toml) | at most 8 mV | 3.76, seed 3 | met |
 | gainnet phase_margin (signoff/gainnet.toml) | at least 55 deg | 67.1 at ff_3v6_m40c, range 1 | met |
 | bias startup (signoff/bias.toml) | at most 20 us | 1.23 at ss_3v0_125c, 1 us ramp | met |
-| inl_stretch, inl_mismatch_stretch (stretch) | at most 0.75 LSB | 0.088, 0.247 | met |
-| settling_stretch (stretch) | at most 1 us | 0.928 at ss_3v0_125c | met |
+| inl_stretch, inl_mismatch_stretch (stretch) | at most 0.75 LSB | 0.088, 0.184 | met |
+| settling_stretch (stretch) | at most 1 us | 0.930 at ss_3v0_125c | met |
 
-Beside the estimator row the model bench prints the error of the free 4-3-3 fit (at most 0.401 LSB, which would miss the row) and the error from noise alone (at most 0.283 LSB). In the ten mismatch seeds the estimator's error stays within 0.296 LSB.
+Beside the estimator row the model bench prints the error of the free 4-3-3 fit (at most 0.401 LSB, which would miss the row) and the error from noise alone (at most 0.294 LSB). In the ten mismatch seeds the estimator's error stays within 0.297 LSB.
 
-Each 1024-code sweep takes about 40 s of CPU time, in the mismatch seeds as at the corners, since the break-before-make driver was resized so that Newton follows the sweep from code to code (design notes, Switch drivers). The gradient rows give the drawn placement's response to a 0.1 % linear and a 0.1 % bowl gradient of unit resistance across the row, and every unit carries the same Metal3 plate, which the layout build checks (design notes, Drawn ladder). The crossings that CI leaves out, the kit's skewed corners sf and fs among them, met every row in ``make crossings`` (design notes, Crossings).
+The major-carry glitch was 9.2 to 12.9 nV-s in range 1 and 18.1 to 25.6 nV-s in range 2 before the ladder's arm bypass capacitors (design notes, Major-carry glitch). Each 1024-code sweep takes about 40 s of CPU time, in the mismatch seeds as at the corners, since the break-before-make driver was resized so that Newton follows the sweep from code to code (design notes, Switch drivers). The gradient rows give the drawn placement's response to a 0.1 % linear and a 0.1 % bowl gradient of unit resistance across the row, and every unit carries the same metal above it, which the layout build checks (design notes, Drawn ladder). The crossings that CI leaves out, the kit's skewed corners sf and fs among them, met every row in ``make crossings`` with the drawn cells (design notes, Crossings with the drawn cells).
 
 ## Tools
 
