@@ -565,8 +565,8 @@ foreach slot [lsort -integer [concat $used $dummy_columns]] {
 }
 
 # arm bypass capacitors
-# three cmim strips under the left end of the tracks bridge n6 to n7, n7 to n8 and n8 to OUT, so that the steps
-# of bits 6 to 9 reach OUT no earlier than those of the lower bits. Strip A holds n6 on metal5 and n7 on
+# three cmim strips under the left end of the tracks bridge n6 to n7, n7 to n8 and n8 to OUT, so that the lower
+# bits' steps reach OUT as early as those of bits 6 to 9. Strip A holds n6 on metal5 and n7 on
 # TopMetal1, strip B n8 and n7, strip C n8 and OUT; B and C share their metal5 plate, A and B their TopMetal1
 # plate. Nodes join at the right end: n6 and n8 by via4 onto the metal5 plates, n7 and OUT by islands over the
 # lane that feeds n6, each node's track grown left to reach them
@@ -597,8 +597,7 @@ foreach node {6 8} {
 
 foreach node {7 9} {
     set y [track_y $node_top($node)]
-    set track_left [expr {$node == 7 ? [lindex [lane_l $landing(7)] 0] : [lindex [lane_l $landing(9)] 0]}]
-    rect metal4 [expr {$island_left - 0.5}] [expr {$y - $track_w / 2.0}] $track_left [expr {$y + $track_w / 2.0}]
+    rect metal4 [expr {$island_left - 0.5}] [expr {$y - $track_w / 2.0}] [lindex [lane_l $landing($node)] 0] [expr {$y + $track_w / 2.0}]
     cuts "" via4 [expr {$island_left + 0.2}] [expr {$y - 1.4}] [expr {$island_right - 0.2}] [expr {$y + 1.4}]
     rect metal5 [expr {$bypass_right + 4.8}] [expr {$y - 1.6}] $island_right [expr {$y + 1.6}]
     top_cuts "" [expr {$bypass_right + 5.3}] [expr {$y - 1.1}] [expr {$island_left - 0.5}] [expr {$y + 1.1}]
