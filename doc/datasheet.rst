@@ -182,7 +182,7 @@ Offset and gain are taken as above at every 5 C from -40 to 125 C, at typical pr
 Digital inputs
 --------------
 
-D0 to D9 and RANGE are CMOS inputs driven by the host's I/O, which runs on the DAC's supply at every corner, so their levels are fractions of VDD. The switching threshold is the input level at which the input's first inverter crosses VDD/2 on a slow ramp of 10 us, rising and falling. D9 stands for every code input, because all ten drivers are drawn alike. The input capacitance is measured at 1 MHz on each pin alone through its host driver, with the other inputs at their driven levels, and each pin gives the larger of its values with all inputs low and with all inputs high. PD, the power-down input, is not built yet.
+D0 to D9 and RANGE are CMOS inputs driven by the host's I/O, which runs on the DAC's supply at every corner, so their levels are fractions of VDD. The switching threshold is the input level at which the input's first inverter crosses VDD/2 on a slow ramp of 10 us, rising and falling. For a code input this is the threshold of the path to its leg's reference switch. The ground switch of the same leg is driven by a second inverter on the pin, which switches at a much lower level, so a code input held between the two leaves its leg connected to neither VREF nor ground, and the code is valid only at CMOS levels. D9 stands for every code input, because all ten drivers are drawn alike. The input capacitance is measured at 1 MHz on each pin alone through its host driver, with the other inputs at their driven levels, and each pin gives the larger of its values with all inputs low and with all inputs high. PD, the power-down input, is not built yet.
 
 .. include:: results.rst
    :start-after: .. section inputs

@@ -26,7 +26,7 @@ The IP has no clocked logic. The code bits drive the switch drivers directly, so
 | RANGE | input | CMOS, 0 or VDD | low selects range 1 (0 to 1.0 V), high range 2 (0 to 2.0 V) |
 | VOUT | output | 0 to 2.0 V | buffered output into 10 pF |
 
-The host's drivers of the code and range inputs run on the DAC's supply, so their levels are fractions of VDD. Every input switches between 0.44 and 0.49 VDD and loads its driver with at most 17 fF (datasheet, Digital inputs).
+The host's drivers of the code and range inputs run on the DAC's supply, so their levels are fractions of VDD. The first inverter of every input switches between 0.44 and 0.49 VDD, and every input loads its driver with at most 17 fF. Each code input also drives the inverter of its leg's ground switch, which switches at a much lower level, and between the two levels the leg connects to neither VREF nor ground, so D0 to D9 must be driven to CMOS levels (datasheet, Digital inputs).
 
 ## Set-up
 
@@ -96,7 +96,7 @@ Every bench of signoff/lirladder.toml and of the three block configurations simu
 | gain_error (reported) | no limit | -0.036 to -0.003 %; -0.044 to 0.013 % in the seeds | measured |
 | full_scale_error (reported) | no limit | -0.043 to -0.009 %FS; -0.44 to 0.22 %FS in the seeds | measured |
 | offset_drift, gain_drift (reported, typical) | no limit | 0.19 uV/C, 0.95 ppm/C | measured |
-| input thresholds (reported) | no limit | 0.447 to 0.482 VDD | measured |
+| input thresholds, first inverter (reported) | no limit | 0.447 to 0.482 VDD | measured |
 | input capacitance (reported) | no limit | 17.0 fF (D0 to D9), 3.02 fF (RANGE) | measured |
 | wire_share_inl, wire_share_dnl (own rows) | at most 0.05 LSB | 0.0013 at ss_3v0_125c, 0.0004 at ff_3v6_m40c | met |
 | dc_fallbacks, model_fallbacks (own rows) | at most 20 | 14 at ss_3v0_m40c, range 2 | met |
