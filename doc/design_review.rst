@@ -378,7 +378,7 @@ The signed-off DAC was used as its users would use it: the figures of a DAC data
      - Input levels, thresholds and pin capacitance were not given, and supply current only at typical.
      - minor
      - The inputs bench measures each input's threshold and capacitance on the extracted cells, levels are stated as fractions of VDD, and the supply bench is judged at every corner.
-     - benches/inputs.sp, which reads each input's first-inverter threshold (not the code inputs' lower ground-switch threshold, so the documents state D0 to D9 at CMOS levels alone), with reported rows at every corner and known-answer tests in tests/test_bench_measures.py; row supply_current_corners (400 uA) and reported row reference_current_corners at every corner. The PD input is pending until it is built.
+     - benches/inputs.sp, which reads each input's first-inverter threshold and not the code inputs' lower ground-switch threshold, with reported rows at every corner and known-answer tests in tests/test_bench_measures.py; row supply_current_corners (400 uA) and reported row reference_current_corners at every corner. The PD input is pending until it is built.
    * - U9
      - The crossings were not rerun with the drawn cells.
      - minor
