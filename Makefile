@@ -53,8 +53,9 @@ layout: build/layout/ladder.gds build/layout/ladder_wires.txt $(DRAWN:%=build/la
 
 # magic writes the cell, its wire table and its placement; its rppd units lack EXTBlock, which is added after.
 # magic exits 0 after a script error, so the log and every output are checked. The cell is kept only when
-# every unit has the same metal cover
-build/layout/ladder.gds: layout/ladder.tcl layout/shapes.tcl layout/extblock.py layout/cuts.py layout/cover.py
+# every unit has the same metal cover, and, as for every drawn cell, when no part of its N+Activ outside NWell lies
+# more than 20 um from a p-tap (LU.b, which the kit's deck flags only for a diffusion that no tap reaches at all)
+build/layout/ladder.gds: layout/ladder.tcl layout/shapes.tcl layout/extblock.py layout/cuts.py layout/ties.py layout/cover.py
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/ladder_wires.csv build/layout/ladder_placement.csv build/layout/ladder_cover.txt
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/ladder.tcl \
@@ -63,13 +64,15 @@ build/layout/ladder.gds: layout/ladder.tcl layout/shapes.tcl layout/extblock.py 
 	  || [ ! -s build/layout/ladder_placement.csv ]; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
 	klayout -zz -r layout/extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
 	klayout -zz -r layout/cuts.py -rd gds=$@ || { rm -f $@; exit 1; }
+	klayout -zz -r layout/ties.py -rd gds=$@ || { rm -f $@; exit 1; }
 	klayout -zz -r layout/cover.py -rd gds=$@ -rd report=build/layout/ladder_cover.txt || { rm -f $@; exit 1; }
 
 build/layout/ladder_wires.csv build/layout/ladder_placement.csv: build/layout/ladder.gds
 
 # a block script writes its cell and the wire table of the connections whose resistance is judged. Every cell is
-# kept only when each layer change that its script draws is an array of cuts
-$(DRAWN:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/shapes.tcl layout/extblock.py layout/cuts.py
+# kept only when each layer change that its script draws is an array of cuts, and when every part of its N+Activ
+# outside NWell lies within 20 um of a p-tap
+$(DRAWN:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/shapes.tcl layout/extblock.py layout/cuts.py layout/ties.py
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/$*_wires.csv
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/$*.tcl \
@@ -78,6 +81,7 @@ $(DRAWN:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/shapes.tc
 	  tail -20 build/layout/$*.log; rm -f $@; exit 1; fi
 	klayout -zz -r layout/extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
 	klayout -zz -r layout/cuts.py -rd gds=$@ || { rm -f $@; exit 1; }
+	klayout -zz -r layout/ties.py -rd gds=$@ || { rm -f $@; exit 1; }
 
 sim: netlist layout venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)

@@ -920,7 +920,7 @@ The NMOS of the beta multiplier and the output stand in one row of 40/4 um devic
 
 The four M2 units are centred on the middle of the row, and so are M1 and MOUT as a pair, each of them half a pitch from it. The units left of the centre have their sources on the left and those right of it on the right. MSENSE, the same device, stands 9 um beyond the right dummy. MSTART is placed beyond it above the bands and MKEEP below the row's VSS band. M3 and M4 stand side by side between two dummies in the n-well above the row, and the pull-up chain MPULL1 to MPULL3 is stacked beside them in the same well, its links drawn outside the columns at alternate ends. R1 is one rppd unit of 1 by 50 um between two dummies of the same geometry at a 3 um pitch, left of the NMOS row. Every terminal of a dummy lies on its rail (VSS for the NMOS and the resistors, VDD for the PMOS), so LVS drops them. The resistor dummies carry Metal1 over their bodies from head to head.
 
-Metal3 bands cross the NMOS row, each reached from its columns by a Via2 array: pgate, IBIAS at MOUT's drain, the startup node at MSENSE's drain, rtop and VSS. The NMOS gates join on a Metal2 strap above the row, which runs on to MKEEP's drain line, and the PMOS gates on a Metal2 strap above their row. Metal4 lines carry pgate and ngate between the two rows, the startup node from MPULL3 to MSENSE, MSTART and MKEEP, and VSS to the pull-up gates and MSTART's source. R1's head meets the rtop band through a Metal3 riser over its body, and its foot meets the VSS band through a Metal1 strap, joined with the feet of its dummies, and a Metal3 riser. A p-tap ring encloses every NMOS and is tied to the VSS riser on its left side. An n-tap ring encloses the PMOS inside the n-well, 0.62 um from its edge, and is tied to the VDD band. R1 and its dummies lie outside the p-tap ring.
+Metal3 bands cross the NMOS row, each reached from its columns by a Via2 array: pgate, IBIAS at MOUT's drain, the startup node at MSENSE's drain, rtop and VSS. The NMOS gates join on a Metal2 strap above the row, which runs on to MKEEP's drain line, and the PMOS gates on a Metal2 strap above their row. Metal4 lines carry pgate and ngate between the two rows, the startup node from MPULL3 to MSENSE, MSTART and MKEEP, and VSS to the pull-up gates and MSTART's source. R1's head meets the rtop band through a Metal3 riser over its body, and its foot meets the VSS band through a Metal1 strap, joined with the feet of its dummies, and a Metal3 riser. A p-tap ring encloses every NMOS and is tied to the VSS riser on its left side, and a p-tap strip runs down every gap of the NMOS row and between its right dummy and MSENSE, joined to the ring at both ends (Tap strips in the NMOS row). An n-tap ring encloses the PMOS inside the n-well, 0.62 um from its edge, and is tied to the VDD band. R1 and its dummies lie outside the p-tap ring.
 
 .. list-table::
    :header-rows: 1
@@ -1057,6 +1057,11 @@ Pull-up links beside the gate pads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first links of the pull-up chain ran straight down beside the columns, 0.2 um from the next device's gate pad (M2.b). Each link now leaves its column sideways and runs down at least 0.9 um from the gate pads.
+
+Tap strips in the NMOS row
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The NMOS units are 40 um wide, so the middle of every unit lies 21.75 um from the ring's top and bottom sides, and from M1 to MSENSE more than 20 um from its left and right sides as well. LU.b allows 20 um. A p-tap strip 0.6 um wide, with contacts and Metal1 along it, therefore runs down each of the seven gaps of the row, 0.36 um from the diffusion on either side, and one more between the right dummy and MSENSE. A strip in every gap, and not only where the reach needs one, gives every unit the same neighbours. The kit's deck grows the p-taps by 20 um and flags only an N+Activ shape that they do not touch at all, so it passes a unit whose ends lie near a tap. The layout build checks every part of N+Activ outside NWell against the grown taps itself (layout/ties.py) and deletes a cell in which any part lies farther.
 
 Drawn buffer
 ------------

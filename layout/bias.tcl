@@ -305,6 +305,17 @@ set ptap {-4.5 -21.6 83.1 23.1}
 ring hvpsd hvpsc {*}$ptap 0.6
 stack "" {via1 via2} -4.4 -14.5 -4.0 -9.5
 
+# a tap strip down every gap of the row and between its last dummy and MSENSE, joined to the ring at both ends.
+# The units are 40 um wide, so the ring alone leaves their middles 21.75 um from a tie, and LU.b allows 20 um.
+# A strip in every gap, 0.36 um from the diffusion on each side, gives every unit the same neighbours. The
+# strips' contacts stop 0.3 um short of the ring's
+lassign $ptap - strip_low - strip_high
+foreach x [concat [lmap slot {0 1 2 3 4 5 6} { expr {[slot_x $slot] + $pitch / 2.0} }] [expr {([slot_x 7] + $sense_x) / 2.0}]] {
+    rect hvpsd [expr {$x - 0.3}] $strip_low [expr {$x + 0.3}] $strip_high
+    rect metal1 [expr {$x - 0.3}] $strip_low [expr {$x + 0.3}] $strip_high
+    rect hvpsc [expr {$x - 0.2}] [expr {$strip_low + 0.9}] [expr {$x + 0.2}] [expr {$strip_high - 0.9}]
+}
+
 # n-well with its tap ring around the PMOS, tied to the VDD band at its left side
 rect nwell 7.0 25.5 84.0 37.5
 ring hvnsd hvnsc 7.62 26.12 83.38 36.88 0.6

@@ -46,11 +46,11 @@ The second runs the tests: the unit tests and the whole sign-off, with every cor
 
     make check
 
-The unit tests end with nine listed misses (xfailed), estimator cases that its fit is known not to catch or follow: bends of -1 and -1.6 LSB at code 32, the neighbouring codes 300 and 301 swapped, a bend of -4 LSB in the free fit, whole and half sines, a flat bow and an MSB staircase. They stay as tests and fail no run. The unit tests cover the linearity code and the DC errors, the wire shares of the ladder and the other drawn blocks, the cut check of the layout build, the placement's gradient response, the cover check, the gmin-fallback count, the estimator (planted segment errors, bows and S-curves in 20 noise seeds, a bit-reversed order, planted local errors, its thresholds from both sides, tester exports, refused files, the range check and the installed command), the current-law solution of the ladder, the device-probe check and the model. They also run the measurement blocks of the function, step, glitch, loop, supply, startup, drift, inputs and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
+The unit tests end with nine listed misses (xfailed), estimator cases that its fit is known not to catch or follow: bends of -1 and -1.6 LSB at code 32, the neighbouring codes 300 and 301 swapped, a bend of -4 LSB in the free fit, whole and half sines, a flat bow and an MSB staircase. They stay as tests and fail no run. The unit tests cover the linearity code and the DC errors, the wire shares of the ladder and the other drawn blocks, the cut and tie checks of the layout build, the placement's gradient response, the cover check, the gmin-fallback count, the estimator (planted segment errors, bows and S-curves in 20 noise seeds, a bit-reversed order, planted local errors, its thresholds from both sides, tester exports, refused files, the range check and the installed command), the current-law solution of the ladder, the device-probe check and the model. They also run the measurement blocks of the function, step, glitch, loop, supply, startup, drift, inputs and buffer offset benches on circuits of known answer (tests/cases). The whole DAC's offset bench has no test of its own.
 
 In the repository the estimator also runs as `build/venv/bin/python -m lirladder.estimate SWEEP --noise-lsb SIGMA`.
 
-`make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the four cells in Magic into build/layout. For the ladder it also writes its wire table and the resistance of every branch and bus in ladder_wires.txt, the place of every unit in ladder_placement.csv and the metal cover of every unit in ladder_cover.txt, and fails when the units are not covered alike. For the buffer, the gain network and the bias it writes the wire tables of the connections whose resistance could move a figure, and block_wires.txt gives their resistance and shares. A cell is deleted when a layer change that its script draws is a single cut. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out. studies/glitch.toml, also outside CI, steps one leg of the ladder at a time (bench glitch_split) and runs the glitch bench at any other carry, for example `signoff sim studies/glitch.toml glitch --at carry=8`.
+`make sim BENCH=NAME CORNER=NAME SAMPLES=N` runs any bench at one corner, and `make block BLOCK=NAME` runs a block's own bench from benches/block at typical. `make layout` draws the four cells in Magic into build/layout. For the ladder it also writes its wire table and the resistance of every branch and bus in ladder_wires.txt, the place of every unit in ladder_placement.csv and the metal cover of every unit in ladder_cover.txt, and fails when the units are not covered alike. For the buffer, the gain network and the bias it writes the wire tables of the connections whose resistance could move a figure, and block_wires.txt gives their resistance and shares. A cell is deleted when a layer change that its script draws is a single cut, or when any part of its N+Activ outside NWell lies more than 20 um from a p-tap (LU.b). `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml, which CI leaves out. studies/glitch.toml, also outside CI, steps one leg of the ladder at a time (bench glitch_split) and runs the glitch bench at any other carry, for example `signoff sim studies/glitch.toml glitch --at carry=8`.
 
 The Makefile makes the project's own Python environment in build/venv from requirements.txt, and the tests and the post scripts of the benches run in it. `make layout-figures` draws the picture of every built cell under doc/ with doc/plot_layout.py, which needs Python with KLayout's module ($PYTHON_EXE).
 
@@ -129,7 +129,7 @@ The rest is ngspice 45 with the kit's models, xschem for netlists, Magic with th
 | spice/ | lirladder.spice, the hand-written top level |
 | benches/ | one ngspice deck for each bench, the bench-side code drivers in stimulus.spice, the loop-gain measurement that both loop benches include in loopgain.spice, the one-leg step of studies/glitch.toml in glitch_split.sp, and each block's own bench in block/ |
 | lirladder/ | linearity.py, the endpoint-fit INL and DNL; post.py, the dc bench's post script, which adds the wire share to them; dcerrors.py, the output's zero-code, offset, gain and full-scale errors; fallbacks.py, the count of gmin fallbacks in a sweep's log; wires.py, the share of the drawn ladder's wire resistance; blockwires.py, that of the drawn buffer, gain network and bias; placement.py, the response of the drawn placement to gradients across the row; estimate.py, the segment estimator with its command line; network.py, the nodal solution of the ladder; branches.py, its branch resistances by the current law; model.py, the model DAC; bench.py and probes.py, the model bench |
-| layout/ | ladder.tcl, buffer.tcl, gainnet.tcl and bias.tcl, the Magic scripts that draw the four cells, shapes.tcl, the drawing procedures that they share, extblock.py, which adds EXTBlock to the rppd bodies of a GDS, cover.py, which checks that every unit of the ladder and of the feedback pair has the same metal cover, and cuts.py, which checks that every layer change drawn by a script is an array of cuts |
+| layout/ | ladder.tcl, buffer.tcl, gainnet.tcl and bias.tcl, the Magic scripts that draw the four cells, shapes.tcl, the drawing procedures that they share, extblock.py, which adds EXTBlock to the rppd bodies of a GDS, cover.py, which checks that every unit of the ladder and of the feedback pair has the same metal cover, cuts.py, which checks that every layer change drawn by a script is an array of cuts, and ties.py, which checks that every part of a cell's N+Activ outside NWell lies within 20 um of a p-tap |
 | signoff/ | lirladder.toml, ladder.toml, buffer.toml, gainnet.toml and bias.toml, the locked limits file of each, the locked macro.limits.toml of the macro that is not drawn yet, and pending |
 | crossings/ | crossings.toml, the configuration of the crossings that CI leaves out |
 | studies/ | glitch.toml, the configuration outside CI that splits the major-carry glitch and runs other carries |
