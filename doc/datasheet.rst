@@ -120,6 +120,8 @@ ngspice log
 
 Rows marked ladder judge the drawn ladder alone, extracted and driven through the host drivers. Rows marked buffer, gainnet and bias judge those blocks on their own testbenches, with the blocks that bias and load them. Stretch rows are reported and gate nothing. The wiring between the four cells is not drawn yet, so every testbench that joins them keeps the estimated loads of those wires (10 to 30 fF a net). The table after the rows gives each drawn cell's area and the capacitance that its extraction adds.
 
+|run| came before the p-tap strips in the bias's NMOS row (commit d64fe89, design notes, Tap strips in the NMOS row). They leave the cell's area as it was and add 32 fF to its extracted wiring (350 fF against 318 fF). On that commit ``signoff run signoff/bias.toml -j 3`` gave SIGNOFF PASS with a start-up time of at most 1.2533 us (ss_3v0_125c, 1 us ramp) against 1.23 us in |run|, and ``signoff run`` on signoff/buffer.toml and signoff/gainnet.toml gave SIGNOFF PASS. Every other figure here is that of |run|.
+
 .. include:: results.rst
    :end-before: .. section dc-errors
 
@@ -409,6 +411,6 @@ Every figure but the four layout pictures is drawn by ``make datasheet`` from th
 .. figure:: bias_layout.png
    :width: 50%
 
-   The drawn bias. M2A to M2D, M1 and MOUT stand in one common-centroid row between dummies (D M2A M2B M1 MOUT M2C M2D D) with the sense device beside it, the PMOS mirror and the start-up pull-up chain above in one n-well, and R1 between two dummies at the left.
+   The drawn bias. M2A to M2D, M1 and MOUT stand in one common-centroid row between dummies (D M2A M2B M1 MOUT M2C M2D D) with the sense device beside it, the PMOS mirror and the start-up pull-up chain above in one n-well, and R1 between two dummies at the left. A p-tap ring encloses the NMOS, and a p-tap strip runs down every gap of their row, so that every part of their diffusion lies within 20 um of a tie.
 
-The four layout pictures are drawn by doc/plot_layout.py, which needs KLayout, and not by ``make datasheet`` (``make layout-figures`` draws them from a local build). These come from the layout build of |run|, and the cells' areas are in the table of drawn cells under `Results`_.
+The four layout pictures are drawn by doc/plot_layout.py, which needs KLayout, and not by ``make datasheet`` (``make layout-figures`` draws them from a local build). The bias picture comes from the layout build of commit d64fe89 and the other three from the layout build of |run|. The cells' areas and wiring capacitances in the table of drawn cells under `Results`_ are those of |run|.

@@ -64,6 +64,8 @@ The fit assumes that each segment's error of the 4-3-3 split is the sum of its b
 
 The figures come from build/signoff/*/spec/table.md of `.ci/run` on a clean clone of commit 13c46c7, with an empty HOME and a read-only shared/ beside it, on 8 cores with nothing else running. It ran `signoff run` whole on all five configurations and exited 0 in 1169 s of wall time and 104.6 CPU-minutes, the user and system time of `make check` and its children that `.ci/run` prints. On a 2-core machine that is at least 53 minutes, against an aim of 120 and a budget of 150 CPU-minutes (75 minutes on 2 cores). All five configurations gave SIGNOFF PASS. The pending list holds the macro and the PD input, which are not built yet and judge no row. The run of commit a9f398d, before the glitch, DC, drift, input and supply benches were added, took 92.7 CPU-minutes. doc/datasheet.rst gives the same run's figures (doc/results.rst, written by `make datasheet`), with every DC, drift, input, supply and glitch figure by corner and seed.
 
+That run came before the p-tap strips in the bias's NMOS row (commit d64fe89), which add 32 fF to the bias's extracted wiring (350 fF against 318 fF). On that commit `signoff run signoff/bias.toml -j 3` gave SIGNOFF PASS with a start-up time of at most 1.2533 us (ss_3v0_125c, 1 us ramp) against the 1.23 us below, and `signoff run` on signoff/buffer.toml and signoff/gainnet.toml gave SIGNOFF PASS. Every other figure below is that of the run of commit 13c46c7.
+
 Every bench of signoff/lirladder.toml and of the three block configurations simulates the four drawn cells (ladder, buffer, gain network and bias) extracted with capacitance only, so every figure below but the model's and the computed ones comes from the extracted blocks. INL and DNL are those of the extracted DAC with the ladder's computed wire share added code by code. The wire resistance of the other blocks' judged connections was computed from their drawn geometry and found negligible (datasheet, Wire and bus resistance). Mismatch rows use ten fixed seeds at typical. The model rows come from the model bench, whose one netlist holds the whole DAC and a replica of the buffer with its gain network and bias. The model takes the ladder from the DAC's sweep and the buffer from the replica's own sweep, and is compared with the DAC's output, peak against peak and code by code. The planted faults are patches of the layout scripts, and all six were caught in that run: miller_quarter in the buffer (phase margin 22.9 deg), cascode_bias_wrong_net in the buffer (estimator error 0.34 to 125 LSB, beyond the row in 6 of 8 runs), startup_gate_low in the bias (no settle_us), msb_unit_short in the ladder (DNL 5.12 LSB), and ladder_leg_on_dummy in the ladder and fb_end_on_dummy in the gain network (both by lvs).
 
 | Row | Limit | Worst, and where | Status |
