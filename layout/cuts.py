@@ -30,15 +30,23 @@ def lone_cuts(layout):
     return found
 
 
-def main(path):
+def read_cell(path):
+    """The layout of a GDS file that holds one top cell, or None after saying why it can't be judged."""
     path = Path(path)
     if not path.is_file():
         print(f"{path}: no such file", file=sys.stderr)
-        return 1
+        return None
     layout = db.Layout()
     layout.read(str(path))
     if len(layout.top_cells()) != 1:
         print(f"{path}: {len(layout.top_cells())} top cells, not one", file=sys.stderr)
+        return None
+    return layout
+
+
+def main(path):
+    layout = read_cell(path)
+    if layout is None:
         return 1
     found = lone_cuts(layout)
     for name, x, y in found:

@@ -8,6 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+# the cut check's reader of a one-cell GDS, found beside this file also when klayout -zz -r runs it
+sys.path.insert(0, str(Path(__file__).parent))
+from cuts import read_cell  # noqa: E402
+
 # LU.b's reach, and the deck's growth of the taps in steps of 0.5 um with octagon corners
 REACH = 20.0
 STEP = 0.5
@@ -39,14 +43,8 @@ def far_parts(layout):
 
 
 def main(path):
-    path = Path(path)
-    if not path.is_file():
-        print(f"{path}: no such file", file=sys.stderr)
-        return 1
-    layout = db.Layout()
-    layout.read(str(path))
-    if len(layout.top_cells()) != 1:
-        print(f"{path}: {len(layout.top_cells())} top cells, not one", file=sys.stderr)
+    layout = read_cell(path)
+    if layout is None:
         return 1
     found = far_parts(layout)
     for x1, y1, x2, y2 in found:
