@@ -307,8 +307,8 @@ stack "" {via1 via2} -4.4 -14.5 -4.0 -9.5
 
 # a tap strip down every gap of the row and between its last dummy and MSENSE, joined to the ring at both ends.
 # The units are 40 um wide, so the ring alone leaves their middles 21.75 um from a tie, and LU.b allows 20 um.
-# A strip in every gap, 0.36 um from the diffusion on each side, gives every unit the same neighbours. The
-# strips' contacts stop 0.3 um short of the ring's
+# A strip in every gap, 0.36 um from the diffusion on each side, gives every unit the same neighbours. A
+# strip's contacts start 0.3 um inside the ring's inner edge, clear of the ring's own contacts
 lassign $ptap - strip_low - strip_high
 foreach x [concat [lmap slot {0 1 2 3 4 5 6} { expr {[slot_x $slot] + $pitch / 2.0} }] [expr {([slot_x 7] + $sense_x) / 2.0}]] {
     rect hvpsd [expr {$x - 0.3}] $strip_low [expr {$x + 0.3}] $strip_high
